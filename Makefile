@@ -4,10 +4,11 @@ PYTHON ?= python3
 VENV := build/venv
 BENCHES := sp noise startup loop clamp_loop rf clamp_dc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(wildcard layout/lna_*.py)
 
-.PHONY: all venv gmid cells bench check test signoff compression clean
+.PHONY: all venv gmid cells layout bench check test signoff plots compression clean
 
-all: venv gmid cells bench
+all: venv gmid cells layout bench
 
 # Python environment
 venv: $(VENV)/.installed
@@ -26,6 +27,14 @@ gmid: venv
 cells:
 	$(PYTHON) cells/fingers.py --check cells/*.spice
 
+# drawn blocks, build/gds/CELL.gds
+layout: venv
+	@mkdir -p build/gds
+	@for script in $(LAYOUTS); do \
+		echo "layout: $$script"; \
+		$(VENV)/bin/python $$script build/gds || exit 1; \
+	done
+
 # typical-corner benches and their table
 bench: venv cells
 	@for bench in $(BENCHES); do \
@@ -35,7 +44,7 @@ bench: venv cells
 	@$(VENV)/bin/python scripts/results.py $(BENCHES) | tee build/results_tt.md
 
 # tests and the whole sign-off
-check: test signoff
+check: test layout signoff plots
 
 test: venv cells
 	$(VENV)/bin/python -m pytest tests -q
@@ -45,6 +54,10 @@ signoff: venv
 		echo "signoff: $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# datasheet plots from the last sign-off run
+plots: venv
+	$(VENV)/bin/python scripts/plots.py
 
 # single-tone compression, recorded in runs/
 compression: venv

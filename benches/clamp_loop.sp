@@ -14,28 +14,8 @@ cmix mix_out 0 100f
 * OTA forced high: its inverting input held low, so it drives its whole tail current into body
 vforced v_forced 0 0.05
 
-* the blocks as in cells/weilna.spice, with the Tian probe in the clamp wire
-* coils, Q 10 at 2.44 GHz, off the drawn blocks
-lg rf_in lg_q 9.9n
-rlg lg_q lg 15.18
-ls src ls_q 0.78n
-rls ls_q 0 1.196
-ld vdd ld_q 8.0n
-rld ld_q mix_out 12.26
-
-* blocks
-xcore lg vg src mix_out rf_out body vcas vdd 0 lna_core
-xreplica vgb body vcas i_rep vdd 0 lna_replica
-xota v_set v_forced body pbias vdd 0 lna_ota
-xbias iref vgb vg vcas pbias v_set i_rep v_rep vdd 0 lna_bias
-xclamp probe_side pbias vdd 0 lna_clamp
-
-* estimated wire loads
-xwcore lg vg src mix_out rf_out body vcas 0 wire_core
-xwreplica vgb body vcas i_rep 0 wire_replica
-xwota v_set v_rep body pbias 0 wire_ota
-xwbias iref vgb vg vcas pbias v_set i_rep v_rep 0 wire_bias
-xwclamp body pbias 0 wire_clamp
+* the circuit, probe in the clamp's body wire
+xdut rf_in rf_out mix_out iref vdd 0 body body v_forced v_rep probe_side body weilna_probed
 
 * Tian probe
 * x is the body side: the clamp senses and sinks at one port, so its loop gain is the ratio

@@ -11,28 +11,8 @@ rsrc rf_in 0 50
 rload rf_out 0 50
 cmix mix_out 0 100f
 
-* the blocks as in cells/weilna.spice, with the Tian probe in the OTA output wire
-* coils, Q 10 at 2.44 GHz, off the drawn blocks
-lg rf_in lg_q 9.9n
-rlg lg_q lg 15.18
-ls src ls_q 0.78n
-rls ls_q 0 1.196
-ld vdd ld_q 8.0n
-rld ld_q mix_out 12.26
-
-* blocks
-xcore lg vg src mix_out rf_out body vcas vdd 0 lna_core
-xreplica vgb body vcas i_rep vdd 0 lna_replica
-xota v_set v_rep probe_side pbias vdd 0 lna_ota
-xbias iref vgb vg vcas pbias v_set i_rep v_rep vdd 0 lna_bias
-xclamp body pbias vdd 0 lna_clamp
-
-* estimated wire loads
-xwcore lg vg src mix_out rf_out body vcas 0 wire_core
-xwreplica vgb body vcas i_rep 0 wire_replica
-xwota v_set v_rep body pbias 0 wire_ota
-xwbias iref vgb vg vcas pbias v_set i_rep v_rep 0 wire_bias
-xwclamp body pbias 0 wire_clamp
+* the circuit, probe in the OTA output wire
+xdut rf_in rf_out mix_out iref vdd 0 probe_side body v_rep v_rep body body weilna_probed
 
 * Tian probe
 vprobe probe_side body dc 0 ac 1

@@ -12,11 +12,13 @@ rsrc rf_in 0 50
 rload rf_out 0 50
 cmix mix_out 0 100f
 
-xdut rf_in rf_out mix_out iref vdd 0 weilna
+* M1's junction current, read where the core's body pin meets the body net
+xdut rf_in rf_out mix_out iref vdd 0 body body v_rep v_rep body core_body weilna_probed
+vjunction body core_body 0
 
 * saved as a card, because reset drops a save command and a device probe left unsaved
 * reads back as one number, its last value
-.save v(xdut.body) v(xdut.src) v(xdut.vcas) v(vdd) i(vdd) @r.xdut.rld[i] @m.xdut.xcore.xm1_1.msky130_fd_pr__nfet_01v8[ibs]
+.save v(body) v(xdut.src) v(xdut.vcas) v(vdd) i(vdd) i(vjunction) @r.xdut.rld[i]
 
 .control
 set num_threads=1
@@ -27,18 +29,15 @@ set numdgt=12
 * reference: vdd and iref together in 1 us
 tran 10n 30u
 let core = @r.xdut.rld[i]
-let vbs = v(xdut.body) - v(xdut.src)
+let vbs = v(body) - v(xdut.src)
 let supply = -i(vdd)
-wrdata startup_reference.txt core vbs supply
-meas tran body_v avg v(xdut.body) from=29u to=30u
-meas tran junction avg @m.xdut.xcore.xm1_1.msky130_fd_pr__nfet_01v8[ibs] from=29u to=30u
+let junction = i(vjunction)
+wrdata startup_reference.txt core vbs supply junction
+meas tran body_v avg v(body) from=29u to=30u
 meas tran vcas_v avg v(xdut.vcas) from=29u to=30u
 meas tran supply_v avg v(vdd) from=29u to=30u
-* every finger of M1 is drawn alike, so the first finger's junction current times 72
-let junction_na = 72 * junction * 1e9
 let vcas_headroom_v = supply_v - vcas_v
 echo "body_v = $&body_v"
-echo "junction_na = $&junction_na"
 echo "vcas_headroom_v = $&vcas_headroom_v"
 
 * iref 5 us late
@@ -46,7 +45,7 @@ alterparam t_iref=5u
 reset
 tran 10n 35u
 let core = @r.xdut.rld[i]
-let vbs = v(xdut.body) - v(xdut.src)
+let vbs = v(body) - v(xdut.src)
 let supply = -i(vdd)
 wrdata startup_late.txt core vbs supply
 
@@ -57,7 +56,7 @@ alterparam r_iref=20n
 reset
 tran 10n 30u
 let core = @r.xdut.rld[i]
-let vbs = v(xdut.body) - v(xdut.src)
+let vbs = v(body) - v(xdut.src)
 let supply = -i(vdd)
 wrdata startup_fast.txt core vbs supply
 
@@ -68,7 +67,7 @@ alterparam iref_on=0
 reset
 tran 10n 30u
 let core = @r.xdut.rld[i]
-let vbs = v(xdut.body) - v(xdut.src)
+let vbs = v(body) - v(xdut.src)
 let supply = -i(vdd)
 wrdata startup_missing.txt core vbs supply
 .endc

@@ -149,10 +149,4 @@ xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 * 6 pF: dominant pole of the body loop (UGF near 0.6 MHz) and 11 ohm at 2.44 GHz
 xcbody body vss sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 
-* deep n-well junction to the substrate
-* the p-well to deep n-well diode is left out: its kit model gives erratic uA in ngspice,
-* and its 0.3 pF matters little beside the body capacitor
-* p-well 30 x 25 um around M1, deep n-well 40 x 35 um tied to vdd
-xddn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1400 perim=150
-
 .ends lna_core

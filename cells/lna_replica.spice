@@ -26,8 +26,4 @@ xm2_4 drain vcas n1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 as=1.16 ad=1
 xm2_5 drain vcas n1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xm2_6 drain vcas n1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* deep n-well junction to the substrate; see lna_core for the p-well diode
-* p-well 12 x 10 um, deep n-well 20 x 18 um tied to vdd
-xddn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=360 perim=76
-
 .ends lna_replica

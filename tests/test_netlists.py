@@ -12,11 +12,8 @@ CELLS = ROOT / "cells"
 BENCHES = ROOT / "benches"
 TRANSISTOR = re.compile(r"^sky130_fd_pr__[np]fet")
 
-# nets that each loop bench breaks: instance, port, net in the top, net in the bench
-BREAKS = {
-    "loop.sp": [("xota", "out", "body", "probe_side")],
-    "clamp_loop.sp": [("xota", "inn", "v_rep", "v_forced"), ("xclamp", "body", "body", "probe_side")],
-}
+TOP_CELLS = {"weilna", "weilna_probed"}
+PROBED_TIES = {"ota_out": "body", "ota_inn": "v_rep", "clamp_body": "body", "core_body": "body"}
 
 
 def statements(text):
@@ -74,26 +71,16 @@ def parameters(tokens):
     return dict(token.split("=", 1) for token in tokens if "=" in token)
 
 
-def wiring_differences(bench, breaks):
-    """Instances of the top that the bench leaves out or wires differently, apart from the breaks."""
-    top = elements(CELLS / "weilna.spice")["weilna"]
+def copied_circuit(bench):
+    """What a bench places of the circuit itself, beside its one instance of the top."""
     placed = elements(bench)[None]
-    ports = subcircuits()
-
-    # write the top's ground as 0 and apply the breaks
-    expected = {name: ["0" if token == "vss" else token for token in tokens] for name, tokens in top.items()}
-    for name, port, old, new in breaks:
-        position = 1 + ports[model(expected[name])].index(port)
-        assert expected[name][position] == old, f"{name} port {port} is not on {old} in the top"
-        expected[name][position] = new
-
-    # compare the instances line by line
-    differences = [
-        f"{name}: bench has {' '.join(placed.get(name, ['nothing']))}, top gives {' '.join(tokens)}"
-        for name, tokens in expected.items() if placed.get(name) != tokens]
-    extra = sorted(name for name in placed if name.startswith("x") and name not in top)
-    differences += [f"{name}: not in the top" for name in extra]
-    return differences
+    blocks = set(subcircuits()) - TOP_CELLS
+    tops = [name for name, tokens in placed.items() if model(tokens) in TOP_CELLS]
+    problems = [] if len(tops) == 1 else [f"{len(tops)} instances of the top, not one"]
+    problems += [f"{name}: block {model(tokens)} placed in the bench"
+                 for name, tokens in placed.items() if name.startswith("x") and model(tokens) in blocks]
+    problems += [f"{name}: coil in the bench" for name in placed if name.startswith("l")]
+    return problems
 
 
 def fingers(*cells):
@@ -117,28 +104,43 @@ def test_deleted_finger_row_fails(tmp_path):
     assert "out of date" in result.stdout
 
 
-@pytest.mark.parametrize("bench", sorted(BREAKS))
-def test_bench_wired_as_top(bench):
-    differences = wiring_differences(BENCHES / bench, BREAKS[bench])
-    assert not differences, "\n".join(differences)
+WHOLE_CIRCUIT = sorted(path.name for path in BENCHES.glob("*.sp") if "cells/weilna.spice" in path.read_text())
+
+
+def test_whole_circuit_benches_found():
+    assert {"sp.sp", "noise.sp", "startup.sp", "loop.sp", "clamp_loop.sp", "rf.sp"} <= set(WHOLE_CIRCUIT)
+
+
+@pytest.mark.parametrize("bench", WHOLE_CIRCUIT)
+def test_bench_places_the_top_once(bench):
+    problems = copied_circuit(BENCHES / bench)
+    assert not problems, "\n".join(problems)
 
 
 @pytest.mark.parametrize(
     "old, new",
     [
-        ("xwota v_set v_rep body", "xwota v_set v_rep probe_side"),
-        ("rls ls_q 0 1.196", "rls ls_q 0 1.2"),
-        ("xclamp body pbias vdd 0", "xclamp body pbias vdd 0 m=2"),
-        ("ld vdd ld_q 8.0n\n", ""),
-        ("xbias iref", "xextra body 0 wire_clamp\nxbias iref"),
+        ("vprobe probe_side body", "xcore lg vg src mix_out rf_out body vcas vdd 0 lna_core\nvprobe probe_side body"),
+        ("vprobe probe_side body", "lg rf_in lg_q 9.9n\nvprobe probe_side body"),
+        ("vprobe probe_side body", "xwota v_set v_rep body pbias 0 wire_ota\nvprobe probe_side body"),
+        ("xdut rf_in", "xsecond rf_in rf_out mix_out iref vdd 0 weilna\nxdut rf_in"),
     ],
 )
-def test_bench_miswired(tmp_path, old, new):
+def test_bench_that_copies_the_circuit_fails(tmp_path, old, new):
     text = (BENCHES / "loop.sp").read_text()
     assert old in text
     bench = tmp_path / "loop.sp"
-    bench.write_text(text.replace(old, new))
-    assert wiring_differences(bench, BREAKS["loop.sp"])
+    bench.write_text(text.replace(old, new, 1))
+    assert copied_circuit(bench)
+
+
+def test_top_ties_every_probe_port():
+    ports = subcircuits()["weilna_probed"]
+    instance = next(tokens for tokens in elements(CELLS / "weilna.spice")["weilna"].values()
+                    if model(tokens) == "weilna_probed")
+    nets = dict(zip(ports, instance[1:]))
+    assert {port: nets[port] for port in PROBED_TIES} == PROBED_TIES
+    assert all(nets[port] == port for port in ports if port not in PROBED_TIES)
 
 
 def test_transistors_give_junctions():

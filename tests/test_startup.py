@@ -11,6 +11,7 @@ SUPPLY = 0.8e-3
 BAND = np.log(50)
 STOPS = {"reference": 30e-6, "late": 35e-6, "fast": 30e-6, "missing": 30e-6}
 STARTS = {"reference": 0.0, "late": 5e-6, "fast": 0.0, "missing": 0.0}
+JUNCTION = 12e-9
 
 
 def power_on(run, tau, final=CORE, supply=SUPPLY, peak=None, peak_time=3e-6):
@@ -26,13 +27,17 @@ def power_on(run, tau, final=CORE, supply=SUPPLY, peak=None, peak_time=3e-6):
     if peak is not None:
         bump = np.maximum(0.0, 1 - np.abs(time - peak_time) / 1e-6)
         vbs = (1 - bump) * vbs + bump * peak
-    return {"time": time, "core": final * rise, "vbs": vbs, "supply": supply * rise}
+    data = {"time": time, "core": final * rise, "vbs": vbs, "supply": supply * rise}
+    if run == "reference":
+        data["junction"] = JUNCTION * rise
+    return data
 
 
 def write_runs(folder, runs):
     for run, data in runs.items():
-        rows = np.column_stack([data[name] for name in ("time", "core", "vbs", "supply")])
-        text = " time core vbs supply\n" + "".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows)
+        names = [name for name in ("time", "core", "vbs", "supply", "junction") if name in data]
+        rows = np.column_stack([data[name] for name in names])
+        text = " " + " ".join(names) + "\n" + "".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows)
         (folder / f"startup_{run}.txt").write_text(text)
 
 
@@ -50,8 +55,9 @@ def four_runs(taus=None, peaks=None, late_final=CORE):
 def test_reference_figures(tmp_path):
     write_runs(tmp_path, four_runs())
     figures = startup_figures(load_runs(tmp_path), 1.2)
-    assert list(figures) == ["vbs_peak_v", "settle_us", "core_ua", "power_mw"]
+    assert list(figures) == ["vbs_peak_v", "settle_us", "core_ua", "power_mw", "junction_na"]
     assert figures["core_ua"] == pytest.approx(680.0, rel=1e-6)
+    assert figures["junction_na"] == pytest.approx(12.0, rel=1e-6)
     assert figures["power_mw"] == pytest.approx(1.2 * 0.8, rel=1e-6)
     assert figures["settle_us"] == pytest.approx(BAND * 1.0, rel=1e-3)
     assert figures["vbs_peak_v"] == pytest.approx(0.03, rel=1e-6)
@@ -100,8 +106,9 @@ def test_cli(tmp_path, module):
     result = module("startup", tmp_path, "--vdd", "1.2")
     assert result.returncode == 0, result.stderr
     figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-    assert list(figures) == ["vbs_peak_v", "settle_us", "core_ua", "power_mw"]
+    assert list(figures) == ["vbs_peak_v", "settle_us", "core_ua", "power_mw", "junction_na"]
     assert figures["vbs_peak_v"] == pytest.approx(0.25, rel=1e-5)
+    assert figures["junction_na"] == pytest.approx(12.0, rel=1e-5)
     assert figures["settle_us"] == pytest.approx(BAND * 2.0, rel=1e-3)
     assert figures["core_ua"] == pytest.approx(680.0, rel=1e-5)
     assert figures["power_mw"] == pytest.approx(0.96, rel=1e-5)
@@ -153,3 +160,38 @@ def test_run_that_starts_on_fails(tmp_path, run):
     write_runs(tmp_path, runs)
     with pytest.raises(MeasureError, match=f"run {run} starts with"):
         startup_figures(load_runs(tmp_path), 1.2)
+
+
+def test_junction_sign(tmp_path):
+    # a current out of the body pin reads negative
+    runs = four_runs()
+    runs["reference"]["junction"] = -runs["reference"]["junction"]
+    write_runs(tmp_path, runs)
+    assert startup_figures(load_runs(tmp_path), 1.2)["junction_na"] == pytest.approx(-12.0, rel=1e-6)
+
+
+def test_junction_missing(tmp_path):
+    runs = four_runs()
+    del runs["reference"]["junction"]
+    write_runs(tmp_path, runs)
+    with pytest.raises(MeasureError, match="startup_reference.txt.*no vector 'junction'"):
+        load_runs(tmp_path)
+
+
+def test_junction_reads_zero(tmp_path):
+    # a probe that names no device reads zero throughout, which is no reading
+    runs = four_runs()
+    runs["reference"]["junction"] = np.zeros_like(runs["reference"]["time"])
+    write_runs(tmp_path, runs)
+    with pytest.raises(MeasureError, match="junction current reads zero"):
+        startup_figures(load_runs(tmp_path), 1.2)
+
+
+def test_cli_junction_missing(tmp_path, module):
+    runs = four_runs()
+    del runs["reference"]["junction"]
+    write_runs(tmp_path, runs)
+    result = module("startup", tmp_path, "--vdd", "1.2")
+    assert result.returncode == 1
+    assert "no vector 'junction'" in result.stderr
+    assert result.stdout == ""

@@ -19,9 +19,15 @@ TOLERANCE = 0.02
 
 
 def load_runs(folder, runs=tuple(TIMED_RUNS) + UNTIMED_RUNS):
-    """Read startup_RUN.txt for every run: time, core current, body-source bias and supply current."""
+    """Read startup_RUN.txt for every run: time, core current, body-source bias and supply current.
+
+    The reference run also carries the current into the core's body pin (junction).
+    """
     folder = Path(folder)
-    return {run: wrdata.read(folder / f"startup_{run}.txt", ["time", "core", "vbs", "supply"]) for run in runs}
+    names = ["time", "core", "vbs", "supply"]
+    return {
+        run: wrdata.read(folder / f"startup_{run}.txt", names + (["junction"] if run == "reference" else []))
+        for run in runs}
 
 
 def settled(data, name, window=SETTLED_WINDOW):
@@ -69,11 +75,19 @@ def startup_figures(runs, vdd, starts=None):
     # peak body-source bias over every run
     peak = max(float(np.max(data["vbs"])) for data in runs.values())
 
+    # settled junction current of the input device
+    # A probe that names no device reads exactly zero, so an all-zero record is no reading.
+    if "junction" not in reference:
+        raise MeasureError("reference run has no junction current")
+    if not np.any(reference["junction"]):
+        raise MeasureError("junction current reads zero throughout the reference run")
+
     return {
         "vbs_peak_v": peak,
         "settle_us": worst * 1e6,
         "core_ua": final * 1e6,
         "power_mw": vdd * settled(reference, "supply") * 1e3,
+        "junction_na": settled(reference, "junction") * 1e9,
     }
 
 
