@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 VENV := build/venv
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES := sp noise startup loop clamp_loop rf clamp_dc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(wildcard layout/lna_*.py)
@@ -49,15 +50,16 @@ check: test layout signoff plots
 test: venv cells
 	$(VENV)/bin/python -m pytest tests -q
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 # datasheet plots from the last sign-off run
-plots: venv
+plots: venv layout
 	$(VENV)/bin/python scripts/plots.py
+	$(KLAYOUT_PYTHON) scripts/layout_plots.py
 
 # single-tone compression, recorded in runs/
 compression: venv

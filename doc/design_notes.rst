@@ -81,3 +81,17 @@ A deep n-well tie for the replica
 The replica's p-well sits in a deep n-well of its own beside the core, and that well must be
 tied to the supply. ``lna_replica`` therefore has a ``vdd`` port, which the plan's port list
 did not give it.
+
+Core current spread from the bias units
+---------------------------------------
+Once the well diodes left the core and replica, the 20 mismatch samples at tt drew new
+values, and one settled the body at 0.221 V, above the loop window. Widening the gate-bias
+diode to lower the body's spread then showed how much of it came from the set point: the
+core current spread from 559 to 767 uA (sigma 9%). The set and sense currents were copies of
+the w=2 l=1 pbias unit, whose threshold mismatch is a large share of its current near
+threshold. The set point now has its own long-channel reference copy and diode, and the set
+and sense copies are 4/2 um units, four of them on each side. The gate-bias diode has six of
+M1's fingers, fed by 13 units, with its cascode widened to keep M2's current density. Over 20
+samples at tt the core current now lies between 617 and 746 uA (sigma 4.1%) and the body
+between 0.125 and 0.183 V (sigma 19 mV), all on the schematic. Total power at tt rose from
+0.978 to 1.035 mW.

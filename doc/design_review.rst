@@ -110,3 +110,85 @@ Second review
      - misses a row
      - The bench's source and load are noiseless and the figure is referred to 290 K.
      - ``nf_2g44``; the 85 C attenuator case in ``tests/test_noise.py``
+
+Review of the first whole circuit
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The power-on plot showed the late and fast runs at full current from t = 0. It had
+       been drawn before the startup bench kept its vectors across resets.
+     - wrong datasheet figure
+     - Every plot in ``doc/`` is drawn by ``make plots`` from the sign-off run that its
+       caption names, and CI runs that target after sign-off.
+     - ``make plots`` in CI
+   * - 11
+     - The loop and clamp-loop benches retyped the top netlist, so a drawn block's wire
+       loads stayed in them, and the OTA row would have judged another circuit.
+     - misses a row
+     - The top netlist defines the circuit once as ``weilna_probed``, whose ports bring out
+       the OTA output and inverting input, the body net and the clamp's and core's body
+       pins. ``weilna`` ties them; the loop benches place it with their probe between them.
+     - ``loop_phase_margin`` and ``clamp_phase_margin``; ``tests/test_netlists.py`` fails a
+       bench that places a block, a coil or a wire load of its own
+   * - 12
+     - A capacitance-only extraction leaves out M1's gate resistance, about 6 ohm with
+       gates contacted at one end, or 0.25 dB of noise figure.
+     - margin risk
+     - The gates are contacted at both ends, and the resistance that the extraction leaves
+       out is reckoned from the drawn geometry and placed as named resistors beside the
+       coils in the top netlist.
+     - ``nf_2g44`` and ``s21_band`` with those resistors in
+
+Review of the layout and model plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The core and replica schematics held a deep n-well diode, which Magic does not
+       extract on this kit, so LVS could not match.
+     - blocks the design
+     - The well diodes left both schematics; until a block was drawn its well
+       capacitance was part of its estimated wire loads.
+     - ``lvs`` of ``lna_core`` and ``lna_replica``
+   * - 14
+     - A clean clone has no GDS, so the layout checks would fail on missing files.
+     - blocks the design
+     - ``make check`` builds the layouts before sign-off; gdstk comes from PyPI with the
+       rest of the environment.
+     - CI on a clean clone
+   * - 15
+     - A patch to a drawn block's schematic reaches no row once its layout is simulated.
+     - blocks a required fault
+     - Circuit faults patch what the simulated netlist holds: the top netlist, the bias
+       block, or a layout script that is rebuilt.
+     - ``[[fault]]`` entries of ``signoff/weilna.toml``
+   * - 16
+     - The junction current was read from a device probe inside the core, which names
+       nothing in a flat, renumbered extraction and reads zero with no error.
+     - hides a row's evidence
+     - The startup bench reads the current through a source on the core's body pin, and
+       ``weilna.startup`` fails a record without it or one that reads zero throughout.
+     - ``junction_na`` of the startup bench; ``tests/test_startup.py``
+   * - 17
+     - The loop benches' copy of the top kept the wire loads and missed the estimated
+       resistors once the core was drawn.
+     - misses a row
+     - As 11.
+     - As 11.
