@@ -1,0 +1,327 @@
+# Weilna drawing helpers
+
+import math
+from dataclasses import dataclass, field
+
+import gdstk
+
+GRID = 0.005
+
+# sky130 layers, from the kit's Magic technology file
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "poly_res": (66, 13),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "hvtp": (78, 44),
+    "rpm": (86, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "capm": (89, 44),
+}
+LABEL_TYPE = 5
+PIN_TYPE = 16
+
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+
+# cut size, cut spacing, enclosure by the metal below and above
+CUTS = {
+    "mcon": (0.17, 0.19, 0.0, 0.06),
+    "via1": (0.15, 0.17, 0.085, 0.085),
+    "via2": (0.20, 0.20, 0.085, 0.065),
+    "via3": (0.20, 0.20, 0.09, 0.065),
+    "via4": (0.80, 0.80, 0.19, 0.31),
+}
+CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
+
+# smallest square that meets each metal's minimum area
+MIN_SIDE = {"li": 0.24, "met1": 0.29, "met2": 0.27, "met3": 0.5, "met4": 0.5, "met5": 2.0}
+
+# Magic keeps a poly contact 0.235 from p+ diffusion, so p heads sit further out
+DEVICES = {
+    "nfet_01v8": {"implant": "nsdm", "well": None, "vt": None, "head_gap": 0.11},
+    "nfet_01v8_lvt": {"implant": "nsdm", "well": None, "vt": "lvtn", "head_gap": 0.11},
+    "pfet_01v8_lvt": {"implant": "psdm", "well": "nwell", "vt": "lvtn", "head_gap": 0.155},
+}
+
+# finger row rules
+SD = 0.29  # source and drain column, the width that cells/fingers.py assumes
+LICON = 0.17
+LICON_SPACE = 0.17
+HEAD = 0.33  # poly head around a gate contact
+ENDCAP = 0.13
+POLY_SPACE = 0.21
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    return (x0, y0, x1, y1)
+
+
+def ring(cell, layer, x0, y0, x1, y1, width):
+    rect(cell, layer, x0, y0, x1, y0 + width)
+    rect(cell, layer, x0, y1 - width, x1, y1)
+    rect(cell, layer, x0, y0 + width, x0 + width, y1 - width)
+    rect(cell, layer, x1 - width, y0 + width, x1, y1 - width)
+
+
+def cut_positions(start, stop, size, space):
+    """Centres of as many cuts as fit in [start, stop], spread evenly."""
+    span = stop - start
+    count = max(1, int(math.floor((span + space) / (size + space) + 1e-6)))
+    if count == 1:
+        return [snap((start + stop) / 2)]
+    pitch = (span - size) / (count - 1)
+    pitch = max(size + space, math.floor(pitch / GRID + 1e-6) * GRID)
+    first = snap((start + stop) / 2 - pitch * (count - 1) / 2)
+    return [snap(first + index * pitch) for index in range(count)]
+
+
+def cut_array(cell, layer, x0, y0, x1, y1, size=None, space=None):
+    if size is None:
+        size, space = CUTS[layer][0], CUTS[layer][1]
+    half = size / 2
+    for x in cut_positions(x0, x1, size, space):
+        for y in cut_positions(y0, y1, size, space):
+            rect(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def via_stack(cell, x0, y0, x1, y1, bottom="li", top="met1"):
+    """Cuts from bottom to top metal over the box, each metal grown to hold them."""
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    pads = {}
+    for index, metal in enumerate(levels):
+        grow = 0.0
+        if index > 0:
+            grow = max(grow, CUTS[CUT_ABOVE[levels[index - 1]]][3])
+        if index < len(levels) - 1:
+            grow = max(grow, CUTS[CUT_ABOVE[metal]][2])
+        size = CUTS[CUT_ABOVE[metal]][0] if index < len(levels) - 1 else CUTS[CUT_ABOVE[levels[index - 1]]][0]
+        width = max(x1 - x0, size) + 2 * grow
+        height = max(y1 - y0, size) + 2 * grow
+        width = max(width, MIN_SIDE[metal])
+        height = max(height, MIN_SIDE[metal])
+        centre_x, centre_y = (x0 + x1) / 2, (y0 + y1) / 2
+        pads[metal] = rect(cell, metal, centre_x - width / 2, centre_y - height / 2,
+                           centre_x + width / 2, centre_y + height / 2)
+    for metal in levels[:-1]:
+        cut = CUT_ABOVE[metal]
+        size = CUTS[cut][0]
+        if x1 - x0 < size or y1 - y0 < size:
+            centre_x, centre_y = (x0 + x1) / 2, (y0 + y1) / 2
+            cut_array(cell, cut, centre_x - size / 2, centre_y - size / 2, centre_x + size / 2, centre_y + size / 2)
+        else:
+            cut_array(cell, cut, x0, y0, x1, y1)
+    return pads
+
+
+def label(cell, text, metal, x0, y0, x1, y1):
+    """Port label and pin shape on a metal, in the cell given (the top cell)."""
+    number, _ = LAYERS[metal]
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=PIN_TYPE))
+    cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=LABEL_TYPE))
+
+
+@dataclass
+class Row:
+    columns: list  # x centres of the source and drain columns, left to right
+    gates: list  # x centres of the gates
+    diff: tuple  # x0, y0, x1, y1 of the diffusion
+    strips: tuple  # y0, y1 of the met1 strips on the columns
+    heads: dict = field(default_factory=dict)  # "top"/"bottom": y0, y1 of the gate li (and met1 bar)
+    box: tuple = ()  # x0, y0, x1, y1 over implants and wells
+
+
+def finger_row(cell, device, fingers, w, l, x=0.0, y=0.0, gates="both", join=True, gate_metal=True):
+    """A row of one-finger devices with shared diffusion.
+
+    Column k is between gates k-1 and k, so even columns are one terminal and
+    odd columns the other. Every column gets licon, li, mcon and a met1 strip.
+    gates is "top", "bottom" or "both": the ends where gate poly is contacted.
+    join ties every gate to one poly and li bar at each contacted end (and a
+    met1 bar over it when gate_metal); otherwise each gate gets its own head,
+    which needs a gate long enough to keep the heads 0.21 apart.
+    """
+    rules = DEVICES[device]
+    pitch = SD + l
+    length = fingers * pitch + SD
+    x0, y0, x1, y1 = x, y, x + length, y + w
+    rect(cell, "diff", x0, y0, x1, y1)
+
+    columns = [x + SD / 2 + index * pitch for index in range(fingers + 1)]
+    gate_x = [x + SD + index * pitch + l / 2 for index in range(fingers)]
+
+    # source and drain columns
+    licon_y = cut_positions(y0 + 0.06, y1 - 0.06, LICON, LICON_SPACE)
+    li_y0, li_y1 = licon_y[0] - LICON / 2 - 0.08, licon_y[-1] + LICON / 2 + 0.08
+    mcon_y0, mcon_y1 = y0 + 0.04, y1 - 0.04
+    mcon_y = cut_positions(mcon_y0, mcon_y1, 0.17, 0.19)
+    strip_y0, strip_y1 = mcon_y[0] - 0.085 - 0.06, mcon_y[-1] + 0.085 + 0.06
+    for centre in columns:
+        for cy in licon_y:
+            rect(cell, "licon", centre - 0.085, cy - 0.085, centre + 0.085, cy + 0.085)
+        rect(cell, "li", centre - 0.085, li_y0, centre + 0.085, li_y1)
+        for cy in mcon_y:
+            rect(cell, "mcon", centre - 0.085, cy - 0.085, centre + 0.085, cy + 0.085)
+        rect(cell, "met1", centre - 0.13, strip_y0, centre + 0.13, strip_y1)
+
+    # gates and their heads
+    ends = {"top": [1], "bottom": [-1], "both": [1, -1]}[gates]
+    head_width = max(l, LICON + 2 * 0.05)
+    if not join and fingers > 1 and pitch - head_width < POLY_SPACE:
+        raise ValueError(f"gate heads of l={l} are too close for separate contacts")
+    heads = {}
+    poly_y0 = y0 - ENDCAP
+    poly_y1 = y1 + ENDCAP
+    for side in ends:
+        base = y1 + rules["head_gap"] if side > 0 else y0 - rules["head_gap"] - HEAD
+        poly_y1 = max(poly_y1, base + HEAD) if side > 0 else poly_y1
+        poly_y0 = min(poly_y0, base) if side < 0 else poly_y0
+        licon_cy = base + HEAD / 2
+        li_y = (licon_cy - 0.085, licon_cy + 0.085)
+        if join:
+            bar_x0 = min(gate_x[0] - l / 2, gate_x[0] - 0.085 - 0.05)
+            bar_x1 = max(gate_x[-1] + l / 2, gate_x[-1] + 0.085 + 0.05)
+            rect(cell, "poly", bar_x0, base, bar_x1, base + HEAD)
+            for gx in gate_x:
+                rect(cell, "licon", gx - 0.085, li_y[0], gx + 0.085, li_y[1])
+            rect(cell, "li", gate_x[0] - 0.085 - 0.08, li_y[0], gate_x[-1] + 0.085 + 0.08, li_y[1])
+            npc_x = (bar_x0 - 0.1, bar_x1 + 0.1)
+            if gate_metal:
+                for gx in gate_x:
+                    rect(cell, "mcon", gx - 0.085, li_y[0], gx + 0.085, li_y[1])
+                rect(cell, "met1", gate_x[0] - 0.085 - 0.06, li_y[0] - 0.03,
+                     gate_x[-1] + 0.085 + 0.06, li_y[1] + 0.03)
+                heads[("top" if side > 0 else "bottom")] = (li_y[0] - 0.03, li_y[1] + 0.03)
+            else:
+                heads[("top" if side > 0 else "bottom")] = li_y
+        else:
+            for gx in gate_x:
+                rect(cell, "poly", gx - head_width / 2, base, gx + head_width / 2, base + HEAD)
+                inner = head_width / 2 - 0.05
+                for cx in cut_positions(gx - inner, gx + inner, LICON, LICON_SPACE):
+                    rect(cell, "licon", cx - 0.085, li_y[0], cx + 0.085, li_y[1])
+                rect(cell, "li", gx - head_width / 2 - 0.03, li_y[0], gx + head_width / 2 + 0.03, li_y[1])
+            npc_x = (gate_x[0] - head_width / 2 - 0.1, gate_x[-1] + head_width / 2 + 0.1)
+            heads[("top" if side > 0 else "bottom")] = li_y
+        npc_y = (li_y[0] - 0.1, li_y[1] + 0.1)
+        rect(cell, "npc", npc_x[0], npc_y[0], npc_x[1], npc_y[1])
+    for gx in gate_x:
+        rect(cell, "poly", gx - l / 2, poly_y0, gx + l / 2, poly_y1)
+
+    # implants, threshold marker and well
+    box = [x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125]
+    rect(cell, rules["implant"], *box)
+    if rules["vt"]:
+        rect(cell, rules["vt"], x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    if rules["well"]:
+        box = [x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18]
+        rect(cell, rules["well"], *box)
+    box = [min(box[0], x0 - 0.18), min(box[1], poly_y0 - 0.1), max(box[2], x1 + 0.18), max(box[3], poly_y1 + 0.1)]
+    return Row(columns=[snap(c) for c in columns], gates=[snap(g) for g in gate_x], diff=(x0, y0, x1, y1),
+               strips=(snap(strip_y0), snap(strip_y1)), heads=heads, box=tuple(snap(v) for v in box))
+
+
+def tap_ring(cell, kind, x0, y0, x1, y1, width=0.34, metal=True):
+    """A p+ ("p") or n+ ("n") tap ring with licon, li, mcon and met1; x0..y1 is its outer edge.
+
+    An n+ ring gets an n-well around it; a wider well (a deep n-well guard) is
+    the caller's.
+    """
+    implant = "psdm" if kind == "p" else "nsdm"
+    ring(cell, "tap", x0, y0, x1, y1, width)
+    ring(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125, width + 0.25)
+    if kind == "n":
+        margin = max(0.18, (0.84 - width) / 2)
+        ring(cell, "nwell", x0 - margin, y0 - margin, x1 + margin, y1 + margin, width + 2 * margin)
+    half = width / 2
+    li_half = min(half, 0.17)
+    met_half = max(li_half, 0.145)
+    corner = width + 0.12
+    sides = [
+        ("h", y0 + half, x0 + corner, x1 - corner),
+        ("h", y1 - half, x0 + corner, x1 - corner),
+        ("v", x0 + half, y0 + corner, y1 - corner),
+        ("v", x1 - half, y0 + corner, y1 - corner),
+    ]
+    for direction, centre, start, stop in sides:
+        for cut, size, space in (("licon", 0.17, 0.17), ("mcon", 0.17, 0.19)):
+            if cut == "mcon" and not metal:
+                continue
+            for position in cut_positions(start, stop, size, space):
+                if direction == "h":
+                    rect(cell, cut, position - 0.085, centre - 0.085, position + 0.085, centre + 0.085)
+                else:
+                    rect(cell, cut, centre - 0.085, position - 0.085, centre + 0.085, position + 0.085)
+    inset = half - li_half
+    ring(cell, "li", x0 + inset, y0 + inset, x1 - inset, y1 - inset, 2 * li_half)
+    if metal:
+        inset = half - met_half
+        ring(cell, "met1", x0 + inset, y0 + inset, x1 - inset, y1 - inset, 2 * met_half)
+    return (x0, y0, x1, y1)
+
+
+def mim_cap(cell, x, y, w, l):
+    """sky130_fd_pr__cap_mim_m3_1 of w by l with its lower left capm corner at x, y.
+
+    Returns the met3 bottom plate and the met4 top plate.
+    """
+    rect(cell, "capm", x, y, x + w, y + l)
+    bottom = rect(cell, "met3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 0.14)
+    cut_array(cell, "via3", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+    top = rect(cell, "met4", x + 0.135, y + 0.135, x + w - 0.135, y + l - 0.135)
+    return bottom, top
+
+
+def resistor(cell, x, y, w, l, vertical=True):
+    """A straight res_high_po segment of body w by l, heads included, from x, y.
+
+    The segment runs up (or right) from x, y, which is the centre of its lower
+    (or left) end. Returns the li and met1 pads of both heads as (first, second).
+    """
+    slot = 2.0  # the deck takes only 0.19 by 2.0 licons on resistor poly
+    head = 0.08 + slot + 0.08
+    total = head + l + head
+
+    def box(along0, along1, across):
+        if vertical:
+            return (x - across, y + along0, x + across, y + along1)
+        return (x + along0, y - across, x + along1, y + across)
+
+    rect(cell, "poly", *box(0, total, w / 2))
+    rect(cell, "poly_res", *box(head, head + l, w / 2))
+    rect(cell, "rpm", *box(-0.2, total + 0.2, max(w / 2 + 0.2, 0.635)))
+    rect(cell, "psdm", *box(-0.11, total + 0.11, w / 2 + 0.11))
+    rect(cell, "npc", *box(-0.095, total + 0.095, w / 2 + 0.095))
+    pads = []
+    for start in (0.08, head + l + 0.08):
+        rect(cell, "licon", *box(start, start + slot, 0.095))
+        li = rect(cell, "li", *box(start - 0.08, start + slot + 0.08, 0.095))
+        cut_array(cell, "mcon", *box(start + 0.06, start + slot - 0.06, 0.085))
+        met1 = rect(cell, "met1", *box(start - 0.03, start + slot + 0.03, 0.145))
+        pads.append({"li": li, "met1": met1})
+    return tuple(pads)

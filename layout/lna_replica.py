@@ -1,0 +1,101 @@
+# Weilna replica layout
+
+import pathlib
+import sys
+
+import gdstk
+
+import draw
+
+NAME = "lna_replica"
+W, L = 4.0, 0.15
+TAP = 0.34
+
+
+def gate_ties(cell, row, reach=0.45):
+    """Join the top and bottom gate bars with met1 at both row ends."""
+    top, bottom = row.heads["top"], row.heads["bottom"]
+    left = row.diff[0] - reach
+    right = row.diff[2] + reach
+    for y0, y1 in (top, bottom):
+        draw.rect(cell, "met1", left, y0, right, y1)
+    draw.rect(cell, "met1", left, bottom[0], left + 0.28, top[1])
+    draw.rect(cell, "met1", right - 0.28, bottom[0], right, top[1])
+
+
+def strap(cell, row, columns, y0, y1, x0=None, x1=None):
+    """Join the given columns with a met2 band from y0 to y1."""
+    for index in columns:
+        x = row.columns[index]
+        draw.cut_array(cell, "via1", x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
+    left = row.columns[columns[0]] - 0.13 if x0 is None else x0
+    right = row.columns[columns[-1]] + 0.13 if x1 is None else x1
+    return draw.rect(cell, "met2", left, y0, right, y1)
+
+
+def main():
+    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(NAME)
+
+    # M1/8 in its own p-well: even columns source (vss), odd drain (n1)
+    m1 = draw.finger_row(cell, "nfet_01v8", 9, W, L, x=0.0, y=0.0, gates="both")
+    gate_ties(cell, m1)
+
+    # body ring, n-well guard and deep n-well around M1
+    body = (-1.34, -1.44, m1.diff[2] + 1.34, W + 1.44)
+    draw.tap_ring(cell, "p", *body, width=TAP)
+    well_inner = (body[0] - 0.4, body[1] - 0.4, body[2] + 0.4, body[3] + 0.4)
+    deep = (well_inner[0] - 1.03, well_inner[1] - 1.03, well_inner[2] + 1.03, well_inner[3] + 1.03)
+    draw.rect(cell, "dnwell", *deep)
+    well = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
+    draw.ring(cell, "nwell", *well, 1.43)
+    guard = (well[0] + 0.545, well[1] + 0.545, well[2] - 0.545, well[3] - 0.545)
+    draw.tap_ring(cell, "n", *guard, width=TAP)
+
+    # M2/8 outside the deep n-well: even columns source (n1), odd drain
+    m2_x = well[2] + 2.5
+    m2 = draw.finger_row(cell, "nfet_01v8_lvt", 6, W, L, x=m2_x, y=0.0, gates="both")
+    gate_ties(cell, m2)
+
+    # substrate ring on vss
+    sub = (well[0] - 1.0, well[1] - 1.0, m2.diff[2] + 1.6, well[3] + 1.0)
+    draw.tap_ring(cell, "p", *sub, width=TAP)
+
+    # straps: vss and drain low, n1 high
+    low, high = (0.3, 1.5), (2.5, 3.7)
+    even_m1 = list(range(0, 10, 2))
+    odd_m1 = list(range(1, 10, 2))
+    strap(cell, m1, even_m1, *low, x0=sub[0])
+    draw.cut_array(cell, "via1", sub[0] + 0.095, low[0] + 0.085, sub[0] + TAP - 0.095, low[1] - 0.085)
+    strap(cell, m1, odd_m1, *high, x1=m2.columns[-1] + 0.13)
+    strap(cell, m2, list(range(0, 7, 2)), *high)
+    strap(cell, m2, list(range(1, 7, 2)), *low, x1=sub[2] + 0.6)
+
+    # gate ports out over the rings on met2
+    ports = {}
+    for name, row in (("vgb", m1), ("vcas", m2)):
+        x = (row.columns[0] + row.columns[-1]) / 2
+        y0, y1 = row.heads["top"]
+        draw.rect(cell, "met1", x - 0.4, y0, x + 0.4, y1 + 0.3)
+        draw.cut_array(cell, "via1", x - 0.3, y0 + 0.1, x + 0.3, y1 + 0.2)
+        ports[name] = draw.rect(cell, "met2", x - 0.4, y0 + 0.015, x + 0.4, sub[3] + 0.6)
+
+    # labels
+    top_y = sub[3] + 0.6
+    for name in ("vgb", "vcas"):
+        x0, _, x1, _ = ports[name]
+        draw.label(cell, name, "met2", x0, top_y - 0.5, x1, top_y)
+    draw.label(cell, "drain", "met2", sub[2] + 0.1, low[0], sub[2] + 0.6, low[1])
+    draw.label(cell, "vss", "met1", sub[0], sub[1], sub[2], sub[1] + TAP)
+    draw.label(cell, "vdd", "met1", guard[0], guard[1], guard[2], guard[1] + TAP)
+    draw.label(cell, "body", "met1", body[0], body[1], body[2], body[1] + TAP)
+
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{NAME}.gds"
+    print(f"{NAME}: writing {path}")
+    library.write_gds(path)
+
+
+if __name__ == "__main__":
+    main()
