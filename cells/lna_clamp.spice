@@ -2,11 +2,19 @@
 
 .subckt lna_clamp body pbias vdd vss
 
-* Set the threshold from one pbias unit
-* one unit: 2.48 to 2.65 uA over the corners
-xref vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* about 129 kohm: V_T is 0.332 V typical, 0.261 V at ss -40 C res low, 0.393 V at ff 27 C res high
-xres vt vss vss sky130_fd_pr__res_high_po w=0.35 l=129
+* Set the threshold from four pbias units
+* With one unit, its own Vth draw made 6.8% of V_T in a sigma of 8.3% at ss_cold_rlow, and four
+* units bring the sigma to 5.9%. The rest is the pbias diode's draw, which every copy shares.
+* One longer unit of the same area carried 16% less current than the diode, so the units keep L 1.
+* fingers ref 4: vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+* (typed out by cells/fingers.py)
+xref_1 vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xref_2 vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xref_3 vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xref_4 vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 33 kohm: V_T is 0.339 V typical, 0.267 V at ss -40 C res low, 0.402 V at ff 27 C res high
+* drawn as two 16.125 um segments, whose second head adds about 3% (0.349 V typical)
+xres vt vss vss sky130_fd_pr__res_high_po w=0.35 l=32.25
 
 * Bias the input pair
 * three units, 7.5 uA typical; 6.4 uA at ss_cold, where 0.16 V is left across them at the knee

@@ -137,9 +137,10 @@ xm2_48 tank vcas n1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 as=1.16 ad=1
 xcdc vg lg sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
 * capacitive tap to the 50 ohm port
-* C1 295 fF and C2 630 fF: the tap that gave the most S21 at tt, ss_hot and ff_hot together
-xc1 tank rf_out sky130_fd_pr__cap_mim_m3_1 w=12.14 l=12.14
-xc2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=17.75 l=17.75
+* C1 325 fF and C2 450 fF give the most S21 at ss_hot and ff_hot together on the extracted core,
+* whose shared drain columns put less junction capacitance on the tank than the one-finger estimate
+xc1 tank rf_out sky130_fd_pr__cap_mim_m3_1 w=12.75 l=12.75
+xc2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * cascode gate decoupling
 * 6 pF: 11 ohm at 2.44 GHz; with 2 pF vcas swung a seventh of the cascode node

@@ -19,11 +19,20 @@ xlna rf_in rf_out mix_out iref vdd vss body body v_rep v_rep body body weilna_pr
 
 * coils, Q 10 at 2.44 GHz, off the drawn blocks
 lg rf_in lg_q 9.9n
-rlg lg_q lg 15.18
-ls src ls_q 0.78n
+rlg lg_q lg_r 15.18
+ls src_r ls_q 0.78n
 rls ls_q vss 1.196
 ld vdd ld_q 8.0n
-rld ld_q mix_out 12.26
+rld ld_q tank_r 12.26
+
+* Resistance of the drawn core that its capacitance-only extraction leaves out
+* gate: 72 fingers of about 217 ohm in parallel, each poly finger fed from both ends
+* through one contact (3.0 ohm), and the met1 and met4 strap from the vg pin (0.6 ohm)
+rgate_estimate lg_r lg 3.6
+* source: the met2 bands, the met3 bus to the src pin and the diffusion contacts
+rsource_estimate src src_r 0.8
+* tank: the met2 bands and the met3 bus from the M2 drains to the tank pin
+rtank_estimate tank_r mix_out 0.5
 
 * blocks
 xcore lg vg src mix_out rf_out core_body vcas vdd vss lna_core
@@ -33,11 +42,7 @@ xbias iref vgb vg vcas pbias v_set i_rep v_rep vdd vss lna_bias
 xclamp clamp_body pbias vdd vss lna_clamp
 
 * estimated wire loads
-xwcore lg vg src mix_out rf_out body vcas vdd vss wire_core
-xwreplica vgb body vcas i_rep vdd vss wire_replica
-xwota v_set v_rep body pbias vss wire_ota
 xwbias iref vgb vg vcas pbias v_set i_rep v_rep vss wire_bias
-xwclamp body pbias vss wire_clamp
 
 .ends weilna_probed
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots of the Weilna sign-off run"""
 
+import json
 import sys
 from pathlib import Path
 
@@ -15,10 +16,20 @@ from weilna import sparams, wrdata  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "weilna" / "spec"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-NOTE = "schematic, signoff run signoff/weilna.toml"
+SCHEMATIC_NOTE = ": simulated from the SPICE netlist, with no layout extracted"
 
 
-def s_parameters(out):
+def source_note():
+    """Which blocks the run simulated as schematics, from its report."""
+    report = json.loads((RUN.parent / "report.json").read_text())
+    notes = report["checks"]["spec"]["notes"]
+    schematic = sorted({name.strip() for note in notes if note.endswith(SCHEMATIC_NOTE)
+                        for name in note[:-len(SCHEMATIC_NOTE)].split(",")})
+    blocks = f"schematic {', '.join(schematic)}, the rest extracted" if schematic else "every block extracted"
+    return f"{blocks}; signoff run signoff/weilna.toml"
+
+
+def s_parameters(out, note):
     figure, (gain, match) = plt.subplots(1, 2, figsize=(9, 3.4))
     for corner in CORNERS:
         network = sparams.load(RUN / "sp" / corner / "sp.s2p")
@@ -31,13 +42,13 @@ def s_parameters(out):
         axis.set_title(title)
         axis.grid(True, linewidth=0.3)
     gain.legend(fontsize=7)
-    figure.suptitle(f"S-parameters at the five corners ({NOTE})", fontsize=9)
+    figure.suptitle(f"S-parameters at the five corners ({note})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "s_parameters.png", dpi=90)
     print(f"plots: wrote {(out / 's_parameters.png').relative_to(ROOT)}")
 
 
-def startup(out):
+def startup(out, note):
     figure, (current, bias) = plt.subplots(1, 2, figsize=(9, 3.4))
     for run in ("reference", "late", "fast", "missing"):
         data = wrdata.read(RUN / "startup" / "tt" / f"startup_{run}.txt", ["time", "core", "vbs"])
@@ -51,7 +62,7 @@ def startup(out):
         axis.grid(True, linewidth=0.3)
     current.set_ylim(-50, 1500)
     bias.legend(fontsize=7)
-    figure.suptitle(f"Power-on at tt, four orders ({NOTE})", fontsize=9)
+    figure.suptitle(f"Power-on at tt, four orders ({note})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "startup_tt.png", dpi=90)
     print(f"plots: wrote {(out / 'startup_tt.png').relative_to(ROOT)}")
@@ -60,8 +71,10 @@ def startup(out):
 def main():
     out = ROOT / "doc"
     out.mkdir(exist_ok=True)
-    s_parameters(out)
-    startup(out)
+    note = source_note()
+    print(f"plots: {note}")
+    s_parameters(out, note)
+    startup(out, note)
     return 0
 
 
