@@ -1,6 +1,8 @@
 # Weilna drawing helpers
 
 import math
+import pathlib
+import sys
 from dataclasses import dataclass, field
 
 import gdstk
@@ -325,3 +327,40 @@ def resistor(cell, x, y, w, l, vertical=True):
         met1 = rect(cell, "met1", *box(start - 0.03, start + slot + 0.03, 0.145))
         pads.append({"li": li, "met1": met1})
     return tuple(pads)
+
+
+def strap(cell, row, columns, y0, y1, x0=None, x1=None):
+    """Join the given columns of a row with a met2 band from y0 to y1."""
+    for index in columns:
+        x = row.columns[index]
+        cut_array(cell, "via1", x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
+    left = min(row.columns[index] for index in columns) - 0.13 if x0 is None else x0
+    right = max(row.columns[index] for index in columns) + 0.13 if x1 is None else x1
+    return rect(cell, "met2", left, y0, right, y1)
+
+
+def start(name):
+    """A library holding one top cell of the given name."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    return library, library.new_cell(name)
+
+
+def write(library, name):
+    """Write the library to the folder given on the command line."""
+    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{name}.gds"
+    print(f"{name}: writing {path}")
+    library.write_gds(path)
+
+
+def deep_well(cell, body, gap, width=0.34, metal=True):
+    """Deep n-well around a body ring, with its n-well ring and n+ guard; returns the n-well's outline."""
+    inner = (body[0] - gap, body[1] - gap, body[2] + gap, body[3] + gap)
+    deep = (inner[0] - 1.03, inner[1] - 1.03, inner[2] + 1.03, inner[3] + 1.03)
+    rect(cell, "dnwell", *deep)
+    well = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
+    ring(cell, "nwell", *well, 1.43)
+    guard = (well[0] + 0.545, well[1] + 0.545, well[2] - 0.545, well[3] - 0.545)
+    tap_ring(cell, "n", *guard, width=width, metal=metal)
+    return well, guard

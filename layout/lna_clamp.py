@@ -1,10 +1,5 @@
 # Weilna body clamp layout
 
-import pathlib
-import sys
-
-import gdstk
-
 import draw
 
 NAME = "lna_clamp"
@@ -34,15 +29,6 @@ def gates(pattern, kind):
     return [finger for unit, name in enumerate(pattern) if name == kind for finger in (2 * unit, 2 * unit + 1)]
 
 
-def strap(cell, row, columns, y0, y1, x0=None, x1=None):
-    """Join the given columns with a met2 band from y0 to y1."""
-    for index in columns:
-        x = row.columns[index]
-        draw.cut_array(cell, "via1", x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
-    left = min(row.columns[index] for index in columns) - 0.13 if x0 is None else x0
-    right = max(row.columns[index] for index in columns) + 0.13 if x1 is None else x1
-    return draw.rect(cell, "met2", left, y0, right, y1)
-
 
 def extend(cell, row, index, y):
     """Run a column's met1 strip on to y."""
@@ -68,9 +54,7 @@ def riser(cell, x, y_from, y_to, bottom_from, bottom_to):
 
 
 def main():
-    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = library.new_cell(NAME)
+    library, cell = draw.start(NAME)
 
     # diode and mirror, one gate bar on the diode drains
     mirror_row = draw.finger_row(cell, "nfet_01v8_lvt", 2 * len(MIRROR), 1.0, 1.0, x=0.0, y=0.0, gates="top")
@@ -128,7 +112,7 @@ def main():
     # body: sink drains and the pair's body gates
     body_band = (sink.diff[1] + 1.5, sink.diff[1] + 3.5)
     body_drains = list(range(1, SINK_FINGERS, 2))
-    strap(cell, sink, body_drains, *body_band)
+    draw.strap(cell, sink, body_drains, *body_band)
     body_bar = head_bar(cell, pair, gates(PAIR, "B"), "top")
     body_x = sink.columns[5]
     draw.via_stack(cell, body_x - 0.1, body_bar[1] + 0.03, body_x + 0.1, body_bar[3] - 0.03, "met1", "met2")
@@ -156,14 +140,14 @@ def main():
     mirror_band = (pair_y + 2.0, pair_y + 4.0)
     sense_band = (pair_y + 5.0, pair_y + 7.0)
     tail_units = drains(UNITS, "T")
-    strap(cell, pair, list(range(0, 2 * len(PAIR) + 1, 2)), *tail_band, x1=units.columns[tail_units[-1]] + 0.13)
-    strap(cell, units, tail_units, *tail_band)
-    strap(cell, pair, drains(PAIR, "B"), *mirror_band)
-    strap(cell, pair, drains(PAIR, "T"), *sense_band)
+    draw.strap(cell, pair, list(range(0, 2 * len(PAIR) + 1, 2)), *tail_band, x1=units.columns[tail_units[-1]] + 0.13)
+    draw.strap(cell, units, tail_units, *tail_band)
+    draw.strap(cell, pair, drains(PAIR, "B"), *mirror_band)
+    draw.strap(cell, pair, drains(PAIR, "T"), *sense_band)
 
     # unit sources to vdd on the right ring
     vdd_band = (pair_y + 1.35, pair_y + 2.05)
-    strap(cell, units, unit_sources, *vdd_band, x1=well[2])
+    draw.strap(cell, units, unit_sources, *vdd_band, x1=well[2])
     draw.cut_array(cell, "via1", well[2] - TAP + 0.095, vdd_band[0] + 0.085, well[2] - 0.095, vdd_band[1] - 0.085)
 
     # dummies: every terminal on one met1 plate up to the top of the ring
@@ -177,7 +161,7 @@ def main():
 
     # sense: sink gates, pair's threshold-side drains and the mirror drains
     sense_x = pair_x + 4.0
-    strap(cell, mirror_row, drains(MIRROR, "M"), 0.25, 0.75)
+    draw.strap(cell, mirror_row, drains(MIRROR, "M"), 0.25, 0.75)
     draw.rect(cell, "met1", sense_x - 0.2, sink_bar[0] - 0.5, sense_x + 0.2, sink_bar[1])
     riser(cell, sense_x, sink_bar[0] - 0.3, 0.5, "met1", "met2")
     middle = sum(sense_band) / 2
@@ -203,10 +187,7 @@ def main():
     draw.label(cell, "vdd", "met1", well[0], well[3] - TAP, well[2], well[3])
     draw.label(cell, "vss", "met1", substrate[0], substrate[1], substrate[2], substrate[1] + TAP)
 
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{NAME}.gds"
-    print(f"{NAME}: writing {path}")
-    library.write_gds(path)
+    draw.write(library, NAME)
 
 
 if __name__ == "__main__":

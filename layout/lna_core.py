@@ -1,10 +1,5 @@
 # Weilna cascode core layout
 
-import pathlib
-import sys
-
-import gdstk
-
 import draw
 
 NAME = "lna_core"
@@ -27,17 +22,6 @@ LOW = (0.45, 1.45)
 HIGH = (2.55, 3.55)
 
 
-def band(cell, row, columns, y, span, x0=None, x1=None):
-    """Join the given columns with a met2 band over the row."""
-    y0, y1 = y + span[0], y + span[1]
-    for index in columns:
-        x = row.columns[index]
-        draw.cut_array(cell, "via1", x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
-    left = row.columns[columns[0]] - 0.13 if x0 is None else x0
-    right = row.columns[columns[-1]] + 0.13 if x1 is None else x1
-    return draw.rect(cell, "met2", left, y0, right, y1)
-
-
 def via2_onto(cell, x0, y0, x1, y1):
     """Via2 array from a met2 band onto a met3 bus over the box."""
     draw.cut_array(cell, "via2", x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085)
@@ -56,9 +40,7 @@ def gate_strips(cell, rows, x0, x1, outer=0.25):
 
 
 def main():
-    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = library.new_cell(NAME)
+    library, cell = draw.start(NAME)
 
     # draw M1 rows, even columns source (src) and odd drain (n1)
     m1_length = M1_FINGERS * (draw.SD + L) + draw.SD
@@ -73,13 +55,7 @@ def main():
     # The rings stay on li so that the met1 gate strips can cross them.
     body = (m1_x0 - 0.3 - TAP, rows_y0 - 0.45 - TAP, m1_x1 + 0.3 + TAP, rows_y1 + 0.45 + TAP)
     draw.tap_ring(cell, "p", *body, width=TAP, metal=False)
-    well_inner = (body[0] - 0.2, body[1] - 0.2, body[2] + 0.2, body[3] + 0.2)
-    deep = (well_inner[0] - 1.03, well_inner[1] - 1.03, well_inner[2] + 1.03, well_inner[3] + 1.03)
-    draw.rect(cell, "dnwell", *deep)
-    well = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
-    draw.ring(cell, "nwell", *well, 1.43)
-    guard = (well[0] + 0.545, well[1] + 0.545, well[2] - 0.545, well[3] - 0.545)
-    draw.tap_ring(cell, "n", *guard, width=TAP, metal=False)
+    well, guard = draw.deep_well(cell, body, 0.2, width=TAP, metal=False)
 
     # draw M2 rows outside the deep n-well, even columns source (n1) and odd drain (tank)
     m2_ring_x0 = well[2] + 0.15
@@ -114,12 +90,12 @@ def main():
     draw.rect(cell, "met3", *tank_bus)
     for m1, m2 in zip(m1_rows, m2_rows):
         y = m1.diff[1]
-        source = band(cell, m1, even_m1, y, LOW, x0=src_bus[0])
+        source = draw.strap(cell, m1, even_m1, y + LOW[0], y + LOW[1], x0=src_bus[0])
         via2_onto(cell, src_bus[0], source[1], src_bus[2], source[3])
-        cascode = band(cell, m1, odd_m1, y, HIGH, x1=m2.columns[-1] + 0.13)
+        cascode = draw.strap(cell, m1, odd_m1, y + HIGH[0], y + HIGH[1], x1=m2.columns[-1] + 0.13)
         via2_onto(cell, n1_tie[0], cascode[1], n1_tie[2], cascode[3])
-        band(cell, m2, even_m2, y, HIGH)
-        drain = band(cell, m2, odd_m2, y, LOW, x1=tank_bus[2])
+        draw.strap(cell, m2, even_m2, y + HIGH[0], y + HIGH[1])
+        drain = draw.strap(cell, m2, odd_m2, y + LOW[0], y + LOW[1], x1=tank_bus[2])
         via2_onto(cell, tank_bus[0], drain[1], tank_bus[2], drain[3])
 
     centre_y = (rows_y0 + rows_y1) / 2
@@ -192,10 +168,7 @@ def main():
     draw.label(cell, "vdd", "met1", *vdd_pad["met1"])
     draw.label(cell, "vss", "met1", sub[0], sub[1], sub[2], sub[1] + TAP)
 
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{NAME}.gds"
-    print(f"{NAME}: writing {path}")
-    library.write_gds(path)
+    draw.write(library, NAME)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,5 @@
 # Weilna body-loop OTA layout
 
-import pathlib
-import sys
-
-import gdstk
-
 import draw
 
 NAME = "lna_ota"
@@ -21,15 +16,6 @@ def bands(y):
     """Three met2 bands over a 4 um row, bottom to top."""
     return (y + 0.25, y + 1.15), (y + 1.55, y + 2.45), (y + 2.85, y + 3.75)
 
-
-def strap(cell, row, columns, y0, y1, x0=None, x1=None):
-    """Join the given columns with a met2 band from y0 to y1."""
-    for index in columns:
-        x = row.columns[index]
-        draw.cut_array(cell, "via1", x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
-    left = min(row.columns[index] for index in columns) - 0.13 if x0 is None else x0
-    right = max(row.columns[index] for index in columns) + 0.13 if x1 is None else x1
-    return draw.rect(cell, "met2", left, y0, right, y1)
 
 
 def head_metal(cell, row, index, side, length):
@@ -59,9 +45,7 @@ def well_ring(cell, row, kind="n"):
 
 
 def main():
-    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = library.new_cell(NAME)
+    library, cell = draw.start(NAME)
 
     # mirror, 16 fingers on one gate bar
     mirror = draw.finger_row(cell, "nfet_01v8_lvt", 16, 4.0, 2.0, x=0.0, y=0.0, gates="both")
@@ -91,10 +75,10 @@ def main():
     draw.tap_ring(cell, "p", *sub, width=TAP)
 
     # mirror straps: diode drains low, vss middle, output high
-    strap(cell, mirror, diode_cols, *m_low)
-    strap(cell, mirror, list(range(0, 17, 2)), *m_mid, x0=sub[0])
+    draw.strap(cell, mirror, diode_cols, *m_low)
+    draw.strap(cell, mirror, list(range(0, 17, 2)), *m_mid, x0=sub[0])
     draw.cut_array(cell, "via1", sub[0] + 0.095, m_mid[0] + 0.085, sub[0] + TAP - 0.095, m_mid[1] - 0.085)
-    strap(cell, mirror, out_cols, *m_high)
+    draw.strap(cell, mirror, out_cols, *m_high)
 
     # diode: bottom gate bar to the low band
     x = mirror.gates[7]
@@ -104,11 +88,11 @@ def main():
     draw.rect(cell, "met2", x - 0.4, y0 - 0.3, x + 0.4, m_low[1])
 
     # pair straps: tail low, output middle, diode side high
-    strap(cell, pair, tail_cols, *p_low, x1=tail.columns[1] + 0.13)
+    draw.strap(cell, pair, tail_cols, *p_low, x1=tail.columns[1] + 0.13)
     draw.cut_array(cell, "via1", pair_ring[2] - TAP + 0.095, p_low[0] + 0.085,
                    pair_ring[2] - 0.095, p_low[1] - 0.085)
-    strap(cell, pair, b_drains, *p_mid)
-    strap(cell, pair, a_drains, *p_high)
+    draw.strap(cell, pair, b_drains, *p_mid)
+    draw.strap(cell, pair, a_drains, *p_high)
 
     # pair gates: inp on top, inn below, dummies to their outer columns
     inp = [index for index, kind in enumerate(PAIR) if kind == "A"]
@@ -136,8 +120,8 @@ def main():
     # tail straps: vdd on the outer columns to the ring
     t_low = (pair_y + 0.2, pair_y + 0.8)
     t_vdd = (pair_y + 1.35, pair_y + 1.85)
-    strap(cell, tail, [1], *t_low)
-    strap(cell, tail, [0, 2], *t_vdd, x1=tail_ring[2])
+    draw.strap(cell, tail, [1], *t_low)
+    draw.strap(cell, tail, [0, 2], *t_vdd, x1=tail_ring[2])
     draw.cut_array(cell, "via1", tail_ring[2] - TAP + 0.095, t_vdd[0] + 0.085, tail_ring[2] - 0.095, t_vdd[1] - 0.085)
 
     # labels
@@ -150,10 +134,7 @@ def main():
     draw.label(cell, "vdd", "met1", tail_ring[0], tail_ring[3] - TAP, tail_ring[2], tail_ring[3])
     draw.label(cell, "vss", "met1", sub[0], sub[1], sub[2], sub[1] + TAP)
 
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{NAME}.gds"
-    print(f"{NAME}: writing {path}")
-    library.write_gds(path)
+    draw.write(library, NAME)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,5 @@
 # Weilna replica layout
 
-import pathlib
-import sys
-
-import gdstk
-
 import draw
 
 NAME = "lna_replica"
@@ -23,20 +18,9 @@ def gate_ties(cell, row, reach=0.45):
     draw.rect(cell, "met1", right - 0.28, bottom[0], right, top[1])
 
 
-def strap(cell, row, columns, y0, y1, x0=None, x1=None):
-    """Join the given columns with a met2 band from y0 to y1."""
-    for index in columns:
-        x = row.columns[index]
-        draw.cut_array(cell, "via1", x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
-    left = row.columns[columns[0]] - 0.13 if x0 is None else x0
-    right = row.columns[columns[-1]] + 0.13 if x1 is None else x1
-    return draw.rect(cell, "met2", left, y0, right, y1)
-
 
 def main():
-    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = library.new_cell(NAME)
+    library, cell = draw.start(NAME)
 
     # M1/8 in its own p-well: even columns source (vss), odd drain (n1)
     m1 = draw.finger_row(cell, "nfet_01v8", 9, W, L, x=0.0, y=0.0, gates="both")
@@ -45,13 +29,7 @@ def main():
     # body ring, n-well guard and deep n-well around M1
     body = (-1.34, -1.44, m1.diff[2] + 1.34, W + 1.44)
     draw.tap_ring(cell, "p", *body, width=TAP)
-    well_inner = (body[0] - 0.4, body[1] - 0.4, body[2] + 0.4, body[3] + 0.4)
-    deep = (well_inner[0] - 1.03, well_inner[1] - 1.03, well_inner[2] + 1.03, well_inner[3] + 1.03)
-    draw.rect(cell, "dnwell", *deep)
-    well = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
-    draw.ring(cell, "nwell", *well, 1.43)
-    guard = (well[0] + 0.545, well[1] + 0.545, well[2] - 0.545, well[3] - 0.545)
-    draw.tap_ring(cell, "n", *guard, width=TAP)
+    well, guard = draw.deep_well(cell, body, 0.4, width=TAP)
 
     # M2/8 outside the deep n-well: even columns source (n1), odd drain
     m2_x = well[2] + 2.5
@@ -66,11 +44,11 @@ def main():
     low, high = (0.3, 1.5), (2.5, 3.7)
     even_m1 = list(range(0, 10, 2))
     odd_m1 = list(range(1, 10, 2))
-    strap(cell, m1, even_m1, *low, x0=sub[0])
+    draw.strap(cell, m1, even_m1, *low, x0=sub[0])
     draw.cut_array(cell, "via1", sub[0] + 0.095, low[0] + 0.085, sub[0] + TAP - 0.095, low[1] - 0.085)
-    strap(cell, m1, odd_m1, *high, x1=m2.columns[-1] + 0.13)
-    strap(cell, m2, list(range(0, 7, 2)), *high)
-    strap(cell, m2, list(range(1, 7, 2)), *low, x1=sub[2] + 0.6)
+    draw.strap(cell, m1, odd_m1, *high, x1=m2.columns[-1] + 0.13)
+    draw.strap(cell, m2, list(range(0, 7, 2)), *high)
+    draw.strap(cell, m2, list(range(1, 7, 2)), *low, x1=sub[2] + 0.6)
 
     # gate ports out over the rings on met2
     ports = {}
@@ -91,10 +69,7 @@ def main():
     draw.label(cell, "vdd", "met1", guard[0], guard[1], guard[2], guard[1] + TAP)
     draw.label(cell, "body", "met1", body[0], body[1], body[2], body[1] + TAP)
 
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{NAME}.gds"
-    print(f"{NAME}: writing {path}")
-    library.write_gds(path)
+    draw.write(library, NAME)
 
 
 if __name__ == "__main__":
