@@ -5,9 +5,10 @@ Weilna is a 2.4 GHz low-noise amplifier for SKY130. Its input device is an nfet_
 deep n-well p-well whose body is forward biased by a replica loop, so that the core current
 holds at about 680 uA over process, supply and temperature while the stack runs from 1.2 V.
 You connect the antenna to ``rf_in``, the mixer's gate to ``mix_out`` and, for measurement,
-a 50 ohm port to ``rf_out``. Every figure below comes from the schematic with estimated wire
-loads, run by ``signoff run signoff/weilna.toml`` unless another run is named. No figure
-comes from an extracted layout or from the model yet.
+a 50 ohm port to ``rf_out``. Every figure below comes from ``signoff run signoff/weilna.toml``
+unless another run is named, with the core, replica, OTA and clamp drawn and extracted
+(capacitance only) and the bias block as a schematic with estimated wire loads. No figure
+comes from the Verilog-A model yet.
 
 Ports
 -----
@@ -62,7 +63,7 @@ Performance
 
 Worst over the five locked corners and the four crossings (ss at -40 C and 85 C with
 resistors and capacitors low, ff at 85 C and 1.14 V, ff with resistors and capacitors high);
-the core current also over 20 mismatch samples at tt.
+the rows marked so also over 20 mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -73,81 +74,88 @@ the core current also over 20 mismatch samples at tt.
      - Worst
    * - S21, least over the band
      - at least 8 dB
-     - 11.08 dB
-     - 8.71 dB (ff, 85 C, 1.14 V)
+     - 11.23 dB
+     - 9.44 dB (ff, 85 C, 1.14 V)
    * - S11, greatest over the band
      - at most -8 dB
-     - -16.9 dB
-     - -13.7 dB (ss, 85 C, res low)
+     - -19.6 dB
+     - -15.4 dB (ff_cold)
    * - Noise figure at 2.44 GHz, source at 290 K
      - at most 5.5 dB
-     - 3.52 dB
-     - 4.72 dB (ss, 85 C, res low)
+     - 3.87 dB
+     - 5.01 dB (ss, 85 C, res low)
    * - Transducer gain, -40 dBm tone, transient
      - at least 8 dB
-     - 11.13 dB
-     - 9.02 dB (ff, 85 C, 1.14 V)
+     - 11.35 dB
+     - 9.60 dB (ff, 85 C, 1.14 V)
    * - Body-source bias, power-on to steady state
      - at most 0.45 V
-     - 0.332 V
-     - 0.393 V (ff, res high)
+     - 0.350 V
+     - 0.414 V (ff, res high)
    * - Total power, iref included
      - at most 1.1 mW
-     - 0.978 mW
+     - 1.025 mW
      - tt only
    * - Settling of the core current to 2%
      - at most 20 us
-     - 3.14 us
-     - 4.20 us (ss_cold)
+     - 3.40 us
+     - 4.41 us (ss_cold)
    * - Core current
      - within 20% of typical
-     - 681 uA
-     - 611 to 749 uA (mismatch), 658 to 735 uA (corners)
+     - 676 uA
+     - 574 to 727 uA (mismatch), 650 to 728 uA (corners)
    * - Body loop phase margin
      - at least 50 deg
-     - 90.3 deg
-     - 89.0 deg (ss_cold)
+     - 90.7 deg
+     - 89.5 deg (ss_cold)
    * - Clamp loop phase margin, clamp conducting
      - at least 50 deg
-     - 67.5 deg
-     - 64.1 deg (ss, 85 C, res low)
-   * - Settled body voltage (project row)
+     - 65.5 deg
+     - 63.3 deg (ss, 85 C, res low)
+   * - Settled body voltage (project row, also mismatch)
      - 0.08 to 0.22 V
-     - 0.168 V
-     - 0.145 to 0.212 V, 0.127 to 0.214 V (mismatch)
+     - 0.155 V
+     - 0.137 to 0.195 V, 0.090 to 0.211 V (mismatch)
    * - Cascode bias headroom (project row)
      - at least 0.15 V
      - 0.352 V
-     - 0.212 V (ss_cold)
+     - 0.213 V (ss_cold)
    * - Clamp knee above V_T (project row)
      - at most 20 mV
-     - 8.4 mV
-     - 14.2 mV (ss, -40 C, res low)
+     - 7.8 mV
+     - 15.5 mV (ss, -40 C, res low)
    * - Clamp current at 0.22 V body (project row)
      - at most 0.2 uA
      - 0.00001 uA
-     - 0.0011 uA (ff, 85 C, 1.14 V)
+     - 0.0009 uA (ff, 85 C, 1.14 V)
+   * - Clamp threshold, 20 samples at ss, -40 C, res low (project row)
+     - at least 0.22 V
+     -
+     - 0.242 V
    * - IIP3, from the model
      - at least -20 dBm
      - open
      - the model is not built
 
-The core current's sigma over the 20 samples is recorded in ``runs/core_current_mismatch.md``.
-M1's body-source junction current, printed by the startup bench, is 0.05 nA at tt and
-18.6 nA at ff_hot.
+The resistance that a capacitance-only extraction leaves out (M1's gate poly and contacts,
+the source strap to Ls and the tank strap) is reckoned from the drawn geometry and placed as
+resistors beside the coils in ``cells/weilna.spice``; the well junctions are extracted as
+capacitance. M1's body junction current, read at the core's body pin by the startup bench,
+is 0.01 nA at tt and 6.2 nA at ff, 85 C, 1.14 V.
 
 Curves
 ------
 
 .. figure:: s_parameters.png
 
-   S21 and S11 at the five locked corners (schematic, ``signoff run signoff/weilna.toml``).
+   S21 and S11 at the five locked corners (extracted blocks, ``signoff run signoff/weilna.toml``).
 
 .. figure:: startup_tt.png
 
-   Core current and body-source bias at tt for the four power-on orders (schematic, same run).
+   Core current and body-source bias at tt for the four power-on orders (extracted blocks,
+   same run).
    The reference run draws up to 2.3 mA for about 1 us while the cascode bias comes up,
-   and the body clamp holds the body near 0.33 V until the replica conducts.
+   and the body clamp holds the body near 0.35 V until the replica conducts.
 
 Linearity
 ---------
@@ -169,20 +177,65 @@ Bias and loop
      - Current at tt
      - Role
    * - core
-     - 681 uA
+     - 676 uA
      - input device (72 fingers of 4 um) and lvt cascode (48 fingers)
    * - replica
      - 85 uA
      - one-eighth copy on the shared body
    * - bias
-     - 35 uA
+     - 70 uA
      - reference current, PMOS shares, gate-bias diode, cascode bias, set and sense
    * - OTA
      - 5 uA
      - drives the body, compensated by the 6 pF body capacitor
    * - clamp
-     - 10 uA
-     - sinks from the body above V_T = 2.5 uA x 129 kohm (0.33 V at tt)
+     - 17.5 uA
+     - sinks from the body above V_T = 4 x 2.5 uA x 33 kohm (0.35 V at tt)
 
 The body loop crosses unity near 600 kHz with about 90 degrees of margin. The clamp loop,
-while it conducts, crosses near 8.6 MHz with 67 degrees at tt.
+while it conducts, has 65 degrees of margin at tt.
+
+Layout
+------
+
+The core, replica, OTA and clamp are drawn by the gdstk scripts in ``layout/`` (``make
+layout``). Each passes Magic's and the kit's KLayout DRC with no error and matches its
+schematic in LVS, in its own configuration ``signoff/CELL.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Floorplan
+   * - ``lna_core``
+     - 117 x 102 um
+     - M1 in four rows of 18 fingers in one deep n-well, gates contacted at both ends;
+       M2 in four rows beside it under lvtn; C_body and C_vcas above, C_dc at the gate,
+       C1 and C2 at the tank
+   * - ``lna_replica``
+     - 257 um2
+     - M1/8 and M2/8 with the core's finger, in a deep n-well of its own
+   * - ``lna_ota``
+     - 611 um2
+     - common-centroid pair with end dummies in a well on the tail, interdigitated mirror
+   * - ``lna_clamp``
+     - 772 um2
+     - interdigitated pair with dummies, V_T resistor in two segments with end dummies,
+       sink and mirror in one row
+
+.. figure:: layout_lna_core.png
+
+   The core (``make plots`` from ``build/gds/lna_core.gds``).
+
+.. figure:: layout_lna_replica.png
+
+   The replica.
+
+.. figure:: layout_lna_ota.png
+
+   The OTA.
+
+.. figure:: layout_lna_clamp.png
+
+   The clamp.

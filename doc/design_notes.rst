@@ -95,3 +95,56 @@ M1's fingers, fed by 13 units, with its cascode widened to keep M2's current den
 samples at tt the core current now lies between 617 and 746 uA (sigma 4.1%) and the body
 between 0.125 and 0.183 V (sigma 19 mV), all on the schematic. Total power at tt rose from
 0.978 to 1.035 mW.
+
+Clamp threshold spread at the slow, cold crossing
+-------------------------------------------------
+The clamp's threshold V_T came from one pbias unit in a 129 kohm res_high_po. Its sigma over
+20 block-level samples was 21 mV, enough to bring a sample below the 0.22 V top of the body
+loop's window at ss, -40 C, 1.14 V with resistors low, where V_T is lowest (0.261 V). Runs of
+200 seeds at that crossing split the spread into the unit's own draw (6.8% of V_T), the pbias
+diode's draw that every unit shares (4.8%) and the resistor (0.3%). V_T now comes from four
+units in 32.25 um of res_high_po (33 kohm), drawn as two segments. Over the 20 samples of
+row ``clamp_threshold_mismatch`` (signoff's seeds, ``signoff run signoff/weilna.toml``) the
+sigma fell from 20.7 mV to 13.0 mV on the schematic, and the least sample rose from 0.235 V
+to 0.245 V; on the extracted clamp the least sample is 0.242 V. With signoff's seeds no
+sample had been below 0.22 V before the change. The four units cost 7.5 uA of supply current.
+
+Drawing the core
+----------------
+The core was drawn with M1 as four rows of 18 fingers in one deep n-well and M2 as four rows
+of 12 beside it. The first extraction carried less drain capacitance on the tank than the
+schematic's junction estimate, so the resonance moved up and the tap was retuned once, on
+the extracted core over the five locked corners: C1 from 295 fF to 325 fF and C2 from
+630 fF to 450 fF. Figures from ``signoff sim`` of the sp and noise benches, before the
+resistance that the extraction leaves out was added:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - S21, S11, NF at tt (dB)
+     - S21, S11, NF at ff_hot (dB)
+   * - schematic with wire loads
+     - 11.08, -16.85, 3.52
+     - 8.80, -14.20, 4.39
+   * - extracted core, first tap
+     - 11.80, -15.28, 3.56
+     - 9.06, -13.23, 4.46
+   * - extracted core, retuned tap
+     - 11.83, -16.79, 3.53
+     - 10.18, -14.42, 4.39
+
+The gate, source and tank resistance that a capacitance-only extraction does not see was
+then reckoned from the drawn geometry and placed in the top netlist (3.6, 0.8 and 0.5 ohm).
+With it, ``signoff run signoff/weilna.toml`` on the four extracted blocks gives S21 of at
+least 9.44 dB (ff, 85 C, 1.14 V) and NF of at most 5.01 dB (ss, 85 C, 1.14 V, resistors
+low), against 8.85 dB and 4.70 dB on the schematic. The drawn core thus costs no S21 once
+retuned, and 0.31 dB of NF at the worst corner, almost all of it gate resistance.
+
+Capacitance counted beside each MIM
+-----------------------------------
+The extraction adds a met3 to met4 overlap capacitance of about 84 aF/um2 over every MIM
+capacitor, about 4% of each, because the kit's Magic rules see the top plate's met4 over the
+met3 bottom plate as well as the device itself (128 fF from lg to vg beside C_dc, 15 fF
+from the tank to rf_out beside C1). The tap was retuned on this extraction, so the figures
+include it and lean to the pessimistic side.

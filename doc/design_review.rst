@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design, and again later against the specification. The table
-keeps each fault that held, its severity, what was done, and the row, test or run that
-covers it. Rows named here are rows of ``signoff/weilna.toml`` or of the locked limits it
-includes. Every row is judged at the five corners on the schematic; no layout is drawn yet.
+The plan was reviewed before design, again against the specification, and twice more: after
+the first whole circuit, and before the layout and model were built. The table keeps each
+fault that held, its severity, what was done, and the row, test or run that covers it. Rows
+named here are rows of ``signoff/weilna.toml`` or of the locked limits it includes, judged at
+the five locked corners and four crossings with the core, replica, OTA and clamp extracted.
 
 First review
 ------------
@@ -89,8 +90,7 @@ Second review
      - margin risk
      - M1, its replica, the gate-bias diode and its copies are written as one-finger
        devices from the first schematic, typed out by ``cells/fingers.py``.
-     - ``body_window`` on the schematic; the extracted core is open (pending
-       ``layout_core``)
+     - ``body_window`` and ``body_window_mismatch`` on the extracted core and replica
    * - 2
      - A start with iref late or a fast supply edge can stay dead and still pass,
        because settling came from the reference run alone.

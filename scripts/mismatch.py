@@ -32,7 +32,7 @@ def main():
     out.parent.mkdir(exist_ok=True)
     lines = ["# Core current over the mismatch samples", "",
              f"Made by `python3 scripts/mismatch.py` from the startup runs of `signoff run signoff/weilna.toml`,",
-             f"schematic, tt, {len(rows)} samples with the tool's fixed seeds.", "",
+             f"core, replica, OTA and clamp extracted, bias schematic, tt, {len(rows)} samples with the tool's fixed seeds.", "",
              "| Sample | Core current (uA) | Body (V) |", "|---|---|---|"]
     lines += [f"| {sample} | {current:.1f} | {body:.3f} |" for sample, current, body in rows]
     lines += ["", f"Mean {mean:.1f} uA, sigma {sigma:.1f} uA ({100 * sigma / mean:.1f}%), "

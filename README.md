@@ -22,42 +22,47 @@ with a 10 uA reference current.
 
 ## Results
 
-From `signoff run signoff/weilna.toml` (its `spec/table.md`), on the schematic with estimated wire
-loads, at the five corners of the locked limits (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V,
--40 and 85 C), four crossings of the ranges that the configuration adds (ss at -40 and 85 C with
-resistors and capacitors low, ff at 85 C and 1.14 V, ff with resistors and capacitors high) and
-20 mismatch samples at tt. No layout is drawn yet, so no figure comes from an extracted layout,
-and the Verilog-A model is not built.
+From `signoff run signoff/weilna.toml` (its `spec/table.md`), with the core, replica, OTA and
+clamp drawn and extracted by Magic (capacitance only), the bias block as a schematic with
+estimated wire loads, and the gate, source and tank resistance that the extraction leaves out
+as estimated resistors in the top netlist. The corners are the five of the locked limits (tt;
+ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40 and 85 C) and four crossings that the
+configuration adds (ss at -40 and 85 C with resistors and capacitors low, ff at 85 C and
+1.14 V, ff with resistors and capacitors high); the mismatch rows use 20 samples. The
+Verilog-A model is not built, so its two rows are open.
 
 | Row | Limit | Typical | Worst | At |
 |---|---|---|---|---|
-| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.08 dB | 8.71 dB | ff, 85 C, 1.14 V |
-| S11, greatest over the band | at most -8 dB | -16.9 dB | -13.7 dB | ss, 85 C, res low |
-| Noise figure at 2.44 GHz | at most 5.5 dB | 3.52 dB | 4.72 dB | ss, 85 C, res low |
-| Body-source bias, power-on to steady state | at most 0.45 V | 0.332 V | 0.393 V | ff, res high |
-| Total power, iref included | at most 1.1 mW | 0.978 mW | | tt only |
-| Core current settling to 2% | at most 20 us | 3.14 us | 4.20 us | ss_cold |
-| Body loop phase margin | at least 50 deg | 90.3 deg | 89.0 deg | ss_cold |
-| Clamp loop phase margin | at least 50 deg | 67.5 deg | 64.1 deg | ss, 85 C, res low |
-| Core current | within 20% of typical | 681 uA | 611 to 749 uA | tt samples |
-| Tone gain, -40 dBm at 2.44 GHz, transient | at least 8 dB | 11.13 dB | 9.02 dB | ff, 85 C, 1.14 V |
+| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.23 dB | 9.44 dB | ff, 85 C, 1.14 V |
+| S11, greatest over the band | at most -8 dB | -19.6 dB | -15.4 dB | ff_cold |
+| Noise figure at 2.44 GHz | at most 5.5 dB | 3.87 dB | 5.01 dB | ss, 85 C, res low |
+| Body-source bias, power-on to steady state | at most 0.45 V | 0.350 V | 0.414 V | ff, res high |
+| Total power, iref included | at most 1.1 mW | 1.025 mW | | tt only |
+| Core current settling to 2% | at most 20 us | 3.40 us | 4.41 us | ss_cold |
+| Body loop phase margin | at least 50 deg | 90.7 deg | 89.5 deg | ss_cold |
+| Clamp loop phase margin | at least 50 deg | 65.5 deg | 63.3 deg | ss, 85 C, res low |
+| Core current | within 20% of typical | 676 uA | 574 to 727 uA | tt samples |
+| Tone gain, -40 dBm at 2.44 GHz, transient | at least 8 dB | 11.35 dB | 9.60 dB | ff, 85 C, 1.14 V |
 | IIP3 (model) | at least -20 dBm | open | | |
 | Model against transistors | at most 1 dB | open | | |
 
-The core current over the corners lies between 658 and 735 uA, and together with the mismatch
-samples it stays within 0.90 to 1.10 times its typical value. The datasheet in
-`doc/datasheet.rst` gives the ports, curves and the project's own rows.
+The core current over the corners lies between 650 and 728 uA, and together with the mismatch
+samples it stays within 0.85 to 1.08 times its typical value. Each drawn block also passes
+Magic's and the kit's KLayout DRC with no error, matches its schematic in LVS, and meets its
+own row in `signoff/CELL.toml`. The datasheet in `doc/datasheet.rst` gives the ports, curves,
+layouts and the project's own rows.
 
 ## Getting started
 
 Two commands set everything up and check it:
 
 ```
-make          # Python environment, gm/ID tables, typical-corner benches and their table
-make check    # pytest on the measurement code, then signoff run on every configuration in signoff/
+make          # Python environment, gm/ID tables, layouts, typical-corner benches and their table
+make check    # pytest, the layouts, signoff run on every configuration in signoff/, then the plots
 ```
 
-`make compression` records a single-tone compression sweep at tt and ff_cold in `runs/`.
+`make layout` writes the drawn blocks to `build/gds/`, and `make plots` redraws the datasheet's
+curves and layout pictures in `doc/` from the last sign-off run. `make compression` records a single-tone compression sweep at tt and ff_cold in `runs/`.
 
 ## Tools
 
@@ -66,17 +71,18 @@ make check    # pytest on the measurement code, then signoff run on every config
 | ngspice 45 | every bench and sweep |
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | Python 3 with venv | the measurement package `weilna` (numpy, scipy, scikit-rf, matplotlib, pytest from PyPI) |
-| GNU make, patch | the build and the planted fault |
-| SKY130 (`$PDK_ROOT/sky130A`) | device models; signoff supplies them to each deck |
+| GNU make, patch | the build and the planted faults |
+| gdstk (PyPI) | the layout scripts |
+| Magic, netgen, KLayout | DRC, extraction and LVS, run by signoff; KLayout's Python module (`$PYTHON_EXE`) draws the layout pictures |
+| SKY130 (`$PDK_ROOT/sky130A`) | device models and layout rules; signoff supplies them |
 
 Every package named in the specification is served, so none is replaced.
 
 ## Open items
 
 `signoff/pending` lists what is not met or not built, with its reason: the Verilog-A model and its
-two rows, the layouts of the core, replica, OTA and clamp, the two planted faults that wait for
-them, the clamp threshold's spread at one crossing and the power-down pin. CI prints the list
-before it runs.
+two rows, the planted fault that must move a model figure, and the power-down pin. CI prints the
+list before it runs.
 
 ## Repository
 
@@ -84,9 +90,10 @@ before it runs.
 |---|---|
 | `cells/` | one hand-written subcircuit per block and the top cell `weilna.spice`; `fingers.py` types out the one-finger rows |
 | `benches/` | ngspice decks: `sp`, `noise`, `startup`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`) |
+| `layout/` | one gdstk script per drawn block and their drawing helpers, `draw.py` |
 | `src/weilna/` | measurement code that reads the benches' output |
-| `scripts/` | gm/ID tables, compression sweep, plots, mismatch record, results table |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `scripts/` | gm/ID tables, compression sweep, plots and layout pictures, mismatch record, results table |
+| `signoff/` | the whole-circuit configuration, one configuration per drawn block, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes, plots |
 | `runs/` | recorded sweeps, each with the command that made it |
