@@ -26,9 +26,11 @@ ld vdd ld_q 8.0n
 rld ld_q tank_r 12.26
 
 * Resistance of the drawn core that its capacitance-only extraction leaves out
-* gate: 72 fingers of about 217 ohm in parallel, each poly finger fed from both ends
-* through one contact (3.0 ohm), and the met1 and met4 strap from the vg pin (0.6 ohm)
-rgate_estimate lg_r lg 3.6
+* gate: 72 fingers of about 179 ohm in parallel (2.5 ohm), each poly finger (107 ohm) fed from
+* both ends through two stacked licons and mcons: neck 35, head 23, licons 152 || (152 + 21 of
+* poly to the far one) = 81, mcons 5, so 144 an end and 72 for both; and the met1 and met4
+* strap from the vg pin (0.5 ohm, the met1 strips between rows now 1.6 um wide)
+rgate_estimate lg_r lg 3.0
 * source: the met2 bands, the met3 bus to the src pin and the diffusion contacts
 rsource_estimate src src_r 0.8
 * tank: the met2 bands and the met3 bus from the M2 drains to the tank pin
@@ -46,39 +48,8 @@ xwbias iref vgb vg vcas pbias v_set i_rep v_rep vss wire_bias
 
 .ends weilna_probed
 
-* Wire loads, each block's nets to ground
-* RF nets carry the M1 and tap wiring, 20 to 40 fF; bias nets 5 to 15 fF. The deep n-wells
-* add about 120 aF/um2 from the well to the substrate and from the p-well to the well.
-.subckt wire_core lg vg src tank rf_out body vcas vdd vss
-clg lg vss 30f
-cvg vg vss 20f
-csrc src vss 40f
-ctank tank vss 30f
-crf rf_out vss 20f
-cbody body vss 40f
-cvcas vcas vss 20f
-* deep n-well 40 x 35 um, p-well 30 x 25 um
-cdeep vdd vss 170f
-cpwell body vdd 90f
-.ends wire_core
-
-.subckt wire_replica vgb body vcas drain vdd vss
-cvgb vgb vss 10f
-cbody body vss 15f
-cvcas vcas vss 10f
-cdrain drain vss 10f
-* deep n-well 20 x 18 um, p-well 12 x 10 um
-cdeep vdd vss 43f
-cpwell body vdd 14f
-.ends wire_replica
-
-.subckt wire_ota inp inn out pbias vss
-cinp inp vss 5f
-cinn inn vss 5f
-cout out vss 10f
-cpbias pbias vss 5f
-.ends wire_ota
-
+* Wire loads of the bias block, its nets to ground
+* the drawn blocks' own wiring comes with their extraction
 .subckt wire_bias iref vgb vg vcas pbias v_set i_rep v_rep vss
 ciref iref vss 15f
 cvgb vgb vss 10f
@@ -89,8 +60,3 @@ cvset v_set vss 5f
 cirep i_rep vss 10f
 cvrep v_rep vss 5f
 .ends wire_bias
-
-.subckt wire_clamp body pbias vss
-cbody body vss 10f
-cpbias pbias vss 5f
-.ends wire_clamp

@@ -140,7 +140,10 @@ the rows marked so also over 20 mismatch samples.
 The resistance that a capacitance-only extraction leaves out (M1's gate poly and contacts,
 the source strap to Ls and the tank strap) is reckoned from the drawn geometry and placed as
 resistors beside the coils in ``cells/weilna.spice``; the well junctions are extracted as
-capacitance. M1's body junction current, read at the core's body pin by the startup bench,
+capacitance. Mismatch is sampled at tt and, for the clamp threshold alone, at ss, -40 C,
+res low; at ff with resistors high a block-level run of 20 samples put V_T as high as
+0.447 V, so the 0.45 V body-source row has little margin there in a rare sample. M1's body
+junction current, read at the core's body pin by the startup bench,
 is 0.01 nA at tt and 6.2 nA at ff, 85 C, 1.14 V.
 
 Curves
