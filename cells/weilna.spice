@@ -26,10 +26,9 @@ ld vdd ld_q 8.0n
 rld ld_q tank_r 12.26
 
 * Resistance of the drawn core that its capacitance-only extraction leaves out
-* gate: 72 fingers of about 179 ohm in parallel (2.5 ohm), each poly finger (107 ohm) fed from
-* both ends through two stacked licons and mcons: neck 35, head 23, licons 152 || (152 + 21 of
-* poly to the far one) = 81, mcons 5, so 144 an end and 72 for both; and the met1 and met4
-* strap from the vg pin (0.5 ohm, the met1 strips between rows now 1.6 um wide)
+* gate: 72 fingers of about 179 ohm in parallel (2.5 ohm), each 107 ohm poly finger fed from
+* both ends through two stacked contacts (72 ohm for the two ends), and the met1 and met4
+* strap from the vg pin (0.5 ohm)
 rgate_estimate lg_r lg 3.0
 * source: the met2 bands, the met3 bus to the src pin and the diffusion contacts
 rsource_estimate src src_r 0.8

@@ -138,8 +138,14 @@ The gate, source and tank resistance that a capacitance-only extraction does not
 then reckoned from the drawn geometry and placed in the top netlist (3.6, 0.8 and 0.5 ohm).
 With it, ``signoff run signoff/weilna.toml`` on the four extracted blocks gives S21 of at
 least 9.44 dB (ff, 85 C, 1.14 V) and NF of at most 5.01 dB (ss, 85 C, 1.14 V, resistors
-low), against 8.85 dB and 4.70 dB on the schematic. The drawn core thus costs no S21 once
-retuned, and 0.31 dB of NF at the worst corner, almost all of it gate resistance.
+low), against 8.85 dB and 4.70 dB on the schematic. The drawn core thus cost no S21 once
+retuned, but 0.31 dB of NF at the worst corner, over the 0.3 dB that the plan allowed, and
+almost all of it gate resistance: each gate end had a single poly contact (about 150 ohm),
+so a finger came to about 217 ohm and M1 to 3.0 ohm. The gate ends now carry two stacked
+contacts, in the replica too so that its finger stays M1's, which brings a finger to about
+179 ohm and the gate estimate from 3.6 to 3.0 ohm with the strap. NF at that corner fell from
+5.015 dB to 4.978 dB (``signoff sim signoff/weilna.toml noise --corner ss_hot_rlow``), a
+layout cost of about 0.26 dB.
 
 Capacitance counted beside each MIM
 -----------------------------------

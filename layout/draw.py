@@ -67,6 +67,7 @@ SD = 0.29  # source and drain column, the width that cells/fingers.py assumes
 LICON = 0.17
 LICON_SPACE = 0.17
 HEAD = 0.33  # poly head around a gate contact
+HEAD_STEP = 0.36  # pitch of stacked gate contacts: mcon 0.17 and its spacing 0.19 (licon needs only 0.34)
 ENDCAP = 0.13
 POLY_SPACE = 0.21
 
@@ -158,7 +159,8 @@ class Row:
     box: tuple = ()  # x0, y0, x1, y1 over implants and wells
 
 
-def finger_row(cell, device, fingers, w, l, x=0.0, y=0.0, gates="both", join=True, gate_metal=True):
+def finger_row(cell, device, fingers, w, l, x=0.0, y=0.0, gates="both", join=True, gate_metal=True,
+               gate_contacts=1):
     """A row of one-finger devices with shared diffusion.
 
     Column k is between gates k-1 and k, so even columns are one terminal and
@@ -167,6 +169,9 @@ def finger_row(cell, device, fingers, w, l, x=0.0, y=0.0, gates="both", join=Tru
     join ties every gate to one poly and li bar at each contacted end (and a
     met1 bar over it when gate_metal); otherwise each gate gets its own head,
     which needs a gate long enough to keep the heads 0.21 apart.
+    gate_contacts is the number of licons (and mcons, with gate_metal) stacked
+    along the gate at each contacted end; each one more makes the head
+    HEAD_STEP taller, away from the diffusion. The default, 1, is one row.
     """
     rules = DEVICES[device]
     pitch = SD + l
@@ -196,26 +201,33 @@ def finger_row(cell, device, fingers, w, l, x=0.0, y=0.0, gates="both", join=Tru
     head_width = max(l, LICON + 2 * 0.05)
     if not join and fingers > 1 and pitch - head_width < POLY_SPACE:
         raise ValueError(f"gate heads of l={l} are too close for separate contacts")
+    if gate_contacts < 1:
+        raise ValueError("a contacted gate end needs at least one licon")
+    head = HEAD + (gate_contacts - 1) * HEAD_STEP
     heads = {}
     poly_y0 = y0 - ENDCAP
     poly_y1 = y1 + ENDCAP
     for side in ends:
-        base = y1 + rules["head_gap"] if side > 0 else y0 - rules["head_gap"] - HEAD
-        poly_y1 = max(poly_y1, base + HEAD) if side > 0 else poly_y1
+        base = y1 + rules["head_gap"] if side > 0 else y0 - rules["head_gap"] - head
+        poly_y1 = max(poly_y1, base + head) if side > 0 else poly_y1
         poly_y0 = min(poly_y0, base) if side < 0 else poly_y0
-        licon_cy = base + HEAD / 2
-        li_y = (licon_cy - 0.085, licon_cy + 0.085)
+        # contact centres, the first HEAD / 2 from the head's edge nearest the diffusion
+        near = base + HEAD / 2 if side > 0 else base + head - HEAD / 2
+        contact_y = sorted(near + side * index * HEAD_STEP for index in range(gate_contacts))
+        li_y = (contact_y[0] - 0.085, contact_y[-1] + 0.085)
         if join:
             bar_x0 = min(gate_x[0] - l / 2, gate_x[0] - 0.085 - 0.05)
             bar_x1 = max(gate_x[-1] + l / 2, gate_x[-1] + 0.085 + 0.05)
-            rect(cell, "poly", bar_x0, base, bar_x1, base + HEAD)
+            rect(cell, "poly", bar_x0, base, bar_x1, base + head)
             for gx in gate_x:
-                rect(cell, "licon", gx - 0.085, li_y[0], gx + 0.085, li_y[1])
+                for cy in contact_y:
+                    rect(cell, "licon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
             rect(cell, "li", gate_x[0] - 0.085 - 0.08, li_y[0], gate_x[-1] + 0.085 + 0.08, li_y[1])
             npc_x = (bar_x0 - 0.1, bar_x1 + 0.1)
             if gate_metal:
                 for gx in gate_x:
-                    rect(cell, "mcon", gx - 0.085, li_y[0], gx + 0.085, li_y[1])
+                    for cy in contact_y:
+                        rect(cell, "mcon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
                 rect(cell, "met1", gate_x[0] - 0.085 - 0.06, li_y[0] - 0.03,
                      gate_x[-1] + 0.085 + 0.06, li_y[1] + 0.03)
                 heads[("top" if side > 0 else "bottom")] = (li_y[0] - 0.03, li_y[1] + 0.03)
@@ -223,10 +235,11 @@ def finger_row(cell, device, fingers, w, l, x=0.0, y=0.0, gates="both", join=Tru
                 heads[("top" if side > 0 else "bottom")] = li_y
         else:
             for gx in gate_x:
-                rect(cell, "poly", gx - head_width / 2, base, gx + head_width / 2, base + HEAD)
+                rect(cell, "poly", gx - head_width / 2, base, gx + head_width / 2, base + head)
                 inner = head_width / 2 - 0.05
                 for cx in cut_positions(gx - inner, gx + inner, LICON, LICON_SPACE):
-                    rect(cell, "licon", cx - 0.085, li_y[0], cx + 0.085, li_y[1])
+                    for cy in contact_y:
+                        rect(cell, "licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
                 rect(cell, "li", gx - head_width / 2 - 0.03, li_y[0], gx + head_width / 2 + 0.03, li_y[1])
             npc_x = (gate_x[0] - head_width / 2 - 0.1, gate_x[-1] + head_width / 2 + 0.1)
             heads[("top" if side > 0 else "bottom")] = li_y

@@ -7,7 +7,8 @@ W, L = 4.0, 0.15
 ROWS = 4
 M1_FINGERS = 18  # per row, 72 in all
 M2_FINGERS = 12  # per row, 48 in all
-ROW_PITCH = 5.2
+ROW_PITCH = 5.92  # two licons at each gate end make each head 0.36 taller
+GATE_CONTACTS = 2  # licons (and mcons) at each end of every gate; the replica draws the same
 TAP = 0.34
 
 # capacitors, capm side in um
@@ -45,7 +46,8 @@ def main():
     # draw M1 rows, even columns source (src) and odd drain (n1)
     m1_length = M1_FINGERS * (draw.SD + L) + draw.SD
     m2_length = M2_FINGERS * (draw.SD + L) + draw.SD
-    m1_rows = [draw.finger_row(cell, "nfet_01v8", M1_FINGERS, W, L, x=0.0, y=index * ROW_PITCH, gates="both")
+    m1_rows = [draw.finger_row(cell, "nfet_01v8", M1_FINGERS, W, L, x=0.0, y=index * ROW_PITCH, gates="both",
+                               gate_contacts=GATE_CONTACTS)
                for index in range(ROWS)]
     m1_x0, m1_x1 = 0.0, m1_length
     rows_y0 = m1_rows[0].heads["bottom"][0] - 0.2
@@ -61,7 +63,8 @@ def main():
     m2_ring_x0 = well[2] + 0.15
     m2_x0 = m2_ring_x0 + TAP + 0.3
     m2_x1 = m2_x0 + m2_length
-    m2_rows = [draw.finger_row(cell, "nfet_01v8_lvt", M2_FINGERS, W, L, x=m2_x0, y=index * ROW_PITCH, gates="both")
+    m2_rows = [draw.finger_row(cell, "nfet_01v8_lvt", M2_FINGERS, W, L, x=m2_x0, y=index * ROW_PITCH,
+                               gates="both", gate_contacts=GATE_CONTACTS)
                for index in range(ROWS)]
     m2_ring = (m2_ring_x0, rows_y0 - 0.45 - TAP, m2_x1 + 0.3 + TAP, rows_y1 + 0.45 + TAP)
     draw.tap_ring(cell, "p", *m2_ring, width=TAP, metal=False)

@@ -5,6 +5,7 @@ import draw
 NAME = "lna_replica"
 W, L = 4.0, 0.15
 TAP = 0.34
+GATE_CONTACTS = 2  # as in the core: two licons at each gate end
 
 
 def gate_ties(cell, row, reach=0.45):
@@ -23,17 +24,18 @@ def main():
     library, cell = draw.start(NAME)
 
     # M1/8 in its own p-well: even columns source (vss), odd drain (n1)
-    m1 = draw.finger_row(cell, "nfet_01v8", 9, W, L, x=0.0, y=0.0, gates="both")
+    m1 = draw.finger_row(cell, "nfet_01v8", 9, W, L, x=0.0, y=0.0, gates="both", gate_contacts=GATE_CONTACTS)
     gate_ties(cell, m1)
 
     # body ring, n-well guard and deep n-well around M1
-    body = (-1.34, -1.44, m1.diff[2] + 1.34, W + 1.44)
+    body = (-1.34, -1.80, m1.diff[2] + 1.34, W + 1.80)
     draw.tap_ring(cell, "p", *body, width=TAP)
     well, guard = draw.deep_well(cell, body, 0.4, width=TAP)
 
     # M2/8 outside the deep n-well: even columns source (n1), odd drain
     m2_x = well[2] + 2.5
-    m2 = draw.finger_row(cell, "nfet_01v8_lvt", 6, W, L, x=m2_x, y=0.0, gates="both")
+    m2 = draw.finger_row(cell, "nfet_01v8_lvt", 6, W, L, x=m2_x, y=0.0, gates="both",
+                         gate_contacts=GATE_CONTACTS)
     gate_ties(cell, m2)
 
     # substrate ring on vss
