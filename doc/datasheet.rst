@@ -74,20 +74,20 @@ the rows marked so also over 20 mismatch samples.
      - Worst
    * - S21, least over the band
      - at least 8 dB
-     - 11.23 dB
-     - 9.44 dB (ff, 85 C, 1.14 V)
+     - 11.22 dB
+     - 9.46 dB (ff, 85 C, 1.14 V)
    * - S11, greatest over the band
      - at most -8 dB
-     - -19.6 dB
-     - -15.4 dB (ff_cold)
+     - -18.2 dB
+     - -14.6 dB (ff_cold)
    * - Noise figure at 2.44 GHz, source at 290 K
      - at most 5.5 dB
-     - 3.87 dB
-     - 5.01 dB (ss, 85 C, res low)
+     - 3.84 dB
+     - 4.98 dB (ss, 85 C, res low)
    * - Transducer gain, -40 dBm tone, transient
      - at least 8 dB
-     - 11.35 dB
-     - 9.60 dB (ff, 85 C, 1.14 V)
+     - 11.34 dB
+     - 9.61 dB (ff, 85 C, 1.14 V)
    * - Body-source bias, power-on to steady state
      - at most 0.45 V
      - 0.350 V
@@ -99,14 +99,14 @@ the rows marked so also over 20 mismatch samples.
    * - Settling of the core current to 2%
      - at most 20 us
      - 3.40 us
-     - 4.41 us (ss_cold)
+     - 4.42 us (ss_cold)
    * - Core current
      - within 20% of typical
      - 676 uA
-     - 574 to 727 uA (mismatch), 650 to 728 uA (corners)
+     - 585 to 730 uA (mismatch), 650 to 728 uA (corners)
    * - Body loop phase margin
      - at least 50 deg
-     - 90.7 deg
+     - 90.8 deg
      - 89.5 deg (ss_cold)
    * - Clamp loop phase margin, clamp conducting
      - at least 50 deg
@@ -144,7 +144,7 @@ capacitance. Mismatch is sampled at tt and, for the clamp threshold alone, at ss
 res low; at ff with resistors high a block-level run of 20 samples put V_T as high as
 0.447 V, so the 0.45 V body-source row has little margin there in a rare sample. M1's body
 junction current, read at the core's body pin by the startup bench,
-is 0.01 nA at tt and 6.2 nA at ff, 85 C, 1.14 V.
+is 0.02 nA at tt and 6.2 nA at ff, 85 C, 1.14 V.
 
 Curves
 ------
@@ -217,7 +217,7 @@ schematic in LVS, in its own configuration ``signoff/CELL.toml``.
        M2 in four rows beside it under lvtn; C_body and C_vcas above, C_dc at the gate,
        C1 and C2 at the tank
    * - ``lna_replica``
-     - 257 um2
+     - 271 um2
      - M1/8 and M2/8 with the core's finger, in a deep n-well of its own
    * - ``lna_ota``
      - 611 um2

@@ -33,21 +33,21 @@ Verilog-A model is not built, so its two rows are open.
 
 | Row | Limit | Typical | Worst | At |
 |---|---|---|---|---|
-| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.23 dB | 9.44 dB | ff, 85 C, 1.14 V |
-| S11, greatest over the band | at most -8 dB | -19.6 dB | -15.4 dB | ff_cold |
-| Noise figure at 2.44 GHz | at most 5.5 dB | 3.87 dB | 5.01 dB | ss, 85 C, res low |
+| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.22 dB | 9.46 dB | ff, 85 C, 1.14 V |
+| S11, greatest over the band | at most -8 dB | -18.2 dB | -14.6 dB | ff_cold |
+| Noise figure at 2.44 GHz | at most 5.5 dB | 3.84 dB | 4.98 dB | ss, 85 C, res low |
 | Body-source bias, power-on to steady state | at most 0.45 V | 0.350 V | 0.414 V | ff, res high |
 | Total power, iref included | at most 1.1 mW | 1.025 mW | | tt only |
-| Core current settling to 2% | at most 20 us | 3.40 us | 4.41 us | ss_cold |
-| Body loop phase margin | at least 50 deg | 90.7 deg | 89.5 deg | ss_cold |
+| Core current settling to 2% | at most 20 us | 3.40 us | 4.42 us | ss_cold |
+| Body loop phase margin | at least 50 deg | 90.8 deg | 89.5 deg | ss_cold |
 | Clamp loop phase margin | at least 50 deg | 65.5 deg | 63.3 deg | ss, 85 C, res low |
-| Core current | within 20% of typical | 676 uA | 574 to 727 uA | tt samples |
-| Tone gain, -40 dBm at 2.44 GHz, transient | at least 8 dB | 11.35 dB | 9.60 dB | ff, 85 C, 1.14 V |
+| Core current | within 20% of typical | 676 uA | 585 to 730 uA | tt samples |
+| Tone gain, -40 dBm at 2.44 GHz, transient | at least 8 dB | 11.34 dB | 9.61 dB | ff, 85 C, 1.14 V |
 | IIP3 (model) | at least -20 dBm | open | | |
 | Model against transistors | at most 1 dB | open | | |
 
 The core current over the corners lies between 650 and 728 uA, and together with the mismatch
-samples it stays within 0.85 to 1.08 times its typical value. Each drawn block also passes
+samples it stays within 0.87 to 1.08 times its typical value. Each drawn block also passes
 Magic's and the kit's KLayout DRC with no error, matches its schematic in LVS, and meets its
 own row in `signoff/CELL.toml`. The datasheet in `doc/datasheet.rst` gives the ports, curves,
 layouts and the project's own rows.
