@@ -61,6 +61,9 @@ make          # Python environment, gm/ID tables, layouts, typical-corner benche
 make check    # pytest, the layouts, signoff run on every configuration in signoff/, then the plots
 ```
 
+CI runs `.ci/run`, which installs what it uses and calls `make check`; on a clean clone with 8
+cores the whole of it took 3 min 51 s.
+
 `make layout` writes the drawn blocks to `build/gds/`, and `make plots` redraws the datasheet's
 curves and layout pictures in `doc/` from the last sign-off run. `make compression` records a single-tone compression sweep at tt and ff_cold in `runs/`.
 
