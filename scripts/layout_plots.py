@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["lna_core", "lna_replica", "lna_ota", "lna_clamp"]
+CELLS = sorted(script.stem for script in (ROOT / "layout").glob("lna_*.py"))
 WIDTH = 640
 
 
