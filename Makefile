@@ -7,9 +7,9 @@ BENCHES := sp noise startup loop clamp_loop rf clamp_dc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(wildcard layout/lna_*.py)
 
-.PHONY: all venv gmid cells layout bench check test signoff plots compression clean
+.PHONY: all venv gmid cells layout model bench touchstone example check test signoff plots compression clean
 
-all: venv gmid cells layout bench
+all: venv gmid cells layout model bench touchstone
 
 # Python environment
 venv: $(VENV)/.installed
@@ -36,6 +36,13 @@ layout: venv
 		$(VENV)/bin/python $$script build/gds || exit 1; \
 	done
 
+# compiled Verilog-A model
+model: build/weilna.osdi
+
+build/weilna.osdi: model/weilna.va
+	@mkdir -p build
+	openvaf $< -o $@
+
 # typical-corner benches and their table
 bench: venv cells
 	@for bench in $(BENCHES); do \
@@ -44,13 +51,30 @@ bench: venv cells
 	done
 	@$(VENV)/bin/python scripts/results.py $(BENCHES) | tee build/results_tt.md
 
+# S-parameters at every sign-off corner for users, build/touchstone/weilna_CORNER.s2p
+touchstone: venv layout model
+	signoff sim signoff/weilna.toml sp --out build/touchstone/runs
+	@for run in build/touchstone/runs/spec/sp/*/; do \
+		corner=$$(basename $$run); \
+		{ echo "! Weilna S-parameters at corner $$corner, core, replica, OTA and clamp extracted"; \
+		  echo "! from signoff sim signoff/weilna.toml sp (make touchstone)"; \
+		  cat $$run/sp.s2p; } > build/touchstone/weilna_$$corner.s2p || exit 1; \
+		echo "touchstone: build/touchstone/weilna_$$corner.s2p"; \
+	done
+
+# the model example in doc/, run with the cards there
+example: model
+	cd doc && ngspice -b model_example.sp > ../build/model_example.log 2>&1
+	@if grep -qi "error" build/model_example.log; then cat build/model_example.log; exit 1; fi
+	@grep -A4 "^Index" build/model_example.log
+
 # tests and the whole sign-off
-check: test layout signoff plots
+check: test layout model example signoff plots
 
 test: venv cells
 	$(VENV)/bin/python -m pytest tests -q
 
-signoff: venv layout
+signoff: venv layout model
 	@for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config || exit 1; \
@@ -58,11 +82,12 @@ signoff: venv layout
 
 # datasheet plots from the last sign-off run
 plots: venv layout
+	$(VENV)/bin/python scripts/model_cards.py
 	$(VENV)/bin/python scripts/plots.py
 	$(KLAYOUT_PYTHON) scripts/layout_plots.py
 
-# single-tone compression, recorded in runs/
-compression: venv
+# compression and intermodulation from the last sign-off run, recorded in runs/
+compression: venv model
 	$(VENV)/bin/python scripts/compression.py tt ff_cold
 
 clean:

@@ -6,9 +6,11 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 riref vdd iref 20meg
 
-* noiseless 50 ohm source and load, so inoise is the amplifier's own
+* noiseless source and load, so inoise is the amplifier's own
+* the model bench runs the deck with another source resistance too
+.param rsource=50
 vsrc source 0 dc 0 ac 1
-rsrc source rf_in 50 noisy=0
+rsrc source rf_in {rsource} noisy=0
 rload rf_out 0 50 noisy=0
 cmix mix_out 0 100f
 
