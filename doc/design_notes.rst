@@ -154,3 +154,44 @@ capacitor, about 4% of each, because the kit's Magic rules see the top plate's m
 met3 bottom plate as well as the device itself (128 fF from lg to vg beside C_dc, 15 fF
 from the tank to rf_out beside C1). The tap was retuned on this extraction, so the figures
 include it and lean to the pessimistic side.
+
+Tank and match fitted on a skewed basis
+---------------------------------------
+The first fit of the model's input network found no series R, L and C at tt and reported an
+elastance of -1e-30 1/F. The least-squares basis held omega (about 1.5e10) beside 1/omega
+(about 7e-11), twenty orders apart, so the solver dropped the second column. Both columns
+are now scaled to the band's centre before the fit. The fit takes only the band's 168
+points of the 0.5 MHz grid, and across the nine corners the model's S21 then lies within
+0.14 to 0.16 dB of the extracted transistors (``signoff sim signoff/weilna.toml model``).
+
+Intercept read at too high a level
+----------------------------------
+The two-tone run of the model first drove -30 dBm in each tone. With the cubic of the
+planted gate-feed fault (a3 near 100 1/V2) this lifted the tones by about 1 dB and read the
+intercept 1.1 dB above the -19.8 dBm that the cubic itself gives at ss, -40 C, res low. The
+tones are now at -40 dBm, where the nominal cubics (a3 of 2 to 12 1/V2) lift them by less
+than 0.05 dB.
+
+Spurious products from uneven time steps
+----------------------------------------
+``make compression`` swept the model's two tones from -50 to -20 dBm at tt and found the
+third-order products rising 15.7 dB and then 11.6 dB for the first two 5 dB steps, where a
+cubic gives 15 dB. The deck had set reltol=1e-6, with which ngspice shortened the 5 ps step
+to as little as 1.4 ps wherever the signal curved, and the uneven steps left spurious
+products about 81 dB below the tones. The intercept read at -50 dBm was -9.43 dBm against
+-7.71 dBm from the cubic. With the default tolerances every step is 5 ps and the same run
+reads -7.67 dBm. Linear interpolation on uneven steps leaks the tones into the products'
+bins in the same way, at about 60 dB below, so the records are resampled through a cubic
+spline before the Fourier sums.
+
+A model fault that reaches the intercept
+----------------------------------------
+A slip in the bias block has to cut the intercept from about -8 dBm to below -20 dBm, which
+a cubic term ten or more times larger does. The first candidates moved it too little at tt:
+the cascode bias resistor at a tenth of its length (-13.5 dBm, the input device near the
+edge of saturation), the core's body tied to ground (-12.4 dBm), the source coil at 0.78 pH
+(-10.2 dBm) and the gate diode fed by one unit instead of 13 (-17.4 dBm, 163 uA in the
+core). With the 13 feed units' gates on vcas instead of pbias they pass a fraction of a
+microampere, the loop drives the body to the clamp, and the core runs at 56 uA in weak
+inversion. The intercept then falls to -21.1 dBm at tt and -20.6 dBm at ss_hot, so the
+iip3 row catches it (``tests/faults/gate_feed_on_vcas.patch``).

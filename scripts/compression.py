@@ -1,111 +1,116 @@
 #!/usr/bin/env python3
-"""Single-tone compression of the Weilna transistors"""
+"""Gain compression and intermodulation of Weilna, transistors and model"""
 
 import argparse
 import csv
 import math
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
-import gmid  # noqa: E402
-from weilna.rfgain import tone_gain_db  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["lna_core", "lna_replica", "lna_ota", "lna_bias", "lna_clamp", "weilna"]
-CORNERS = {
-    "tt": gmid.Corner("tt", "tt", 1.2, 27, None),
-    "ff_cold": gmid.Corner("ff_cold", "ff", 1.26, -40, "low"),
-    "ss_hot": gmid.Corner("ss_hot", "ss", 1.14, 85, "high"),
-}
-LEVELS_DBM = [-50, -45, -40, -35, -32, -30, -28, -26, -24, -22, -20, -18, -16]
-FIT_BELOW_DBM = -28
-BENCH_DBM = -40
-PARALLEL = 4
+sys.path.insert(0, str(ROOT / "src"))
+from weilna import intercept, model_bench, ngspice, run_report  # noqa: E402
+from weilna.errors import MeasureError  # noqa: E402
+from weilna.wrdata import read  # noqa: E402
+
+RUN = ROOT / "build" / "signoff" / "weilna"
+MODEL_BENCHES = ROOT / "benches" / "model"
+LEVELS_DBM = [-50, -44, -38, -34, -31, -28, -26, -24, -22, -20, -18, -16]
+TWO_TONE_DBM = [-50, -45, -40, -35, -30, -25, -20]
 
 
-def deck(corner, level):
-    """The rf bench with its tone scaled to ``level`` dBm available, models and cells inlined."""
-    bench = (ROOT / "benches" / "rf.sp").read_text()
-    scale = 10 ** ((level - BENCH_DBM) / 20)
-    start, end = bench.index("vsrc source 0 pwl("), bench.index(") r=0")
-
-    def scaled(match):
-        return f"{float(match.group(1)) * scale:.6g}m"
-
-    tone = re.sub(r"(-?[0-9.]+)m\b", scaled, bench[start:end])
-    bench = bench[:start] + tone + bench[end:]
-    bench = bench.replace(".include ../cells/weilna.spice", "")
-    cells = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS)
-    return f"* Weilna compression at {corner.name}, {level} dBm\n{gmid.header(corner)}\n{cells}\n" + \
-        bench.split("\n", 1)[1]
+def log(message):
+    print(f"compression: {message}", flush=True)
 
 
-def run(corner, level, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(corner, level))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode or gmid.ERROR.search(log):
-        raise RuntimeError(f"ngspice failed at {corner.name} {level} dBm, see {folder / 'run.log'}")
-    return tone_gain_db(folder / "rf.txt")
+def run_files(corner):
+    """Header, netlist, top and fitted card that the model bench of the last sign-off left at ``corner``."""
+    folder = RUN / "spec" / "model" / corner
+    files = [folder / name for name in ("header.spice", "cells.spice", "top.spice", "weilna_model.spice")]
+    missing = [str(path.relative_to(ROOT)) for path in files if not path.is_file()]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} missing; run signoff run signoff/weilna.toml first")
+    return files
 
 
-def intercept_dbm(levels, gains):
-    """IIP3 and the sign of the cubic from the gain's change with input amplitude.
+def single_tone(deck, folder, levels):
+    ngspice.run(model_bench.with_levels(deck, levels), folder)
+    return [model_bench.tone_gain(folder / f"tone{level}.txt") for level in levels]
 
-    For a memoryless cubic the gain goes as G/G0 = 1 + c A^2, with A the source's open-circuit
-    amplitude, and the third-order intercept lies at A^2 = 1/|c|. A positive c is gain expansion.
-    """
-    levels, gains = np.asarray(levels, float), np.asarray(gains, float)
-    low = levels <= FIT_BELOW_DBM
-    amplitude_squared = 8 * 50 * 10 ** ((levels[low] - 30) / 10)
-    ratio = 10 ** ((gains[low] - gains[low][0]) / 20)
-    slope, offset = np.polyfit(amplitude_squared, ratio, 1)
-    curvature = slope / offset
-    return 10 * math.log10(1 / (8 * 50 * abs(curvature))) + 30, "expansion" if curvature > 0 else "compression"
+
+def output_dbm(amplitude):
+    return 10 * math.log10(amplitude**2 / (2 * 50)) + 30
+
+
+def sweep(corner, out):
+    header, cells, top, card_path = run_files(corner)
+    card = card_path.read_text()
+    folder = ROOT / "build" / "compression" / corner
+
+    # transistors and model, one tone
+    log(f"{corner}: transistors, {len(LEVELS_DBM)} levels")
+    deck = model_bench.transistor_deck(MODEL_BENCHES / "tone.sp", "../../cells/weilna.spice", header, cells, top)
+    transistors = single_tone(deck, folder / "transistors", LEVELS_DBM)
+    log(f"{corner}: model, {len(LEVELS_DBM)} levels")
+    deck = model_bench.model_deck(MODEL_BENCHES / "model_tone.sp", card, folder / "model")
+    model = single_tone(deck, folder / "model", LEVELS_DBM)
+
+    # model, two tones
+    products = []
+    for level in TWO_TONE_DBM:
+        log(f"{corner}: model, two tones at {level} dBm")
+        run_folder = folder / f"model_two_tone_{level}"
+        deck = model_bench.model_deck(MODEL_BENCHES / "model_two_tone.sp", card, run_folder)
+        ngspice.run(ngspice.set_parameter(deck, "tone_dbm", level), run_folder)
+        data = read(run_folder / "two_tone.txt", ["time", "v(source)", "v(rf_out)"])
+        products.append(intercept.two_tone_intercept(
+            data["time"], data["v(source)"], data["v(rf_out)"], model_bench.LOW_TONE, model_bench.HIGH_TONE,
+            model_bench.TWO_TONE_START, model_bench.TWO_TONE_WINDOW))
+    return transistors, model, products
+
+
+def write(corner, out, source, transistors, model, products):
+    command = "make compression"
+    path = out / f"compression_{corner}.csv"
+    with path.open("w", newline="") as handle:
+        handle.write(f"# made by: {command}\n# transistors ({source}) and the model card fitted in the same run, "
+                     f"{corner}, transient tone at 2.44 GHz\n")
+        writer = csv.writer(handle)
+        writer.writerow(["input_dbm", "transistor_gain_db", "model_gain_db"])
+        writer.writerows([level, f"{a:.4f}", f"{b:.4f}"] for level, a, b in zip(LEVELS_DBM, transistors, model))
+    log(f"{corner}: wrote {path.relative_to(ROOT)}")
+
+    path = out / f"intermodulation_{corner}.csv"
+    with path.open("w", newline="") as handle:
+        handle.write(f"# made by: {command}\n# model card fitted in signoff run signoff/weilna.toml, {corner}, "
+                     f"two tones at 2.440 and 2.441 GHz\n")
+        writer = csv.writer(handle)
+        writer.writerow(["input_dbm", "tone_out_dbm", "third_order_out_dbm", "iip3_dbm"])
+        writer.writerows([f"{p.input_dbm:.2f}", f"{output_dbm(p.fundamental):.3f}", f"{output_dbm(p.third_order):.3f}",
+                          f"{p.iip3_dbm:.3f}"] for p in products)
+    log(f"{corner}: wrote {path.relative_to(ROOT)}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corners", nargs="*", default=["tt", "ff_cold"], choices=sorted(CORNERS))
+    parser.add_argument("corners", nargs="*", default=["tt", "ff_cold"])
     parser.add_argument("--out", type=Path, default=ROOT / "runs")
     arguments = parser.parse_args()
 
-    arguments.out.mkdir(exist_ok=True)
-    command = "python3 scripts/compression.py " + " ".join(arguments.corners)
-    for name in arguments.corners:
-        corner = CORNERS[name]
-        print(f"compression: {name}, {len(LEVELS_DBM)} levels", flush=True)
-        with ThreadPoolExecutor(PARALLEL) as pool:
-            folders = [ROOT / "build" / "compression" / name / f"{level}dBm" for level in LEVELS_DBM]
-            gains = list(pool.map(lambda job: run(corner, *job), zip(LEVELS_DBM, folders)))
-        small = gains[0]
-        one_db = next((level for level, gain in zip(LEVELS_DBM, gains) if gain < small - 1), None)
-        iip3, sense = intercept_dbm(LEVELS_DBM, gains)
+    try:
+        source = run_report.blocks_note(RUN / "report.json")
+        arguments.out.mkdir(exist_ok=True)
+        with ThreadPoolExecutor(len(arguments.corners)) as pool:
+            results = list(pool.map(lambda corner: sweep(corner, arguments.out), arguments.corners))
+    except MeasureError as error:
+        print(f"compression: error: {error}", file=sys.stderr)
+        return 1
 
-        first = f"at {one_db} dBm" if one_db is not None else f"above {LEVELS_DBM[-1]} dBm"
-        summary = (f"1 dB compression point {first}; IIP3 from the cubic below {FIT_BELOW_DBM} dBm "
-                   f"{iip3:.1f} dBm ({sense})")
-
-        # write the record
-        path = arguments.out / f"compression_{name}.csv"
-        with path.open("w", newline="") as handle:
-            handle.write(f"# made by: {command}\n# schematic, {name}, transient tone at 2.44 GHz\n")
-            writer = csv.writer(handle)
-            writer.writerow(["input_dbm", "gain_db"])
-            writer.writerows([level, f"{gain:.4f}"] for level, gain in zip(LEVELS_DBM, gains))
-            handle.write(f"# {summary}\n")
-        for level, gain in zip(LEVELS_DBM, gains):
-            print(f"compression: {name} {level:6.1f} dBm  gain {gain:7.3f} dB", flush=True)
-        print(f"compression: {name} {summary}; wrote {path.relative_to(ROOT)}", flush=True)
+    for corner, (transistors, model, products) in zip(arguments.corners, results):
+        write(corner, arguments.out, source, transistors, model, products)
+        for level, a, b in zip(LEVELS_DBM, transistors, model):
+            log(f"{corner} {level:4d} dBm  transistors {a:7.3f} dB  model {b:7.3f} dB")
     return 0
 
 

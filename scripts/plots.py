@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots of the Weilna sign-off run"""
 
-import json
+import csv
 import sys
 from pathlib import Path
 
@@ -9,43 +9,110 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
-from weilna import sparams, wrdata  # noqa: E402
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+from weilna import run_report, sparams, wrdata  # noqa: E402
+from weilna.errors import MeasureError  # noqa: E402
+
 RUN = ROOT / "build" / "signoff" / "weilna" / "spec"
+RECORDS = ROOT / "runs"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-SCHEMATIC_NOTE = ": simulated from the SPICE netlist, with no layout extracted"
+LINEARITY_CORNERS = ["tt", "ff_cold"]
 
 
-def source_note():
-    """Which blocks the run simulated as schematics, from its report."""
-    report = json.loads((RUN.parent / "report.json").read_text())
-    notes = report["checks"]["spec"]["notes"]
-    schematic = sorted({name.strip() for note in notes if note.endswith(SCHEMATIC_NOTE)
-                        for name in note[:-len(SCHEMATIC_NOTE)].split(",")})
-    blocks = f"schematic {', '.join(schematic)}, the rest extracted" if schematic else "every block extracted"
-    return f"{blocks}; signoff run signoff/weilna.toml"
+def save(figure, out, name):
+    figure.tight_layout()
+    figure.savefig(out / name, dpi=90)
+    plt.close(figure)
+    print(f"plots: wrote {(out / name).relative_to(ROOT)}")
+
+
+def read_record(path):
+    """Columns of a recorded CSV in runs/, its comment lines skipped."""
+    if not path.is_file():
+        raise MeasureError(f"{path.relative_to(ROOT)} missing; run make compression")
+    with path.open() as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if not rows:
+        raise MeasureError(f"{path.relative_to(ROOT)} holds no rows")
+    return {name: np.array([float(row[name]) for row in rows]) for name in rows[0]}
+
+
+def decibels(network, row, column):
+    return 20 * np.log10(np.abs(network.s[:, row, column]))
 
 
 def s_parameters(out, note):
-    figure, (gain, match) = plt.subplots(1, 2, figsize=(9, 3.4))
-    for corner in CORNERS:
-        network = sparams.load(RUN / "sp" / corner / "sp.s2p")
-        gain.plot(network.f / 1e9, network.s_db[:, 1, 0], label=corner)
-        match.plot(network.f / 1e9, network.s_db[:, 0, 0], label=corner)
+    figure, (gain, match) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for index, corner in enumerate(CORNERS):
+        colour = f"C{index}"
+        transistors = sparams.load(RUN / "model" / corner / "transistors_sp" / "sp.s2p")
+        model = sparams.load(RUN / "model" / corner / "model_sp" / "sp.s2p")
+        gain.plot(transistors.f / 1e9, decibels(transistors, 1, 0), color=colour, label=corner)
+        gain.plot(model.f / 1e9, decibels(model, 1, 0), color=colour, linestyle="--", linewidth=1)
+        match.plot(transistors.f / 1e9, decibels(transistors, 0, 0), color=colour, label=corner)
+        match.plot(model.f / 1e9, decibels(model, 0, 0), color=colour, linestyle="--", linewidth=1)
     for axis, title, limit in ((gain, "S21 (dB)", 8), (match, "S11 (dB)", -8)):
         axis.axvspan(2.4, 2.4835, color="0.9")
         axis.axhline(limit, color="k", linestyle=":", linewidth=1)
         axis.set_xlabel("frequency (GHz)")
-        axis.set_title(title)
+        axis.set_title(f"{title}, transistors solid, model dashed", fontsize=9)
         axis.grid(True, linewidth=0.3)
     gain.legend(fontsize=7)
     figure.suptitle(f"S-parameters at the five corners ({note})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out / "s_parameters.png", dpi=90)
-    print(f"plots: wrote {(out / 's_parameters.png').relative_to(ROOT)}")
+    save(figure, out, "s_parameters.png")
+
+
+def noise_figure(out, note):
+    with (RUN / "values.csv").open() as handle:
+        rows = [row for row in csv.DictReader(handle) if row["row"] == "nf_2g44"]
+    if not rows:
+        raise MeasureError("values.csv holds no nf_2g44 row")
+    figure, axis = plt.subplots(figsize=(7, 3.2))
+    names = [row["where"] for row in rows]
+    axis.bar(names, [float(row["value"]) for row in rows], color="C0")
+    axis.axhline(5.5, color="k", linestyle=":", linewidth=1)
+    axis.set_ylabel("noise figure at 2.44 GHz (dB)")
+    axis.set_ylim(0, 6)
+    axis.tick_params(axis="x", labelrotation=30, labelsize=7)
+    axis.grid(True, axis="y", linewidth=0.3)
+    figure.suptitle(f"Noise figure per corner, limit 5.5 dB ({note})", fontsize=9)
+    save(figure, out, "noise_figure.png")
+
+
+def linearity(out, note):
+    figure, (gain, products) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for index, corner in enumerate(LINEARITY_CORNERS):
+        colour = f"C{index}"
+        record = read_record(RECORDS / f"compression_{corner}.csv")
+        gain.plot(record["input_dbm"], record["transistor_gain_db"], "o-", color=colour, markersize=3,
+                  label=f"{corner} transistors")
+        gain.plot(record["input_dbm"], record["model_gain_db"], "--", color=colour, label=f"{corner} model")
+
+        record = read_record(RECORDS / f"intermodulation_{corner}.csv")
+        level, tone, third = record["input_dbm"], record["tone_out_dbm"], record["third_order_out_dbm"]
+        intercept = record["iip3_dbm"][np.argmin(np.abs(level + 40))]
+        gain_db = tone[0] - level[0]
+        reach = np.array([level.min(), intercept])
+        products.plot(level, tone, "o", color=colour, markersize=3)
+        products.plot(level, third, "s", color=colour, markersize=3, label=f"{corner}, IIP3 {intercept:.1f} dBm")
+        products.plot(reach, reach + gain_db, "-", color=colour, linewidth=0.8)
+        products.plot(reach, intercept + gain_db + 3 * (reach - intercept), "-", color=colour, linewidth=0.8)
+    gain.axvline(-28, color="k", linestyle=":", linewidth=1)
+    gain.set_xlabel("input, available (dBm)")
+    gain.set_ylabel("transducer gain at 2.44 GHz (dB)")
+    gain.set_title("one tone; the cubic is fitted left of the dotted line", fontsize=9)
+    gain.legend(fontsize=7)
+    products.set_xlabel("input per tone, available (dBm)")
+    products.set_ylabel("output per tone (dBm)")
+    products.set_title("model, two tones at 2.440 and 2.441 GHz", fontsize=9)
+    products.legend(fontsize=7)
+    for axis in (gain, products):
+        axis.grid(True, linewidth=0.3)
+    figure.suptitle(f"Compression and intermodulation (transistors: {note}; records in runs/)", fontsize=9)
+    save(figure, out, "linearity.png")
 
 
 def startup(out, note):
@@ -63,18 +130,21 @@ def startup(out, note):
     current.set_ylim(-50, 1500)
     bias.legend(fontsize=7)
     figure.suptitle(f"Power-on at tt, four orders ({note})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out / "startup_tt.png", dpi=90)
-    print(f"plots: wrote {(out / 'startup_tt.png').relative_to(ROOT)}")
+    save(figure, out, "startup_tt.png")
 
 
 def main():
     out = ROOT / "doc"
-    out.mkdir(exist_ok=True)
-    note = source_note()
-    print(f"plots: {note}")
-    s_parameters(out, note)
-    startup(out, note)
+    try:
+        note = f"{run_report.blocks_note(RUN.parent / 'report.json')}; signoff run signoff/weilna.toml"
+        print(f"plots: {note}")
+        s_parameters(out, note)
+        noise_figure(out, note)
+        startup(out, note)
+        linearity(out, note)
+    except MeasureError as error:
+        print(f"plots: error: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
