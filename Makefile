@@ -82,7 +82,7 @@ signoff: venv layout model
 
 # datasheet plots from the last sign-off run
 plots: venv layout
-	$(VENV)/bin/python scripts/model_cards.py
+	$(VENV)/bin/python scripts/datasheet_tables.py
 	$(VENV)/bin/python scripts/plots.py
 	$(KLAYOUT_PYTHON) scripts/layout_plots.py
 

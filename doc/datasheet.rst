@@ -1,14 +1,18 @@
 Weilna datasheet
 ================
 
-Weilna is a 2.4 GHz low-noise amplifier for SKY130. Its input device is an nfet_01v8 in a
-deep n-well p-well whose body is forward biased by a replica loop, so that the core current
-holds at about 680 uA over process, supply and temperature while the stack runs from 1.2 V.
-You connect the antenna to ``rf_in``, the mixer's gate to ``mix_out`` and, for measurement,
-a 50 ohm port to ``rf_out``. Every figure below comes from ``signoff run signoff/weilna.toml``
-unless another run is named, with the core, replica, OTA and clamp drawn and extracted
-(capacitance only) and the bias block as a schematic with estimated wire loads. No figure
-comes from the Verilog-A model yet.
+Weilna is a 2.4 GHz low-noise amplifier for SKY130 that draws about 1 mW from 1.2 V. Its
+input device is an nfet_01v8 in a deep n-well p-well whose body is forward biased by a
+replica loop, so that the core current holds at about 680 uA over process, supply and
+temperature while the cascode runs from a supply as low as 1.14 V. An active clamp keeps the
+body-source bias below junction turn-on during power-on. A Verilog-A model, fitted to the
+extracted transistors at each corner, carries gain, match, noise and the cubic term for
+system simulation.
+
+Every figure names its source. "Extraction" means the core, replica, OTA and clamp drawn by
+``make layout`` and extracted by Magic (capacitance only), with the bias block as a schematic
+with estimated wire loads, as simulated by ``signoff run signoff/weilna.toml``. "Model" means
+the Verilog-A model with the parameters that the same run fitted at that corner.
 
 Ports
 -----
@@ -21,13 +25,13 @@ Ports
      - Description
    * - ``rf_in``
      - input
-     - 50 ohm antenna input, DC-blocked on chip after the gate coil
+     - 50 ohm antenna input, through the gate coil Lg; DC-blocked on chip
    * - ``rf_out``
      - output
-     - capacitive tap of the tank, 50 ohm port
+     - capacitive tap of the tank (C1 325 fF, C2 450 fF), for a 50 ohm port
    * - ``mix_out``
      - output
-     - the tank node, for the next mixer's gate (100 fF assumed)
+     - the tank node, for the mixer's gate (100 fF assumed)
    * - ``iref``
      - input
      - 10 uA reference current sunk by the IP; it should rise with the supply
@@ -37,9 +41,6 @@ Ports
    * - ``vss``
      - ground
      -
-
-The coils Lg (9.9 nH), Ls (0.78 nH) and Ld (8.0 nH) are modelled with Q = 10 at 2.44 GHz
-and lie outside the drawn blocks, in ``cells/weilna.spice``.
 
 Operating conditions
 --------------------
@@ -57,118 +58,149 @@ Operating conditions
      - 10 uA
    * - Band
      - 2.400 to 2.4835 GHz
+   * - Source and load
+     - 50 ohm at ``rf_in`` and ``rf_out``, 100 fF at ``mix_out``
 
-Performance
------------
+Connecting the IP
+-----------------
 
-Worst over the five locked corners and the four crossings (ss at -40 C and 85 C with
-resistors and capacitors low, ff at 85 C and 1.14 V, ff with resistors and capacitors high);
-the rows marked so also over 20 mismatch samples.
+The three coils are not part of the drawn blocks. You place them as in ``cells/weilna.spice``,
+which models each with Q = 10 at 2.44 GHz:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Typical
-     - Worst
-   * - S21, least over the band
-     - at least 8 dB
-     - 11.22 dB
-     - 9.46 dB (ff, 85 C, 1.14 V)
-   * - S11, greatest over the band
-     - at most -8 dB
-     - -18.2 dB
-     - -14.6 dB (ff_cold)
-   * - Noise figure at 2.44 GHz, source at 290 K
-     - at most 5.5 dB
-     - 3.84 dB
-     - 4.98 dB (ss, 85 C, res low)
-   * - Transducer gain, -40 dBm tone, transient
-     - at least 8 dB
-     - 11.34 dB
-     - 9.61 dB (ff, 85 C, 1.14 V)
-   * - Body-source bias, power-on to steady state
-     - at most 0.45 V
-     - 0.350 V
-     - 0.414 V (ff, res high)
-   * - Total power, iref included
-     - at most 1.1 mW
-     - 1.025 mW
-     - tt only
-   * - Settling of the core current to 2%
-     - at most 20 us
-     - 3.40 us
-     - 4.42 us (ss_cold)
-   * - Core current
-     - within 20% of typical
-     - 676 uA
-     - 585 to 730 uA (mismatch), 650 to 728 uA (corners)
-   * - Body loop phase margin
-     - at least 50 deg
-     - 90.8 deg
-     - 89.5 deg (ss_cold)
-   * - Clamp loop phase margin, clamp conducting
-     - at least 50 deg
-     - 65.5 deg
-     - 63.3 deg (ss, 85 C, res low)
-   * - Settled body voltage (project row, also mismatch)
-     - 0.08 to 0.22 V
-     - 0.155 V
-     - 0.137 to 0.195 V, 0.090 to 0.211 V (mismatch)
-   * - Cascode bias headroom (project row)
-     - at least 0.15 V
-     - 0.352 V
-     - 0.213 V (ss_cold)
-   * - Clamp knee above V_T (project row)
-     - at most 20 mV
-     - 7.8 mV
-     - 15.5 mV (ss, -40 C, res low)
-   * - Clamp current at 0.22 V body (project row)
-     - at most 0.2 uA
-     - 0.00001 uA
-     - 0.0009 uA (ff, 85 C, 1.14 V)
-   * - Clamp threshold, 20 samples at ss, -40 C, res low (project row)
-     - at least 0.22 V
-     -
-     - 0.242 V
-   * - IIP3, from the model
-     - at least -20 dBm
-     - open
-     - the model is not built
+   * - Coil
+     - Value
+     - Between
+   * - Lg
+     - 9.9 nH, 15.2 ohm
+     - ``rf_in`` and the core's gate pin
+   * - Ls
+     - 0.78 nH, 1.2 ohm
+     - the core's source pin and ``vss``
+   * - Ld
+     - 8.0 nH, 12.3 ohm
+     - ``vdd`` and the tank
 
-The resistance that a capacitance-only extraction leaves out (M1's gate poly and contacts,
-the source strap to Ls and the tank strap) is reckoned from the drawn geometry and placed as
-resistors beside the coils in ``cells/weilna.spice``; the well junctions are extracted as
-capacitance. Mismatch is sampled at tt and, for the clamp threshold alone, at ss, -40 C,
-res low; at ff with resistors high a block-level run of 20 samples put V_T as high as
-0.447 V, so the 0.45 V body-source row has little margin there in a rare sample. M1's body
-junction current, read at the core's body pin by the startup bench,
-is 0.02 nA at tt and 6.2 nA at ff, 85 C, 1.14 V.
+The tap capacitors C1 and C2 sit in the core, so ``rf_out`` drives a 50 ohm port directly.
+A mixer gate larger than 100 fF on ``mix_out`` pulls the tank below the band, so you must
+then retune Ld. Feed ``iref`` with 10 uA from a current source
+on ``vdd``; the pin is the gate of a diode-connected nfet. The IP powers up in any order of
+supply and reference, and with the reference missing its core current stays below 1.1 uA
+(see the power-on plot).
+
+Performance
+-----------
+
+The rows below hold at the five locked corners (tt; ss at 1.14 V, -40 and 85 C; ff at
+1.26 V, -40 and 85 C) and at four crossings (ss at 1.14 V, -40 and 85 C with resistors and
+capacitors low; ff at 1.14 V, 85 C; ff at 1.2 V, 27 C with resistors and capacitors high).
+The mismatch rows take 20 samples at tt with signoff's fixed seeds; the clamp threshold
+row takes its 20 at ss, -40 C, res low. The last line of the run is SIGNOFF PASS.
+
+.. include:: results.rst
+
+The core current over the corners lies between 650 and 728 uA, and with the mismatch
+samples it stays within 0.87 to 1.08 times its typical value of 676 uA. The two planted
+faults of this configuration are caught: the OTA's inputs swapped (power 1.88 mW at tt)
+and the gate-bias diode's feed units on the cascode bias (IIP3 -21.1 dBm at tt, from the
+model fitted to that faulty circuit).
 
 Curves
 ------
 
 .. figure:: s_parameters.png
 
-   S21 and S11 at the five locked corners (extracted blocks, ``signoff run signoff/weilna.toml``).
+   S21 and S11 at the five locked corners, extraction (solid) and model (dashed), from the
+   model bench of ``signoff run signoff/weilna.toml``.
+
+.. figure:: noise_figure.png
+
+   Noise figure at 2.44 GHz for each corner of the same run, extraction.
 
 .. figure:: startup_tt.png
 
-   Core current and body-source bias at tt for the four power-on orders (extracted blocks,
-   same run).
-   The reference run draws up to 2.3 mA for about 1 us while the cascode bias comes up,
-   and the body clamp holds the body near 0.35 V until the replica conducts.
+   Core current and body-source bias at tt for the four power-on orders, extraction, same
+   run: supply and reference together in 1 us (reference), the reference 5 us late (late),
+   a 20 ns supply edge (fast), and no reference (missing). The reference run draws up to
+   2.3 mA for about 1 us while the cascode bias comes up, and the clamp holds the body near
+   0.35 V until the replica conducts.
 
-Linearity
----------
+.. figure:: linearity.png
 
-The single-tone sweep of ``make compression`` (schematic, transient tone at 2.44 GHz) is
-recorded in ``runs/compression_tt.csv`` and ``runs/compression_ff_cold.csv``. The gain rises
-with level up to -18 dBm (0.8 dB of expansion at tt) and falls again at -16 dBm, so the 1 dB
-compression point lies above -16 dBm at both corners. The cubic fitted below -28 dBm puts the
-IIP3 at -10.6 dBm at tt and -6.6 dBm at ff_cold. These are estimates from the transistors; the
-IIP3 row of the specification is judged on the Verilog-A model, which is not built yet.
+   Left, the transducer gain of one tone at 2.44 GHz against input level at tt and ff_cold,
+   extraction (points) and model (dashed). Right, the model's tones and third-order products
+   for two tones at 2.440 and 2.441 GHz, with the lines of slope 1 and 3 meeting at IIP3.
+   Both come from ``make compression`` on the cards and netlists of the same run and are
+   recorded in ``runs/compression_*.csv`` and ``runs/intermodulation_*.csv``.
+
+The gain expands with level: by 0.08 dB at -28 dBm and 0.6 dB at -18 dBm at tt. The
+transistors fall back from about -18 dBm, where the model's cubic keeps rising, so the model
+is valid for levels up to about -20 dBm in each tone. The 1 dB compression point lies above
+-16 dBm at both corners.
+
+What the figures leave out
+--------------------------
+
+- The coils are lumped models with Q = 10 at 2.44 GHz and no self-resonance. A coil of lower
+  Q costs gain and, for Lg, noise figure.
+- A capacitance-only extraction does not see resistance. M1's gate poly and contacts (3.0
+  ohm), the source strap to Ls (0.8 ohm) and the tank strap (0.5 ohm) are reckoned by hand
+  from the drawn geometry and placed as resistors beside the coils in ``cells/weilna.spice``.
+- The deep n-well and p-well junctions are extracted as capacitance only. M1's body junction
+  current is read at the core's body pin by the startup bench: 0.02 nA at tt and 6.2 nA at
+  ff, 85 C, 1.14 V.
+- Mismatch is sampled at tt and, for the clamp threshold alone, at ss, -40 C, res low. At ff
+  with resistors high, a block-level run of 20 samples put V_T as high as 0.447 V, so the
+  0.45 V body-source row has little margin there in a rare sample.
+- IIP3 comes from the model, because a two-tone run of the transistors over 1 us is too long
+  for CI. The model's cubic is fitted below -28 dBm, where it follows the transistors within
+  0.02 dB.
+
+Behavioural model
+-----------------
+
+``model/weilna.va`` is compiled by OpenVAF with ``make model`` into ``build/weilna.osdi``. It
+has the ports ``rf_in``, ``rf_out``, ``mix_out`` and ``vss`` and holds small-signal and cubic
+behaviour only, with no DC levels: ``mix_out`` sits at 0 V rather than at the supply. Its
+equations are
+
+- an input series R, L and C (``r_in``, ``l_in``, ``c_in``), with v the voltage across C;
+- a drain current gm (v + a3 v^3) drawn from the tank node ``mix_out``, where a positive a3
+  is gain expansion;
+- a parallel R, L and C tank (``r_tank``, ``l_tank``, ``c_tank``) on ``mix_out``, with C1
+  to ``rf_out`` and C2 from ``rf_out`` to ground (``c1`` and ``c2``, 325 fF and 450 fF);
+- an input-referred series noise voltage ``en`` and shunt noise current ``in``, uncorrelated.
+
+The model bench fits these at each corner from the extracted transistors: the input network
+from S11 and the tank from S22 over the band, gm from S21, en and in from .noise with 50
+and 100 ohm sources, and a3 from the single-tone gain at six levels from -50 to -28 dBm.
+``c_tank`` leaves out the 100 fF mixer gate, which the benches load ``mix_out`` with, so
+you must place your own load. The model's noise figure equals the transistors' at 2.44 GHz
+by construction.
+
+.. include:: model_parameters.rst
+
+``doc/weilna_model.spice`` holds one card per corner (``weilna_tt``, ``weilna_ss_cold`` and
+so on), written from the same run. To use the model in your own deck, load the compiled
+model in the control section, include the cards, and place an instance whose name starts
+with N. ``doc/model_example.sp``, which ``make check`` runs, prints S21 and S11 at tt:
+
+.. code-block:: spice
+
+   .include weilna_model.spice
+   vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+   vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+   cmix mix_out 0 100f
+   nlna rf_in rf_out mix_out 0 weilna_tt
+   .control
+   pre_osdi ../build/weilna.osdi
+   sp lin 3 2.40g 2.48g
+   .endc
+
+``make`` also writes the extracted S-parameters at every corner to
+``build/touchstone/weilna_CORNER.s2p`` for your own system simulation.
 
 Bias and loop
 -------------

@@ -52,8 +52,8 @@ First review
      - IIP3 near -19 dBm at ff_cold and the stage leaves class A near -26 dBm.
      - margin risk
      - IIP3 is taken from compression points below -28 dBm.
-     - ``make compression`` recorded in ``runs/``; row ``iip3`` is open until the model
-       exists
+     - row ``iip3`` on the model fitted at every corner; ``make compression`` recorded in
+       ``runs/`` at tt and ff_cold
    * - 7
      - Replica to M1 mismatch of 4.6% for a 25 um replica.
      - margin risk
@@ -177,8 +177,10 @@ Review of the layout and model plan
      - A patch to a drawn block's schematic reaches no row once its layout is simulated.
      - blocks a required fault
      - Circuit faults patch what the simulated netlist holds: the top netlist, the bias
-       block, or a layout script that is rebuilt.
-     - ``[[fault]]`` entries of ``signoff/weilna.toml``
+       block, or a layout script that is rebuilt. The model fault feeds the gate-bias
+       diode from the cascode bias in the bias block.
+     - ``[[fault]]`` entries of ``signoff/weilna.toml``; ``iip3`` catches the model fault at tt,
+       ss_hot and ss_hot_rlow on the extracted run
    * - 16
      - The junction current was read from a device probe inside the core, which names
        nothing in a flat, renumbered extraction and reads zero with no error.

@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Results table, model cards and parameter table of the Weilna sign-off run"""
+
+import csv
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+from weilna import run_report  # noqa: E402
+from weilna.errors import MeasureError  # noqa: E402
+
+RUN = ROOT / "build" / "signoff" / "weilna"
+CARD = re.compile(r"^\.model\s+weilna\s+weilna_model\s+(.*)$", re.M)
+
+# column, card parameter, scale to the column's unit
+COLUMNS = [
+    ("R in (ohm)", "r_in", 1),
+    ("L in (nH)", "l_in", 1e9),
+    ("C in (fF)", "c_in", 1e15),
+    ("gm (mS)", "gm", 1e3),
+    ("a3 (1/V2)", "a3", 1),
+    ("R tank (ohm)", "r_tank", 1),
+    ("L tank (nH)", "l_tank", 1e9),
+    ("C tank (fF)", "c_tank", 1e15),
+    ("en (nV/rtHz)", "en", 1e9),
+    ("in (pA/rtHz)", "in", 1e12),
+]
+
+
+def corners():
+    """Corners of the run in the order of its values, from the iip3 row."""
+    path = RUN / "spec" / "values.csv"
+    if not path.is_file():
+        raise MeasureError(f"{path.relative_to(ROOT)} missing; run signoff run signoff/weilna.toml first")
+    with path.open() as handle:
+        rows = [row for row in csv.DictReader(handle) if row["row"] in ("iip3", "model_agreement")]
+    figures = {}
+    for row in rows:
+        figures.setdefault(row["where"], {})[row["row"]] = float(row["value"])
+    if not figures:
+        raise MeasureError(f"{path.relative_to(ROOT)} holds no iip3 or model_agreement values")
+    return figures
+
+
+def card(corner):
+    path = RUN / "spec" / "model" / corner / "weilna_model.spice"
+    if not path.is_file():
+        raise MeasureError(f"{path.relative_to(ROOT)} missing")
+    match = CARD.search(path.read_text())
+    if not match:
+        raise MeasureError(f"{path.relative_to(ROOT)} holds no .model weilna card")
+    return dict(field.split("=", 1) for field in match.group(1).split())
+
+
+def results():
+    """The run's table.md as rows of name, limit, typical, worst and where, stretch and source."""
+    table = RUN / "spec" / "table.md"
+    values = RUN / "spec" / "values.csv"
+    for path in (table, values):
+        if not path.is_file():
+            raise MeasureError(f"{path.relative_to(ROOT)} missing; run signoff run signoff/weilna.toml first")
+    lines = [line.strip().strip("|").split("|") for line in table.read_text().splitlines()
+             if line.startswith("|") and not line.startswith("|---")]
+    if not lines or [cell.strip() for cell in lines[0]][:5] != ["Row", "Limit", "Worst", "Unit", "Where"]:
+        raise MeasureError(f"{table.relative_to(ROOT)}: no table with the columns Row, Limit, Worst, Unit, Where")
+    with values.open() as handle:
+        records = list(csv.DictReader(handle))
+    names = list(dict.fromkeys(record["row"] for record in records))
+    if len(names) != len(lines) - 1:
+        raise MeasureError(f"{table.relative_to(ROOT)} has {len(lines) - 1} rows, values.csv {len(names)}")
+
+    rows = []
+    for name, cells in zip(names, lines[1:]):
+        about, limit, worst, unit, where, _, _, status = (cell.strip() for cell in cells)
+        typical = [record["value"] for record in records if record["row"] == name and record["where"] == "tt"]
+        source = "model fitted to the extraction" if name in ("iip3", "model_agreement") else "extraction"
+        if "sample" in where:
+            source += ", 20 samples"
+        rows.append([about[0].upper() + about[1:], f"{limit} {unit}".replace("no limit", "").strip(),
+                     f"{float(typical[0]):.4g} {unit}" if typical else "",
+                     f"{float(worst):.4g} {unit} ({where})", source, "stretch" in status])
+    return rows
+
+
+def rst_table(header, rows, comment):
+    table = [f".. {comment}", "", ".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        table.append(f"   * - {cells[0]}")
+        table.extend(f"     - {cell}" for cell in cells[1:])
+    return "\n".join(table) + "\n"
+
+
+def main():
+    try:
+        note = run_report.blocks_note(RUN / "report.json")
+        figures = corners()
+        cards = {corner: card(corner) for corner in figures}
+        table = results()
+    except MeasureError as error:
+        print(f"datasheet_tables: error: {error}", file=sys.stderr)
+        return 1
+
+    # cards for ngspice
+    out = ROOT / "doc" / "weilna_model.spice"
+    lines = ["* Weilna model cards, one for each sign-off corner",
+             "* written by scripts/datasheet_tables.py (make plots) from the model bench of",
+             f"* signoff run signoff/weilna.toml ({note})"]
+    for corner, parameters in cards.items():
+        fields = " ".join(f"{key}={value}" for key, value in parameters.items())
+        lines.append(f".model weilna_{corner} weilna_model {fields}")
+    out.write_text("\n".join(lines) + "\n")
+    print(f"datasheet_tables: wrote {out.relative_to(ROOT)}")
+
+    # results for the datasheet
+    comment = f"Written by scripts/datasheet_tables.py (make plots) from signoff run signoff/weilna.toml ({note})."
+    out = ROOT / "doc" / "results.rst"
+    header = ["Row", "Limit", "Typical", "Worst (where)", "Source"]
+    binding = [row[:5] for row in table if not row[5]]
+    stretch = [row[:5] for row in table if row[5]]
+    out.write_text(rst_table(header, binding, comment) + "\nStretch rows, printed and gating nothing:\n\n"
+                   + rst_table(header, stretch, comment))
+    print(f"datasheet_tables: wrote {out.relative_to(ROOT)}")
+
+    # model parameters for the datasheet
+    out = ROOT / "doc" / "model_parameters.rst"
+    header = ["Corner"] + [title for title, _, _ in COLUMNS] + ["S21 error (dB)", "IIP3 (dBm)"]
+    rows = [[f"``{corner}``"] + [f"{float(parameters[key]) * scale:.4g}" for _, key, scale in COLUMNS]
+            + [f"{figures[corner]['model_agreement']:.2f}", f"{figures[corner]['iip3']:.1f}"]
+            for corner, parameters in cards.items()]
+    out.write_text(rst_table(header, rows, comment))
+    print(f"datasheet_tables: wrote {out.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -22,50 +22,55 @@ with a 10 uA reference current.
 
 ## Results
 
-From `signoff run signoff/weilna.toml` (its `spec/table.md`), with the core, replica, OTA and
-clamp drawn and extracted by Magic (capacitance only), the bias block as a schematic with
-estimated wire loads, and the gate, source and tank resistance that the extraction leaves out
-as estimated resistors in the top netlist. The corners are the five of the locked limits (tt;
-ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40 and 85 C) and four crossings that the
-configuration adds (ss at -40 and 85 C with resistors and capacitors low, ff at 85 C and
-1.14 V, ff with resistors and capacitors high); the mismatch rows use 20 samples. The
-Verilog-A model is not built, so its two rows are open.
+From `signoff run signoff/weilna.toml`, whose last line is SIGNOFF PASS. "Extraction" is the
+core, replica, OTA and clamp drawn and extracted by Magic (capacitance only), with the bias
+block as a schematic with estimated wire loads and the gate, source and tank resistance that
+the extraction leaves out as estimated resistors in the top netlist. "Model" is the Verilog-A
+model that the same run fits to the extracted transistors at each corner. The corners are the
+five of the locked limits (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40 and 85 C) and four
+crossings that the configuration adds (ss at -40 and 85 C with resistors and capacitors low, ff
+at 85 C and 1.14 V, ff with resistors and capacitors high); the mismatch rows use 20 samples.
 
-| Row | Limit | Typical | Worst | At |
-|---|---|---|---|---|
-| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.22 dB | 9.46 dB | ff, 85 C, 1.14 V |
-| S11, greatest over the band | at most -8 dB | -18.2 dB | -14.6 dB | ff_cold |
-| Noise figure at 2.44 GHz | at most 5.5 dB | 3.84 dB | 4.98 dB | ss, 85 C, res low |
-| Body-source bias, power-on to steady state | at most 0.45 V | 0.350 V | 0.414 V | ff, res high |
-| Total power, iref included | at most 1.1 mW | 1.025 mW | | tt only |
-| Core current settling to 2% | at most 20 us | 3.40 us | 4.42 us | ss_cold |
-| Body loop phase margin | at least 50 deg | 90.8 deg | 89.5 deg | ss_cold |
-| Clamp loop phase margin | at least 50 deg | 65.5 deg | 63.3 deg | ss, 85 C, res low |
-| Core current | within 20% of typical | 676 uA | 585 to 730 uA | tt samples |
-| Tone gain, -40 dBm at 2.44 GHz, transient | at least 8 dB | 11.34 dB | 9.61 dB | ff, 85 C, 1.14 V |
-| IIP3 (model) | at least -20 dBm | open | | |
-| Model against transistors | at most 1 dB | open | | |
+| Row | Limit | Typical | Worst | At | Source |
+|---|---|---|---|---|---|
+| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.22 dB | 9.46 dB | ff, 85 C, 1.14 V | extraction |
+| S11, greatest over the band | at most -8 dB | -18.2 dB | -14.6 dB | ff_cold | extraction |
+| Noise figure at 2.44 GHz | at most 5.5 dB | 3.84 dB | 4.98 dB | ss, 85 C, res low | extraction |
+| Body-source bias, power-on to steady state | at most 0.45 V | 0.350 V | 0.414 V | ff, res high | extraction |
+| Total power, iref included | at most 1.1 mW | 1.025 mW | | tt only | extraction |
+| Core current settling to 2% | at most 20 us | 3.40 us | 4.41 us | ss_cold | extraction |
+| Body loop phase margin | at least 50 deg | 90.8 deg | 89.5 deg | ss_cold | extraction |
+| Clamp loop phase margin | at least 50 deg | 65.5 deg | 63.3 deg | ss, 85 C, res low | extraction |
+| Core current | within 20% of typical | 676 uA | 585 to 730 uA | tt samples | extraction |
+| Tone gain, -40 dBm at 2.44 GHz, transient | at least 8 dB | 11.34 dB | 9.61 dB | ff, 85 C, 1.14 V | extraction |
+| IIP3 at 2.44 GHz | at least -20 dBm | -7.7 dBm | -8.4 dBm | ss_hot | model |
+| Model S21 against the transistors, greatest over the band | at most 1 dB | 0.14 dB | 0.15 dB | ss_hot | model and extraction |
 
 The core current over the corners lies between 650 and 728 uA, and together with the mismatch
 samples it stays within 0.87 to 1.08 times its typical value. Each drawn block also passes
 Magic's and the kit's KLayout DRC with no error, matches its schematic in LVS, and meets its
-own row in `signoff/CELL.toml`. The datasheet in `doc/datasheet.rst` gives the ports, curves,
-layouts and the project's own rows.
+own row in `signoff/CELL.toml`. The datasheet in `doc/datasheet.rst` gives the ports, how to
+connect the IP, the curves, the model's parameters at each corner, the layouts and the
+project's own rows.
 
 ## Getting started
 
 Two commands set everything up and check it:
 
 ```
-make          # Python environment, gm/ID tables, layouts, typical-corner benches and their table
+make          # Python environment, gm/ID tables, layouts, model, typical-corner benches, Touchstone files
 make check    # pytest, the layouts, signoff run on every configuration in signoff/, then the plots
 ```
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`; on a clean clone with 8
 cores the whole of it took 3 min 51 s.
 
-`make layout` writes the drawn blocks to `build/gds/`, and `make plots` redraws the datasheet's
-curves and layout pictures in `doc/` from the last sign-off run. `make compression` records a single-tone compression sweep at tt and ff_cold in `runs/`.
+`make layout` writes the drawn blocks to `build/gds/`, `make model` compiles
+`model/weilna.va` into `build/weilna.osdi`, and `make touchstone` (part of `make`) writes the
+extracted S-parameters at every corner to `build/touchstone/`. `make plots` redraws the
+datasheet's curves, tables, model cards and layout pictures in `doc/` from the last sign-off
+run. `make compression` records, from the same run, a single-tone sweep of the transistors and
+the model and a two-tone sweep of the model at tt and ff_cold in `runs/`.
 
 ## Tools
 
@@ -76,6 +81,7 @@ curves and layout pictures in `doc/` from the last sign-off run. `make compressi
 | Python 3 with venv | the measurement package `weilna` (numpy, scipy, scikit-rf, matplotlib, pytest from PyPI) |
 | GNU make, patch | the build and the planted faults |
 | gdstk (PyPI) | the layout scripts |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | Magic, netgen, KLayout | DRC, extraction and LVS, run by signoff; KLayout's Python module (`$PYTHON_EXE`) draws the layout pictures |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models and layout rules; signoff supplies them |
 
@@ -83,20 +89,20 @@ Every package named in the specification is served, so none is replaced.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, with its reason: the Verilog-A model and its
-two rows, the planted fault that must move a model figure, and the power-down pin. CI prints the
-list before it runs.
+`signoff/pending` lists what is not met or not built, with its reason. It holds one item, the
+power-down pin, which the specification does not define yet. CI prints the list before it runs.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit per block and the top cell `weilna.spice`; `fingers.py` types out the one-finger rows |
-| `benches/` | ngspice decks: `sp`, `noise`, `startup`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`) |
+| `benches/` | ngspice decks: `sp`, `noise`, `startup`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`); `benches/model/` holds the decks of the model bench, whose command is `python -m weilna.model_bench` |
+| `model/` | the Verilog-A model |
 | `layout/` | one gdstk script per drawn block and their drawing helpers, `draw.py` |
-| `src/weilna/` | measurement code that reads the benches' output |
-| `scripts/` | gm/ID tables, compression sweep, plots and layout pictures, mismatch record, results table |
+| `src/weilna/` | measurement code that reads the benches' output, and the model bench with its fit |
+| `scripts/` | gm/ID tables, compression sweep, plots, datasheet tables and model cards, layout pictures, mismatch record, results table |
 | `signoff/` | the whole-circuit configuration, one configuration per drawn block, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design notes, plots |
+| `doc/` | datasheet, design review, design notes, plots, model cards and an example deck |
 | `runs/` | recorded sweeps, each with the command that made it |
