@@ -59,7 +59,7 @@ Two commands set everything up and check it:
 
 ```
 make          # Python environment, gm/ID tables, layouts, model, typical-corner benches, Touchstone files
-make check    # pytest, the layouts, signoff run on every configuration in signoff/, then the plots
+make check    # pytest, the layouts, the model and its example, signoff run on every configuration, then the plots
 ```
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`; on a clean clone with 8
