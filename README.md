@@ -63,7 +63,7 @@ make check    # pytest, the layouts, the model and its example, signoff run on e
 ```
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`; on a clean clone with 8
-cores the whole of it took 3 min 51 s.
+cores the whole of it took 5 min 30 s.
 
 `make layout` writes the drawn blocks to `build/gds/`, `make model` compiles
 `model/weilna.va` into `build/weilna.osdi`, and `make touchstone` (part of `make`) writes the
