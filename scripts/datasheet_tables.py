@@ -29,18 +29,23 @@ COLUMNS = [
 ]
 
 
-def corners():
-    """Corners of the run in the order of its values, from the iip3 row."""
+def values():
+    """The rows of the run's values.csv."""
     path = RUN / "spec" / "values.csv"
     if not path.is_file():
         raise MeasureError(f"{path.relative_to(ROOT)} missing; run signoff run signoff/weilna.toml first")
     with path.open() as handle:
-        rows = [row for row in csv.DictReader(handle) if row["row"] in ("iip3", "model_agreement")]
+        return list(csv.DictReader(handle))
+
+
+def corners(records):
+    """Model figures at each corner, in the order of the run's values."""
     figures = {}
-    for row in rows:
-        figures.setdefault(row["where"], {})[row["row"]] = float(row["value"])
+    for row in records:
+        if row["row"] in ("iip3", "model_agreement"):
+            figures.setdefault(row["where"], {})[row["row"]] = float(row["value"])
     if not figures:
-        raise MeasureError(f"{path.relative_to(ROOT)} holds no iip3 or model_agreement values")
+        raise MeasureError("values.csv holds no iip3 or model_agreement values")
     return figures
 
 
@@ -54,19 +59,15 @@ def card(corner):
     return dict(field.split("=", 1) for field in match.group(1).split())
 
 
-def results():
+def results(records):
     """The run's table.md as rows of name, limit, typical, worst and where, stretch and source."""
     table = RUN / "spec" / "table.md"
-    values = RUN / "spec" / "values.csv"
-    for path in (table, values):
-        if not path.is_file():
-            raise MeasureError(f"{path.relative_to(ROOT)} missing; run signoff run signoff/weilna.toml first")
+    if not table.is_file():
+        raise MeasureError(f"{table.relative_to(ROOT)} missing; run signoff run signoff/weilna.toml first")
     lines = [line.strip().strip("|").split("|") for line in table.read_text().splitlines()
              if line.startswith("|") and not line.startswith("|---")]
     if not lines or [cell.strip() for cell in lines[0]][:5] != ["Row", "Limit", "Worst", "Unit", "Where"]:
         raise MeasureError(f"{table.relative_to(ROOT)}: no table with the columns Row, Limit, Worst, Unit, Where")
-    with values.open() as handle:
-        records = list(csv.DictReader(handle))
     names = list(dict.fromkeys(record["row"] for record in records))
     if len(names) != len(lines) - 1:
         raise MeasureError(f"{table.relative_to(ROOT)} has {len(lines) - 1} rows, values.csv {len(names)}")
@@ -95,9 +96,10 @@ def rst_table(header, rows, comment):
 def main():
     try:
         note = run_report.blocks_note(RUN / "report.json")
-        figures = corners()
+        records = values()
+        figures = corners(records)
         cards = {corner: card(corner) for corner in figures}
-        table = results()
+        table = results(records)
     except MeasureError as error:
         print(f"datasheet_tables: error: {error}", file=sys.stderr)
         return 1

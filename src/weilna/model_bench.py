@@ -53,12 +53,12 @@ def environment():
 
 def top_netlist(netlist, folder):
     """cells/weilna.spice without its leaf includes, which the signoff netlist replaces."""
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I))
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I)}
     kept = []
     for line in TOP.read_text().splitlines():
         include = re.match(r"^\.include\s+(\S+)\.spice\s*$", line, re.I)
         if include:
-            if include.group(1).lower() not in {name.lower() for name in defined}:
+            if include.group(1).lower() not in defined:
                 raise MeasureError(f"{netlist}: holds no subcircuit {include.group(1)}, which {TOP.name} includes")
             continue
         kept.append(line)
@@ -128,11 +128,7 @@ def transistors(folder, header, netlist, top):
         deck = transistor_deck(BENCHES / "noise.sp", include, header, netlist, top)
         run_folder = folder / f"transistors_noise_{resistance:g}"
         ngspice.run(ngspice.set_parameter(deck, "rsource", f"{resistance:g}"), run_folder)
-        data = read(run_folder / "noise.txt", ["frequency", "inoise_spectrum"])
-        at = np.flatnonzero(np.isclose(data["frequency"], CENTRE, rtol=1e-6))
-        if at.size != 1:
-            raise MeasureError(f"{run_folder / 'noise.txt'}: no single row at {CENTRE:g} Hz")
-        input_noise.append(float(data["inoise_spectrum"][at[0]]))
+        input_noise.append(noise.input_noise_at(run_folder / "noise.txt", CENTRE))
 
     deck = transistor_deck(MODEL_BENCHES / "tone.sp", "../../cells/weilna.spice", header, netlist, top)
     levels = tone_levels(deck)
@@ -160,11 +156,10 @@ def fit(network, input_noise, levels, gains):
     return parameters._replace(gm=gm, a3=a3), curvature
 
 
-def model(folder, parameters):
-    """S-parameters, noise and two-tone record of the compiled model."""
+def model(folder, card):
+    """S-parameters, noise and two-tone record of the compiled model with ``card``."""
     if not OSDI.is_file():
         raise MeasureError(f"{OSDI}: no compiled model; run make model")
-    card = f"* Weilna model card, fitted at this corner\n{parameters.card('weilna')}\n"
 
     log("model: S-parameters")
     run_folder = folder / "model_sp"
@@ -200,8 +195,9 @@ def main():
         top = top_netlist(netlist, folder)
         network, input_noise, levels, gains = transistors(folder, header, netlist, top)
         parameters, curvature = fit(network, input_noise, levels, gains)
-        (folder / "weilna_model.spice").write_text(f"{parameters.card('weilna')}\n")
-        behavioural, model_nf_db, two_tone = model(folder, parameters)
+        card = f"* Weilna model card, fitted at this corner\n{parameters.card('weilna')}\n"
+        (folder / "weilna_model.spice").write_text(card)
+        behavioural, model_nf_db, two_tone = model(folder, card)
         error_db = s21_error_db(network, behavioural)
     except MeasureError as error:
         print(f"weilna.model_bench: error: {error}", file=sys.stderr)

@@ -33,8 +33,8 @@ def noise_figure_db(input_noise, source_resistance=SOURCE_RESISTANCE):
     return 10 * np.log10(noise_factor(input_noise, source_resistance))
 
 
-def noise_figure_at(path, frequency=2.44e9, source_resistance=SOURCE_RESISTANCE):
-    """Noise figure in dB at one frequency of a wrdata file with ``frequency inoise_spectrum``."""
+def input_noise_at(path, frequency=2.44e9):
+    """Input-referred noise in V/sqrt(Hz) at one frequency of a wrdata file with ``frequency inoise_spectrum``."""
     data = wrdata.read(path, ["frequency", "inoise_spectrum"])
     grid = data["frequency"]
     spectrum = data["inoise_spectrum"]
@@ -48,7 +48,12 @@ def noise_figure_at(path, frequency=2.44e9, source_resistance=SOURCE_RESISTANCE)
         raise MeasureError(f"{path}: no row at {frequency:g} Hz (the file holds {held})")
     if match.size > 1:
         raise MeasureError(f"{path}: {match.size} rows at {frequency:g} Hz")
-    return float(noise_figure_db(spectrum[match[0]], source_resistance))
+    return float(spectrum[match[0]])
+
+
+def noise_figure_at(path, frequency=2.44e9, source_resistance=SOURCE_RESISTANCE):
+    """Noise figure in dB at one frequency of a wrdata file with ``frequency inoise_spectrum``."""
+    return float(noise_figure_db(input_noise_at(path, frequency), source_resistance))
 
 
 def main(argv=None):
