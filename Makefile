@@ -7,7 +7,7 @@ BENCHES := sp noise startup loop clamp_loop rf clamp_dc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(wildcard layout/lna_*.py)
 
-.PHONY: all venv gmid cells layout model bench touchstone example check test signoff plots compression clean
+.PHONY: all venv gmid cells layout model bench touchstone example check test signoff plots compression two-tone clean
 
 all: venv gmid cells layout model bench touchstone
 
@@ -89,6 +89,10 @@ plots: venv layout
 # compression and intermodulation from the last sign-off run, recorded in runs/
 compression: venv model
 	$(VENV)/bin/python scripts/compression.py tt ff_cold
+
+# transistor two-tone sweep at tt and ss_hot from the last sign-off run (or RUN=folder), recorded in runs/
+two-tone: venv
+	$(VENV)/bin/python scripts/two_tone.py $(if $(RUN),--run $(RUN))
 
 clean:
 	rm -rf build spec

@@ -12,7 +12,10 @@ diode (``sky130_fd_pr__model__parasitic__diode_pw2dn``) caused it: its series re
 scales to about 1e-12 ohm at a few hundred um2, and the rounding error of that branch
 reaches microamperes. The diode was taken out of ``lna_core`` and ``lna_replica``. Its
 zero-bias capacitance, about 0.3 pF, is small beside the 6 pF body capacitor. The deep n-well to
-substrate diode (``ps2dn``) behaves and stays in.
+substrate diode (``ps2dn``) stayed in at first, but it left the schematics too once the core and
+replica were drawn: Magic extracts the deep n-well and its p-well as capacitors on this kit, so a
+well diode in a drawn block's schematic has no layout counterpart and fails LVS. Until a block is
+drawn, its well capacitance is part of its estimated wire loads.
 
 OTA offset at the low end of its output
 ---------------------------------------

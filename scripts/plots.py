@@ -127,7 +127,8 @@ def startup(out, note):
     for axis in (current, bias):
         axis.set_xlabel("time (us)")
         axis.grid(True, linewidth=0.3)
-    current.set_ylim(-50, 1500)
+    peak = max(line.get_ydata().max() for line in current.get_lines())
+    current.set_ylim(-50, 1.08 * peak)
     bias.legend(fontsize=7)
     figure.suptitle(f"Power-on at tt, four orders ({note})", fontsize=9)
     save(figure, out, "startup_tt.png")

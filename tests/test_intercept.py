@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from weilna import MeasureError
-from weilna.intercept import tone_amplitudes, two_tone_intercept
+from weilna.intercept import product_slopes, tone_amplitudes, two_tone_intercept
 
 LOW, HIGH = 2.440e9, 2.441e9
 WINDOW = 1e-6
@@ -81,3 +81,30 @@ def test_linear_output_has_no_products():
     time, source, _ = two_tone_record(0.0, -40)
     with pytest.raises(MeasureError, match="numerical floor"):
         two_tone_intercept(time, source, 3 * source, LOW, HIGH, 40e-9, WINDOW)
+
+
+def test_slopes_of_a_cubic_and_a_square():
+    levels = [-40, -35, -30, -27.5, -20]
+    cubic = [3 * level - 20 for level in levels]
+    square = [2 * level + 7 for level in levels]
+    assert product_slopes(levels, cubic) == pytest.approx([3.0] * 5, abs=1e-9)
+    assert product_slopes(levels, square) == pytest.approx([2.0] * 5, abs=1e-9)
+
+
+def test_slope_follows_a_bend_either_way():
+    levels = [-40, -35, -30, -25, -20]
+    rising = [-150, -135, -120, -110, -100]
+    falling = rising[:2] + [-120, -125, -125]
+    assert product_slopes(levels, rising) == pytest.approx([3.0, 3.0, 2.5, 2.0, 2.0])
+    assert product_slopes(levels, falling) == pytest.approx([3.0, 3.0, 1.0, -0.5, 0.0])
+
+
+def test_bad_sweeps_fail():
+    with pytest.raises(MeasureError, match="do not increase"):
+        product_slopes([-30, -35, -40], [-100, -115, -130])
+    with pytest.raises(MeasureError, match="not finite"):
+        product_slopes([-40, -35, -30], [-130, float("nan"), -100])
+    with pytest.raises(MeasureError, match="equal length"):
+        product_slopes([-40, -35, -30], [-130, -115])
+    with pytest.raises(MeasureError, match="at least 2"):
+        product_slopes([-40], [-130])

@@ -37,3 +37,22 @@ def test_garbled_report_fails(tmp_path):
     report.write_text('{"checks": {}}')
     with pytest.raises(MeasureError, match="no spec notes"):
         run_report.blocks_note(report)
+
+
+def test_netlist_names_the_schematic_blocks(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench model\n* lna_core, extracted by Magic\n.subckt lna_core a b\n.ends\n"
+                     "* lna_bias\n.subckt lna_bias a b\n.ends\n* lna_ota\n.subckt lna_ota a b\n.ends\n")
+    assert run_report.netlist_note(cells) == "schematic lna_bias, lna_ota, the rest extracted"
+    cells.write_text("* lna_ota, extracted by Magic\n.subckt lna_ota a b\n.ends\n"
+                     "* lna_core, extracted by Magic\n.subckt lna_core a b\n.ends\n")
+    assert run_report.netlist_note(cells) == "every block extracted"
+
+
+def test_netlist_without_heads_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt lna_core a b\n.ends\n")
+    with pytest.raises(MeasureError, match="no cell is headed"):
+        run_report.netlist_note(cells)
+    with pytest.raises(MeasureError, match="no such file"):
+        run_report.netlist_note(tmp_path / "missing.spice")

@@ -72,3 +72,20 @@ def two_tone_intercept(time, source, output, low, high, start, duration, referen
     third_order = math.sqrt(response[2] * response[3])
     distance_db = 20 * math.log10(fundamental / third_order)
     return TwoTone(input_dbm, fundamental, third_order, input_dbm + distance_db / 2)
+
+
+def product_slopes(input_dbm, product_dbm):
+    """Growth of the third-order products in dB per dB of input, at each level of a sweep.
+
+    Central differences inside the sweep and one-sided ones at its ends, on levels that must
+    increase; a memoryless cubic gives 3 everywhere.
+    """
+    levels = np.asarray(input_dbm, dtype=float)
+    products = np.asarray(product_dbm, dtype=float)
+    if levels.ndim != 1 or levels.shape != products.shape or levels.size < 2:
+        raise MeasureError("levels and products must be one-dimensional, of equal length, at least 2 points")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(products))):
+        raise MeasureError("a level or a product is not finite")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("input levels do not increase")
+    return np.gradient(products, levels)

@@ -1,6 +1,7 @@
 """What a signoff run simulated, from its report."""
 
 import json
+import re
 from pathlib import Path
 
 from weilna.errors import MeasureError
@@ -19,4 +20,21 @@ def blocks_note(report):
         raise MeasureError(f"{report}: no spec notes ({error})") from None
     schematic = sorted({name.strip() for note in notes if note.endswith(SCHEMATIC_NOTE)
                         for name in note[:-len(SCHEMATIC_NOTE)].split(",")})
+    return f"schematic {', '.join(schematic)}, the rest extracted" if schematic else "every block extracted"
+
+
+def netlist_note(cells):
+    """The same note from the cells netlist that signoff hands a command bench.
+
+    signoff heads each cell of that netlist with a comment line naming the cell, followed by
+    ', extracted by Magic' where the layout was extracted.
+    """
+    cells = Path(cells)
+    if not cells.is_file():
+        raise MeasureError(f"{cells}: no such file")
+    heads = re.findall(r"^\* (\w+)(, extracted by Magic)?\s*\n\.subckt (\w+)", cells.read_text(), re.M | re.I)
+    named = [(name, extracted) for name, extracted, subcircuit in heads if name.lower() == subcircuit.lower()]
+    if not named:
+        raise MeasureError(f"{cells}: no cell is headed by its name")
+    schematic = sorted(name for name, extracted in named if not extracted)
     return f"schematic {', '.join(schematic)}, the rest extracted" if schematic else "every block extracted"

@@ -1,6 +1,6 @@
 # Weilna
 
-Weilna is a 2.4 GHz low-noise amplifier IP on SKY130, drawing under 1 mW, for the receiver of an
+Weilna is a 2.4 GHz low-noise amplifier IP on SKY130, drawing about 1 mW, for the receiver of an
 industrial wireless sensor node. It is an inductively degenerated cascode whose input nfet_01v8
 sits in its own p-well inside a deep n-well. A replica loop forward biases that p-well (net `body`)
 so that the core current holds still over process, supply and temperature, and an active clamp
