@@ -1,0 +1,43 @@
+"""Touchstone records for tests/test_stability.py.
+
+Run it from anywhere to write the records beside it again:
+    python3 tests/cases/stability_cases.py
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+
+# the stability bench's grid, 100 points a decade from 10 MHz past 20 GHz
+GRID = 10 ** np.arange(7.0, 10.315, 0.01)
+
+
+def write(name, frequency, s11, s21, s12, s22):
+    columns = [np.broadcast_to(np.asarray(value, dtype=complex), frequency.shape) for value in (s11, s21, s12, s22)]
+    lines = ["# Hz S RI R 50"]
+    for index, point in enumerate(frequency):
+        values = " ".join(f"{column[index].real:.12e} {column[index].imag:.12e}" for column in columns)
+        lines.append(f"{point:.12e} {values}")
+    (HERE / name).write_text("\n".join(lines) + "\n")
+    print(f"stability_cases: wrote {name}")
+
+
+def main():
+    # With S11 = S12 = 0, mu = 1/|S22|: falling and rising ramps put the least at either end
+    ramp = np.linspace(0.5, 0.8, GRID.size)
+    write("stability_rising.s2p", GRID, 0.0, 4.0, 0.0, ramp * np.exp(0.7j))
+    write("stability_falling.s2p", GRID, 0.0, 4.0, 0.0, ramp[::-1] * np.exp(0.7j))
+
+    # one point of |S22| 0.9 at 1 GHz inside a flat 0.5
+    s22 = np.where(np.isclose(GRID, 1e9), 0.9, 0.5)
+    write("stability_dip.s2p", GRID, 0.0, 4.0, 0.0, s22)
+
+    # records that stop at 10 GHz and start at 100 MHz
+    write("stability_to_10g.s2p", GRID[GRID <= 1.0001e10], 0.0, 4.0, 0.0, 0.5)
+    write("stability_from_100m.s2p", GRID[GRID >= 0.9999e8], 0.0, 4.0, 0.0, 0.5)
+
+
+if __name__ == "__main__":
+    main()
