@@ -140,7 +140,12 @@ xcdc vg lg sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 * C1 325 fF and C2 450 fF give the most S21 at ss_hot and ff_hot together on the extracted core,
 * whose shared drain columns put less junction capacitance on the tank than the one-finger estimate
 xc1 tank rf_out sky130_fd_pr__cap_mim_m3_1 w=12.75 l=12.75
-xc2 rf_out vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xc2 rf_out c2_low sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* damping of C2 above the band
+* 41 squares of met3, 1.9 ohm: outweighs the negative resistance that the tank shows above 5 GHz,
+* at 0.01 to 0.04 dB of S21 in the band, since C2 carries a third of the port's current there
+rdamp c2_low vss sky130_fd_pr__res_generic_m3 w=0.5 l=20.55
 
 * cascode gate decoupling
 * 6 pF: 11 ohm at 2.44 GHz; with 2 pF vcas swung a seventh of the cascode node

@@ -18,6 +18,10 @@ C2 = 15.0
 C_VCAS = 54.8
 C_BODY = 54.8
 
+# met3 resistor from C2 to the vss plate above it, 41 squares, the gap between them
+DAMP_W = 0.5
+DAMP_L = 20.55
+
 # straps inside a row, from the diffusion's lower edge
 LOW = (0.45, 1.45)
 HIGH = (2.55, 3.55)
@@ -155,10 +159,14 @@ def main():
     sub_top = sub[3] - TAP / 2
     draw.via_stack(cell, plate[0] + 2.0, sub_top - 0.085, plate[2] - 2.0, sub_top + 0.085, bottom="met1", top="met3")
     draw.rect(cell, "met3", plate[0] + 2.0, plate[3] - 1.0, plate[2] - 2.0, sub_top + 0.2)
-    sub_right = sub[2] - TAP / 2
-    draw.via_stack(cell, sub_right - 0.085, c2_bottom[1] + 2.0, sub_right + 0.085, c2_bottom[3] - 2.0,
-                   bottom="met1", top="met3")
-    draw.rect(cell, "met3", c2_bottom[2] - 1.0, c2_bottom[1] + 2.0, sub_right + 0.2, c2_bottom[3] - 2.0)
+
+    # tie C2 to the vss plate through the damping resistor, a straight met3 strap up from its bottom plate
+    # The resistor's length is the gap, so a change to the gap must reach cells/lna_core.spice too.
+    damp_x = (c2_bottom[0] + c2_bottom[2]) / 2
+    if abs(plate[1] - c2_bottom[3] - DAMP_L) > draw.GRID / 2:
+        raise ValueError(f"C2 and the vss plate are {plate[1] - c2_bottom[3]:.3f} um apart, not DAMP_L {DAMP_L}")
+    draw.rect(cell, "met3", damp_x - DAMP_W / 2, c2_bottom[3] - 0.5, damp_x + DAMP_W / 2, plate[1] + 0.5)
+    draw.rect(cell, "met3_res", damp_x - DAMP_W / 2, c2_bottom[3], damp_x + DAMP_W / 2, plate[1])
 
     # label the ports
     draw.label(cell, "lg", "met3", dc_bottom[0], dc_bottom[1], dc_bottom[0] + 1.0, dc_bottom[3])
