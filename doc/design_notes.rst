@@ -195,3 +195,144 @@ core). With the 13 feed units' gates on vcas instead of pbias they pass a fracti
 microampere, the loop drives the body to the clamp, and the core runs at 56 uA in weak
 inversion. The intercept then falls to -21.1 dBm at tt and -20.6 dBm at ss_hot, so the
 iip3 row catches it (``tests/faults/gate_feed_on_vcas.patch``).
+
+Negative output resistance above 5 GHz
+--------------------------------------
+A sweep from 10 MHz to 20 GHz on the extracted core (``signoff sim signoff/weilna.toml
+stability --corner C``, one corner per run) gave |S22| above 1 from about 5 GHz upwards at all
+nine corners, and a least Edwards-Sinsky mu between 0.9953 (ss_cold_rlow) and 0.9967
+(ff_rhigh), near 10 to 11.5 GHz. A high-Q reactive load on rf_out could then make the IP
+oscillate. The schematic was stable at tt, with mu of at least 1.0023 from 3 to 20 GHz
+(the same command with ``--schematic``).
+
+The negative resistance comes from the cascode. M2 works as a common-gate stage whose source,
+the cascode node n1, is mostly capacitive, and the extraction puts 39 fF between n1 and the
+tank, where M2's interleaved source and drain columns and their straps run side by side. The
+tank drives n1 through that capacitance, and M2 returns the n1 voltage to the tank as a drain
+current in quadrature with it, which acts as a negative conductance that grows with the square
+of frequency. The tap's MIM capacitors are lossless and the 8 nH drain coil is almost open at
+11 GHz, so nothing on the output side absorbs it, and at tt rf_out shows -0.12 ohm in series
+with 23.7 ohm of capacitive reactance at 11 GHz. Hand runs of the tt deck that signoff wrote,
+each with one element added to the extracted netlist, show the cause. With 1 nF from n1 to
+ground mu stayed above 1.0023 everywhere above 1 GHz, and without the 39 fF it stayed above
+1.0022, while twice the 39 fF brought it down to 0.9885. With M1's gate held at RF ground,
+so that no signal passed, |S22| still reached 1.0036, and with M1's source held at RF ground
+it reached 1.0019, the halving that a source coil near zero also gives.
+
+The damping now sits where the tap's shunt branch carries the current of those frequencies.
+C2's reactance is 147 ohm at 2.44 GHz, where it carries about a third of the port's current,
+and 32 ohm at 11 GHz, where it carries most of it. So a resistor under C2 damps the tank as
+well as one in series with the port while costing a quarter of the S21. C2's bottom plate
+reaches the vss plate under C_body and C_vcas through a met3 resistor
+(``sky130_fd_pr__res_generic_m3``, 0.5 um by 20.55 um, 41 squares, about 1.9 ohm at 27 C),
+drawn as one straight strap across the gap between the two plates. The strap from C2 to the
+substrate ring on the right is gone. Magic extracts the resistor as a device, and netgen
+matches it. The rest of the new return path, across the vss plate, adds about 0.02 ohm, which
+is left out. The resistor's length is the gap itself, so if you move C2 or the plate, change
+its length in ``cells/lna_core.spice`` too. The layout script stops if the two differ.
+
+The candidates were compared in the same hand runs of the tt deck (extracted core, ideal
+resistors unless the kit's device is named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Damping
+     - Resistance at rf_out, 11 GHz (ohm)
+     - S21 at 2.4 GHz (dB)
+   * - none
+     - -0.118
+     - 11.522
+   * - 0.5 ohm in series with rf_out
+     - 0.382
+     - 11.477
+   * - 1 ohm in series with C1
+     - -0.078
+     - 11.431
+   * - 1 ohm under C2
+     - 0.442
+     - 11.511
+   * - 41 squares of met3 under C2
+     - 0.996
+     - 11.501
+
+At ss_cold_rlow, where the metal resistor is lowest (cold, resistors low) and the excess
+largest, 41 squares give mu of at least 1.0114 from 3 to 20 GHz in the same kind of run,
+against 1.0067 for 15 squares of met3 in series with rf_out.
+
+Figures before and after, from ``signoff sim signoff/weilna.toml BENCH --corner C -j 1`` on the
+extracted core, replica, OTA and clamp (sp for S21 and S11, noise for NF, stability for mu):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - S21, least in band (dB)
+     - tt
+     - 11.218
+     - 11.189
+   * - S21, least in band (dB)
+     - ff_hot_lowv
+     - 9.459
+     - 9.445
+   * - S21, least in band (dB)
+     - ss_hot
+     - 9.528
+     - 9.458
+   * - S11, greatest in band (dB)
+     - tt
+     - -18.218
+     - -18.234
+   * - S11, greatest in band (dB)
+     - ff_cold
+     - -14.580
+     - -14.582
+   * - NF at 2.44 GHz (dB)
+     - tt
+     - 3.840
+     - 3.841
+   * - NF at 2.44 GHz (dB)
+     - ss_hot_rlow
+     - 4.978
+     - 4.979
+   * - mu, least from 3 to 20 GHz
+     - tt
+     - 0.9961
+     - 1.0283
+   * - mu, least from 3 to 20 GHz
+     - ss_cold_rlow
+     - 0.9953
+     - 1.0128
+   * - mu, least from 3 to 20 GHz
+     - ff_cold
+     - 0.9958
+     - 1.0164
+   * - mu, least from 3 to 20 GHz
+     - ss_cold
+     - 0.9958
+     - 1.0307
+   * - mu, least from 3 to 20 GHz
+     - ff_rhigh
+     - 0.9967
+     - 1.0453
+   * - mu, least from 3 to 20 GHz
+     - ss_hot_rlow
+     - 0.9962
+     - 1.0203
+
+At ss_hot, ff_hot and ff_hot_lowv the least mu from 3 to 20 GHz is now 1.0465, 1.0248 and
+1.0250. The fix costs at most 0.07 dB of S21 (ss_hot, where the resistor is hot and high) and
+0.014 dB at the worst corner, and under 0.001 dB of NF. The core's own sign-off (``signoff run
+signoff/lna_core.toml``) passes DRC with Magic and KLayout and LVS, and its S21 row moved from
+9.528 dB to 9.457 dB at ss_hot.
+
+The least mu over the whole sweep, the figure of row ``stability_mu``, now lies at 10 MHz at
+every corner, between 1 + 5.5e-7 (ff_cold, ss_cold_rlow) and 1 + 1.1e-6 (ss_hot). There both
+ports are nearly open through C_dc and the tap, and the IP is almost passive, so mu tends to 1
+from above and no damping lifts it by much. This margin is far below what a record of eight
+digits resolves, so the bench writes its record with 12 digits through ``wrdata``, because
+``wrs2p`` keeps seven digits whatever ``numdgt`` says. The sweep stops at 20.4 GHz, because a
+decade sweep ends on its last grid point under the stop frequency, 19.95 GHz for 20 GHz.
