@@ -221,10 +221,10 @@ it reached 1.0019, the halving that a source coil near zero also gives.
 
 The damping now sits where the tap's shunt branch carries the current of those frequencies.
 C2's reactance is 147 ohm at 2.44 GHz, where it carries about a third of the port's current,
-and 32 ohm at 11 GHz, where it carries most of it. So a resistor under C2 damps the tank as
-well as one in series with the port while costing a quarter of the S21. C2's bottom plate
+and 32 ohm at 11 GHz, where it carries most of it. So 1 ohm under C2 damps the port a little
+more than 0.5 ohm in series with it, at a quarter of the cost in S21. C2's bottom plate
 reaches the vss plate under C_body and C_vcas through a met3 resistor
-(``sky130_fd_pr__res_generic_m3``, 0.5 um by 20.55 um, 41 squares, about 1.9 ohm at 27 C),
+(``sky130_fd_pr__res_generic_m3``, 0.5 um by 20.55 um, 41 squares, 2.0 ohm at 27 C and 1.5 ohm at -40 C),
 drawn as one straight strap across the gap between the two plates. The strap from C2 to the
 substrate ring on the right is gone. Magic extracts the resistor as a device, and netgen
 matches it. The rest of the new return path, across the vss plate, adds about 0.02 ohm, which
