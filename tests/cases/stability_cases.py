@@ -1,8 +1,4 @@
-"""Touchstone records for tests/test_stability.py.
-
-Run it from anywhere to write the records beside it again:
-    python3 tests/cases/stability_cases.py
-"""
+"""Generator of the stability test records."""
 
 from pathlib import Path
 
@@ -25,6 +21,7 @@ def write(name, frequency, s11, s21, s12, s22):
 
 
 def main():
+    # write every record beside this script, from wherever it is run
     # With S11 = S12 = 0, mu = 1/|S22|: falling and rising ramps put the least at either end
     ramp = np.linspace(0.5, 0.8, GRID.size)
     write("stability_rising.s2p", GRID, 0.0, 4.0, 0.0, ramp * np.exp(0.7j))
