@@ -199,7 +199,7 @@ iip3 row catches it (``tests/faults/gate_feed_on_vcas.patch``).
 Negative output resistance above 5 GHz
 --------------------------------------
 A sweep from 10 MHz to 20 GHz on the extracted core (``signoff sim signoff/weilna.toml
-stability --corner C``, one corner per run) gave |S22| above 1 from about 5 GHz upwards at all
+stability --corner C``, one corner per run) gave \|S22\| above 1 from about 5 GHz upwards at all
 nine corners, and a least Edwards-Sinsky mu between 0.9953 (ss_cold_rlow) and 0.9967
 (ff_rhigh), near 10 to 11.5 GHz. A high-Q reactive load on rf_out could then make the IP
 oscillate. The schematic was stable at tt, with mu of at least 1.0023 from 3 to 20 GHz
@@ -216,7 +216,7 @@ with 23.7 ohm of capacitive reactance at 11 GHz. Hand runs of the tt deck that s
 each with one element added to the extracted netlist, show the cause. With 1 nF from n1 to
 ground mu stayed above 1.0023 everywhere above 1 GHz, and without the 39 fF it stayed above
 1.0022, while twice the 39 fF brought it down to 0.9885. With M1's gate held at RF ground,
-so that no signal passed, |S22| still reached 1.0036, and with M1's source held at RF ground
+so that no signal passed, \|S22\| still reached 1.0036, and with M1's source held at RF ground
 it reached 1.0019, the halving that a source coil near zero also gives.
 
 The damping now sits where the tap's shunt branch carries the current of those frequencies.
