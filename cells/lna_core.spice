@@ -143,7 +143,7 @@ xc1 tank rf_out sky130_fd_pr__cap_mim_m3_1 w=12.75 l=12.75
 xc2 rf_out c2_low sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * damping of C2 above the band
-* 41 squares of met3, 2.0 ohm: outweighs the negative resistance that the tank shows above 5 GHz
+* 41 squares of met3, 2.0 ohm: outweighs the negative resistance that the tank shows above 6 GHz
 * at 0.01 to 0.07 dB of S21 in the band, where C2 carries only a third of the port's current
 rdamp c2_low vss sky130_fd_pr__res_generic_m3 w=0.5 l=20.55
 
