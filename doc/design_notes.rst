@@ -199,8 +199,8 @@ iip3 row catches it (``tests/faults/gate_feed_on_vcas.patch``).
 Negative output resistance above 6 GHz
 --------------------------------------
 A sweep from 10 MHz to 20 GHz on the extracted core (``signoff sim signoff/weilna.toml
-stability --corner C``, one corner per run) gave \|S22\| above 1 from 6 to 8 GHz upwards at all
-nine corners, and a least Edwards-Sinsky mu between 0.9953 (ss_cold_rlow) and 0.9967
+stability --corner C``, one corner per run) gave \|S22\| above 1 from between 5.8 and 8.3 GHz up to the end of
+the sweep at all nine corners, and a least Edwards-Sinsky mu between 0.9953 (ss_cold_rlow) and 0.9967
 (ff_rhigh), near 10 to 11.5 GHz. A high-Q reactive load on rf_out could then make the IP
 oscillate. The schematic was stable at tt, with mu of at least 1.0023 from 3 to 20 GHz
 (the same command with ``--schematic``).
