@@ -19,7 +19,7 @@ RUN = ROOT / "build" / "signoff" / "weilna"
 DECK = ROOT / "benches" / "model" / "two_tone.sp"
 LEVELS_DBM = [-40, -37.5, -35, -32.5, -30, -27.5, -25, -22.5, -20]
 LOW_TONE, HIGH_TONE = 2.44e9, 2.46e9
-WINDOW_START, WINDOW = 20e-9, 200e-9
+WINDOW_START, WINDOW = 420e-9, 200e-9
 MODEL_IIP3 = re.compile(r"^iip3_dbm = ([-+0-9.eE]+)$", re.M)
 
 
@@ -78,7 +78,7 @@ def write(path, corner, source, command, model, rows):
     with path.open("w", newline="") as handle:
         handle.write(f"# made by: {command}\n"
                      f"# transistors ({source}), {corner}, two tones at 2.44 and 2.46 GHz from 50 ohm, "
-                     f"200 ns window after 20 ns\n"
+                     f"200 ns window after 420 ns\n"
                      f"# model IIP3 at this corner in the same run: {model:.2f} dBm\n")
         writer = csv.writer(handle)
         writer.writerow(["input_dbm", "tone_out_dbm", "third_order_out_dbm", "product_slope_db_per_db",
@@ -90,7 +90,7 @@ def write(path, corner, source, command, model, rows):
             writer.writerow([f"{result.input_dbm:.2f}", f"{output_dbm(result.fundamental):.3f}",
                              f"{output_dbm(result.third_order):.3f}", f"{slopes[level]:.3f}",
                              f"{result.iip3_dbm:.3f}", ""])
-    log(f"{corner}: wrote {path.relative_to(ROOT)}")
+    log(f"{corner}: wrote {path}")
 
 
 def main():
@@ -102,6 +102,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--out", type=Path, default=ROOT / "runs")
     arguments = parser.parse_args()
+    arguments.run = arguments.run.resolve()
 
     try:
         files = {corner: run_files(arguments.run, corner) for corner in arguments.corners}
@@ -119,8 +120,8 @@ def main():
 
     arguments.out.mkdir(exist_ok=True)
     command = "make two-tone"
-    if arguments.run.resolve() != RUN:
-        command += f" RUN={arguments.run.resolve().relative_to(ROOT)}"
+    if arguments.run != RUN:
+        command += f" RUN={arguments.run.relative_to(ROOT)}"
     failed = 0
     for corner in arguments.corners:
         rows = [(level, result, failure) for (name, _), (level, result, failure) in zip(jobs, results)

@@ -26,9 +26,11 @@ set wr_vecnames
 set numdgt=12
 save v(source) v(rf_out)
 
-* 20 ns for the tank and the bias to take up the tones, then the 200 ns window,
-* from the operating point at a fixed 5 ps step
-tran 5p 220n 0 5p
+* 420 ns, then the 200 ns window, from the operating point at a fixed 5 ps step
+* The bias shifts under the drive for about 400 ns: at -30 dBm a window that starts at 20 ns
+* reads the intercept 0.7 dB lower than one that starts at 420 ns, and later windows agree
+* within 0.05 dB.
+tran 5p 620n 0 5p
 wrdata two_tone.txt v(source) v(rf_out)
 .endc
 .end
