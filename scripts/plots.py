@@ -20,6 +20,8 @@ RUN = ROOT / "build" / "signoff" / "weilna" / "spec"
 RECORDS = ROOT / "runs"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 LINEARITY_CORNERS = ["tt", "ff_cold"]
+TWO_TONE_CORNERS = ["tt", "ss_hot"]
+STABILITY_CORNERS = CORNERS + ["ss_cold_rlow", "ff_hot_lowv", "ff_rhigh", "ss_hot_rlow"]
 
 
 def save(figure, out, name):
@@ -30,14 +32,15 @@ def save(figure, out, name):
 
 
 def read_record(path):
-    """Columns of a recorded CSV in runs/, its comment lines skipped."""
+    """Columns of a recorded CSV in runs/, its comment lines and failed runs skipped."""
     if not path.is_file():
-        raise MeasureError(f"{path.relative_to(ROOT)} missing; run make compression")
+        raise MeasureError(f"{path.relative_to(ROOT)} missing; run its make target")
     with path.open() as handle:
-        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))
+                if not row.get("failure")]
     if not rows:
         raise MeasureError(f"{path.relative_to(ROOT)} holds no rows")
-    return {name: np.array([float(row[name]) for row in rows]) for name in rows[0]}
+    return {name: np.array([float(row[name]) for row in rows]) for name in rows[0] if name != "failure"}
 
 
 def decibels(network, row, column):
@@ -115,6 +118,62 @@ def linearity(out, note):
     save(figure, out, "linearity.png")
 
 
+def model_intercept(path):
+    """The model's IIP3 that a two-tone record names in its comment lines."""
+    for line in path.read_text().splitlines():
+        if line.startswith("# model IIP3") and line.endswith(" dBm"):
+            return float(line.split(":")[1].split()[0])
+    raise MeasureError(f"{path.relative_to(ROOT)} names no model IIP3")
+
+
+def two_tone(out):
+    figure, (levels, slopes) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for index, corner in enumerate(TWO_TONE_CORNERS):
+        colour = f"C{index}"
+        path = RECORDS / f"two_tone_{corner}.csv"
+        record = read_record(path)
+        level, tone, third = record["input_dbm"], record["tone_out_dbm"], record["third_order_out_dbm"]
+        model = model_intercept(path)
+        gain_db = np.median(tone - level)
+        reach = np.array([level.min(), model])
+        levels.plot(level, tone, "o", color=colour, markersize=3)
+        levels.plot(level, third, "s", color=colour, markersize=3, label=f"{corner} transistors")
+        levels.plot(reach, reach + gain_db, "-", color=colour, linewidth=0.8)
+        levels.plot(reach, model + gain_db + 3 * (reach - model), "--", color=colour, linewidth=0.8,
+                    label=f"{corner} model, IIP3 {model:.1f} dBm")
+        slopes.plot(level, record["iip3_dbm"], "o-", color=colour, markersize=3, label=f"{corner} transistors")
+        slopes.axhline(model, color=colour, linestyle="--", linewidth=0.8, label=f"{corner} model")
+    levels.set_xlabel("input per tone, available (dBm)")
+    levels.set_ylabel("output per tone (dBm)")
+    levels.set_title("tones and third-order products", fontsize=9)
+    levels.legend(fontsize=7)
+    slopes.set_xlabel("input per tone, available (dBm)")
+    slopes.set_ylabel("intercept read at that level (dBm)")
+    slopes.set_title("IIP3 from one level", fontsize=9)
+    slopes.legend(fontsize=7)
+    for axis in (levels, slopes):
+        axis.grid(True, linewidth=0.3)
+    figure.suptitle("Transistor two-tone sweep at 2.44 and 2.46 GHz (records runs/two_tone_*.csv, make two-tone)",
+                    fontsize=9)
+    save(figure, out, "two_tone.png")
+
+
+def stability(out, note, corners=STABILITY_CORNERS):
+    figure, axis = plt.subplots(figsize=(7, 3.2))
+    for corner in corners:
+        network = sparams.load(RUN / "stability" / corner / "stability.s2p")
+        axis.semilogx(network.f / 1e9, sparams.stability_mu(network), label=corner, linewidth=1)
+    axis.axhline(1, color="k", linestyle=":", linewidth=1)
+    axis.axvspan(2.4, 2.4835, color="0.9")
+    axis.set_ylim(0.99, 1.3)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("stability factor mu")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, ncol=3)
+    figure.suptitle(f"Edwards-Sinsky mu with 50 ohm ports ({note})", fontsize=9)
+    save(figure, out, "stability.png")
+
+
 def startup(out, note):
     figure, (current, bias) = plt.subplots(1, 2, figsize=(9, 3.4))
     for run in ("reference", "late", "fast", "missing"):
@@ -142,7 +201,9 @@ def main():
         s_parameters(out, note)
         noise_figure(out, note)
         startup(out, note)
+        stability(out, note)
         linearity(out, note)
+        two_tone(out)
     except MeasureError as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1
