@@ -11,37 +11,54 @@ xmr_2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=
 xmr_3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmr_4 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* PMOS reference, half of iref
-* two fingers, so its Vth sigma against the diode is near 1 mV
-* fingers mq 2: pbias iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
+* pbias reference, one and a half times iref
+* six fingers a side: with two, the diode's draw, which every pbias copy shares,
+* was two thirds of the clamp threshold's spread
+* fingers mq 6: pbias iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
 * (typed out by cells/fingers.py)
 xmq_1 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmq_2 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* two units of 2.5 uA; every PMOS unit below is w=2 l=1 at Vsg near 0.55 V
-* fingers mpd 2: pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xmq_3 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmq_4 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmq_5 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmq_6 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* six units of 2.5 uA; every PMOS unit below is w=2 l=1 at Vsg near 0.55 V
+* fingers mpd 6: pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 * (typed out by cells/fingers.py)
 xmpd_1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmpd_2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmpd_3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmpd_4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmpd_5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmpd_6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* gate-bias diode, M1's fingers with the body at ground, fed 32.5 uA by 13 units
-* 6 x 4 um at 5.4 uA a finger puts the settled body near 0.155 V at tt, mid-window;
-* six fingers keep its Vth sigma near 2.5 mV, about 12 mV of body
-* fingers mg 13: gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+* gate-bias diode, M1's fingers with the body at ground, fed 47.5 uA by 19 set-point units
+* Fed from the set-point diode, a set current that runs high raises the diode's current alike,
+* so the body holds; fed from pbias, the two diodes' draws added 13 mV to the body's sigma.
+* fingers mg 19: gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 * (typed out by cells/fingers.py)
-xmg_1 gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmg_2 gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmg_3 gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmg_4 gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmg_5 gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmg_6 gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmg_7 gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmg_8 gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmg_9 gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmg_10 gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmg_11 gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmg_12 gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmg_13 gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* fingers md 6: nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xmg_1 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_2 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_3 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_4 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_5 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_6 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_7 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_8 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_9 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_10 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_11 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_12 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_13 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_14 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_15 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_16 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_17 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_18 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmg_19 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 8 x 4 um at 5.9 uA a finger puts the body near 0.17 V at ff, 85 C, 1.14 V, and 0.11 V at ss, -40 C;
+* eight fingers keep its Vth sigma near 2.2 mV, about 13 mV of body
+* fingers md 8: nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 * (typed out by cells/fingers.py)
 xmd_1 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmd_2 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -49,10 +66,12 @@ xmd_3 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps
 xmd_4 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmd_5 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmd_6 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmd_7 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmd_8 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * diode cascode, holds the diode's drain at M1's Vds
-* 9.75 um carries 3.3 uA/um, the density of M2, so its Vgs is M2's
-xmdc gate vcas nd vss sky130_fd_pr__nfet_01v8_lvt w=9.75 l=0.15 nf=1 as=2.828 ad=2.828 ps=20.08 pd=20.08
+* 14.4 um carries 3.3 uA/um, the density of M2, so its Vgs is M2's
+xmdc gate vcas nd vss sky130_fd_pr__nfet_01v8_lvt w=14.4 l=0.15 nf=1 as=4.176 ad=4.176 ps=29.38 pd=29.38
 
 * bias line filter
 * 20 kohm and 1 pF: a 8 MHz pole between the diode and the gates
@@ -75,14 +94,19 @@ xrcas ncas vss vss sky130_fd_pr__res_high_po w=0.35 l=80.2
 * v_set 0.25 V; the long 1 um wide resistor is drawn like the sense resistor, for matching.
 * The set and sense copies use 4/2 um units from a diode of their own: with w=2 l=1 units
 * the core current's sigma over 20 samples at tt was 9%, with these 4.1%.
-* fingers mqs 2: pset iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
+* The diode side has four units a side, as many as the reference diode and the set copy.
+* fingers mqs 4: pset iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
 * (typed out by cells/fingers.py)
 xmqs_1 pset iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmqs_2 pset iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* fingers msd 2: pset pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+xmqs_3 pset iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmqs_4 pset iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* fingers msd 4: pset pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 * (typed out by cells/fingers.py)
 xmsd_1 pset pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmsd_2 pset pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmsd_3 pset pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmsd_4 pset pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * fingers mps 4: v_set pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 * (typed out by cells/fingers.py)
 xmps_1 v_set pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -12,9 +12,11 @@ xref_1 vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58
 xref_2 vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xref_3 vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xref_4 vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 33 kohm: V_T is 0.339 V typical, 0.267 V at ss -40 C res low, 0.402 V at ff 27 C res high
-* drawn as two 16.125 um segments, whose second head adds about 3% (0.349 V typical)
-xres vt vss vss sky130_fd_pr__res_high_po w=0.35 l=32.25
+* 32 kohm: V_T is 0.329 V typical, 0.259 V at ss -40 C res low, 0.390 V at ff 27 C res high,
+* which sets the body-source peak at ff, 27 C, res high and the floor at ss, -40 C, res low
+* about three sigma of mismatch from the 0.45 V and 0.22 V limits
+* drawn as two 15.65 um segments, whose second head adds about 3% (0.339 V typical)
+xres vt vss vss sky130_fd_pr__res_high_po w=0.35 l=31.3
 
 * Bias the input pair
 * three units, 7.5 uA typical; 6.4 uA at ss_cold, where 0.16 V is left across them at the knee

@@ -339,3 +339,66 @@ from above and no damping lifts it by much. This margin is far below what a reco
 digits resolves, so the bench writes its record with 12 digits through ``wrdata``, because
 ``wrs2p`` keeps seven digits whatever ``numdgt`` says. The sweep stops at 20.4 GHz, because a
 decade sweep ends on its last grid point under the stop frequency, 19.95 GHz for 20 GHz.
+
+Body and threshold under mismatch at the far corners
+----------------------------------------------------
+Twenty samples at ff, 27 C, 1.2 V with resistors high put the body-source peak from power-on
+at 0.373 to 0.463 V (sigma 21 mV), above the 0.45 V limit in one sample, and twenty at ff,
+85 C, 1.14 V with resistors low settled the body at 0.126 to 0.252 V, six samples above the
+loop window's 0.22 V top. The peak follows the clamp threshold V_T while the replica is off,
+and V_T's spread was mostly the draw of the two-unit pbias diode that every pbias copy
+shares. The body's spread had three parts of similar size: the six-finger gate-bias diode,
+the replica, and the set current, whose error the body had to make up because the gate-bias
+diode was fed from pbias, a different diode.
+
+Each attempt below was run with ``signoff sim signoff/weilna.toml startup --corner C`` and its
+20 samples (signoff's seeds), core, replica, OTA and clamp extracted, bias block schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Peak at ff_rhigh
+     - Body at ff_hot_lowv
+     - Body at ss_cold
+     - Power at tt
+   * - as built
+     - 0.373 to 0.463 V, sigma 21 mV
+     - 0.126 to 0.252 V
+     - 0.076 to 0.192 V
+     - 1.025 mW
+   * - 1: pbias diode six units a side; gate-bias diode fed from the set-point diode by 20
+       units, eight fingers at 6.25 uA; set-point diode four units a side
+     - 0.373 to 0.433 V, sigma 12.5 mV
+     - 0.129 to 0.180 V, sigma 15.5 mV, mean 0.154 V
+     - not run
+     - not run
+   * - 2: 19 feed units, 5.9 uA a finger, to centre the body between the cold and hot corners
+     - 0.390 to 0.447 V, sigma 16.5 mV
+     - 0.147 to 0.218 V, sigma 16.4 mV, mean 0.176 V
+     - 0.095 to 0.152 V, sigma 14.2 mV
+     - 1.064 mW
+   * - 3: clamp resistor 3% shorter, 31.3 um
+     - 0.379 to 0.436 V, sigma 16.2 mV, mean 0.403 V
+     - as 2
+     - as 2
+     - as 2
+
+The step from 20 to 19 feed units changed no device that sets V_T, yet the peak's samples
+moved: one draw fewer in the netlist hands each later device a different draw, so 20 samples
+show the sigma only to about 16%. The margins are therefore given in sigma. After attempt 3
+the peak at ff_rhigh lies 2.9 sigma under 0.45 V, the least V_T at ss_cold_rlow (nominal
+0.267 V, sigma 15.2 mV, least sample 0.236 V, ``signoff sim ... clamp_dc``) 3.1 sigma above
+0.22 V, and the settled body at ff_hot_lowv 2.7 sigma under the window's top and at ss_cold
+2.6 sigma above its floor. The body's sigma of about 16 mV is now set by the gate-bias diode's
+eight fingers and the replica's nine: each must keep M1's finger, so a smaller sigma costs
+current at M1's density, about 6 uA for each finger added. The set-point diode's four units
+a side took the core current's sigma at ss_cold from 41.4 to 33.2 uA (6.4% to 5.1%), and at tt
+it is 28.0 uA (4.2%, 5.2% in the last record before). The extra diode and feed current adds
+39 uW at tt.
+
+The other rows moved little. From ``signoff sim signoff/weilna.toml BENCH --corner C -j 1``
+after attempt 3, against the figures before it: S21 in the band 11.24 dB at tt (11.22) and
+9.51 dB at ff_hot_lowv (9.45), S11 -18.2 dB at tt (-18.2), NF 3.82 dB at tt (3.84) and
+4.95 dB at ss_hot_rlow (4.98), and mu at least 1 + 1e-6 at tt. The lower body at the hot
+corners gives back a little gain.

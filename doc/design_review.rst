@@ -194,3 +194,65 @@ Review of the layout and model plan
      - misses a row
      - As 11.
      - As 11.
+
+Review of the specification as built
+------------------------------------
+
+The IP as built (core, replica, OTA and clamp drawn and extracted) was run beyond its
+configuration, with signoff's seeds where samples are drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Twenty samples at ff_rhigh put the body-source peak from power-on at 0.373 to
+       0.463 V, one sample above the specification's 0.45 V: the clamp holds the body near
+       its threshold while the replica is off, and the threshold is highest there. Twenty
+       samples at ff_hot_lowv settled the body at 0.126 to 0.252 V, six above the window's
+       top. Lowering the threshold for the first case narrows the gap in the second.
+     - misses a row
+     - The pbias diode grew from two to six units a side, which narrows the threshold's
+       spread; the gate-bias diode is fed from the set-point diode and has eight fingers,
+       so the set current's error no longer moves the body.
+     - ``body_bias_mismatch`` (20 samples at ff_rhigh) and ``body_window_mismatch_hot``
+       (20 samples at ff_hot_lowv)
+   * - 19
+     - Twenty samples at ss_cold put the core current at 544 to 714 uA, the least 0.805 of
+       the typical 676 uA, half a percent from the goal's bar.
+     - margin risk
+     - The set-point diode has four units a side instead of two. The replica's one-eighth
+       ratio against M1 is fixed by the drawn blocks.
+     - ``core_current_corner_mismatch_least`` and ``_most`` (20 samples at ss_cold and
+       ff_hot) with the goals ``core_current_corner_mismatch_low_ratio`` and
+       ``_high_ratio``
+   * - 20
+     - A sweep of the extracted IP from 10 MHz to 30 GHz gave \|S22\| above 1 from about
+       6 GHz on at every corner tried, mu 0.996 near 11 GHz at tt: a high-Q reactive load
+       on rf_out could make it oscillate.
+     - margin risk
+     - The cause was 39 fF of drawn wiring between the tank node n1 and ground, through
+       which M2 shows a negative conductance at the output. A met3 resistor of 2 ohm under
+       the output tap's shunt capacitor C2 damps it for 0.07 dB of S21.
+     - ``stability_mu`` at every corner, from the ``stability`` bench
+   * - 21
+     - A two-tone run of the extracted transistors gave an intercept near -9 dBm at -30 dBm
+       a tone, against the model's -7.7 dBm, with products rising about 2 dB per dB, so the
+       figure read at one level moved by several dB.
+     - wrong datasheet figure risk
+     - ``make two-tone`` records a sweep of the transistors from -40 to -20 dBm at tt and
+       ss_hot, with the window opened after the bias has settled; the datasheet says what
+       the model's IIP3 means against it.
+     - ``runs/two_tone_tt.csv`` and ``runs/two_tone_ss_hot.csv``
+   * - 22
+     - The README said the IP draws under 1 mW (it draws 1.025 mW at tt), a design note
+       said a diode stayed in that had left the core, and the power-on plot cut off the
+       2.3 mA peak that its caption names.
+     - wrong document
+     - All three corrected.
+     - reading

@@ -15,7 +15,7 @@ UNITS = "TRRT"
 SINK_FINGERS = 16  # the master is one more finger at the end of the row
 
 # threshold resistor: two segments in series between two dummies
-SEGMENT = 16.125
+SEGMENT = 15.65
 SEGMENT_PITCH = 1.2
 
 
