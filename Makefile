@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := build/venv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-BENCHES := sp noise startup loop clamp_loop rf clamp_dc
+BENCHES := sp stability noise startup loop clamp_loop rf clamp_dc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(wildcard layout/lna_*.py)
 
@@ -90,9 +90,9 @@ plots: venv layout
 compression: venv model
 	$(VENV)/bin/python scripts/compression.py tt ff_cold
 
-# transistor two-tone sweep at tt and ss_hot from the last sign-off run (or RUN=folder), recorded in runs/
+# transistor two-tone sweep at tt and ss_hot from the last sign-off run (or RUN=folder, JOBS=runs at once), recorded in runs/
 two-tone: venv
-	$(VENV)/bin/python scripts/two_tone.py $(if $(RUN),--run $(RUN))
+	$(VENV)/bin/python scripts/two_tone.py $(if $(RUN),--run $(RUN)) $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build spec

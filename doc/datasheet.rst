@@ -96,8 +96,11 @@ Performance
 The rows below hold at the five locked corners (tt; ss at 1.14 V, -40 and 85 C; ff at
 1.26 V, -40 and 85 C) and at four crossings (ss at 1.14 V, -40 and 85 C with resistors and
 capacitors low; ff at 1.14 V, 85 C; ff at 1.2 V, 27 C with resistors and capacitors high).
-The mismatch rows take 20 samples at tt with signoff's fixed seeds; the clamp threshold
-row takes its 20 at ss, -40 C, res low. The last line of the run is SIGNOFF PASS.
+Each mismatch row takes 20 samples with signoff's fixed seeds at the corner where its
+figure is worst: the body window and the core current at tt, the body-source peak at ff,
+27 C with resistors high, the body window again at ff, 85 C, 1.14 V with resistors low, the
+core current again at ss_cold and ff_hot, and the clamp threshold at ss, -40 C, res low. The
+last line of the run is SIGNOFF PASS.
 
 .. include:: results.rst
 
@@ -140,6 +143,70 @@ transistors fall back from about -18 dBm, where the model's cubic keeps rising, 
 is valid for levels up to about -20 dBm in each tone. The 1 dB compression point lies above
 -16 dBm at both corners.
 
+Stability
+---------
+
+With 50 ohm ports the IP is unconditionally stable from 10 MHz to 20 GHz at every corner:
+the Edwards-Sinsky factor mu stays above 1 (row ``stability_mu``, from the ``stability``
+bench of the same run, extraction). So no passive source on ``rf_in`` and no passive load on
+``rf_out``, a high-Q reactive one included, can make it oscillate. The least mu over the
+sweep lies at 10 MHz, where both ports are nearly open through the coupling capacitors and
+mu tends to 1 from above; from 3 to 20 GHz, where an output with gain is most at risk, mu
+stays above STABILITY_HIGH_BAND. A 2 ohm met3 resistor under the output tap's shunt
+capacitor C2 provides the damping: without it, the drawn wiring capacitance at the tank node
+let the cascode show a negative conductance at ``rf_out`` from about 6 GHz up.
+
+.. figure:: stability.png
+
+   Stability factor mu at the nine corners, extraction, from the ``stability`` bench of
+   ``signoff run signoff/weilna.toml``; the band is shaded.
+
+Intercept of the transistors
+----------------------------
+
+The row ``iip3`` comes from the model: a memoryless cubic whose term a3 is fitted to the
+single-tone gain of the transistors from -50 to -28 dBm. A two-tone transient of the
+extracted transistors at 2.44 and 2.46 GHz tells you how far that figure carries. Each level
+runs 620 ns from the operating point, and the tones and products are read over 200 ns of
+whole periods from 420 ns on, once the bias has taken up the tones (a window from 20 ns read
+the intercept 0.7 dB low at -30 dBm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model IIP3
+     - Transistors at -40 dBm
+     - Transistors at -30 dBm
+     - Products' slope, -40 to -30 dBm
+   * - tt
+     - -7.6 dBm
+     - -9.4 dBm
+     - -7.6 dBm
+     - 3.2 falling to 2.4 dB/dB
+   * - ss_hot
+     - -8.3 dBm
+     - -10.9 dBm
+     - -9.5 dBm
+     - 3.1 falling to 2.5 dB/dB
+
+Below about -37 dBm the products rise at 3 dB per dB, as a cubic's do, and there the
+transistors' intercept lies 1.9 dB (tt) to 2.6 dB (ss_hot) below the model's. From -35 to
+-27.5 dBm the products rise more slowly, 2.3 to 2.6 dB per dB, so the intercept read at one
+level climbs and meets the model's near -30 dBm at tt. Above -25 dBm higher orders take over:
+at tt the products pass through a null near -22.5 dBm, and the intercept read there means
+nothing. So for a receiver budget at small signals, take IIP3 up to 2.6 dB below the model's
+figure, -10.9 dBm at ss_hot, still 9 dB above the specification's -20 dBm. In a system
+simulation the model's products at small signals come out up to 5 dB low, twice the
+intercept's difference.
+
+.. figure:: two_tone.png
+
+   Transistor two-tone sweep at tt and ss_hot, extraction, from ``make two-tone`` on the
+   netlists of ``signoff sim signoff/weilna.toml model --corner tt,ss_hot``, recorded in
+   ``runs/two_tone_tt.csv`` and ``runs/two_tone_ss_hot.csv``. Left, tones and third-order
+   products against the lines of the model's IIP3; right, the intercept read at each level.
+
 What the figures leave out
 --------------------------
 
@@ -151,12 +218,13 @@ What the figures leave out
 - The deep n-well and p-well junctions are extracted as capacitance only. M1's body junction
   current is read at the core's body pin by the startup bench: 0.02 nA at tt and 6.2 nA at
   ff, 85 C, 1.14 V.
-- Mismatch is sampled at tt and, for the clamp threshold alone, at ss, -40 C, res low. At ff
-  with resistors high, a block-level run of 20 samples put V_T as high as 0.447 V, so the
-  0.45 V body-source row has little margin there in a rare sample.
-- IIP3 comes from the model, because a two-tone run of the transistors over 1 us is too long
-  for CI. The model's cubic is fitted below -28 dBm, where it follows the transistors within
-  0.02 dB.
+- Mismatch is sampled at the corner where each mismatch row is worst, 20 samples each, and
+  not at every corner. Twenty samples give a sigma only to about 16%. The body-source peak at
+  ff with resistors high lies about 2.9 sigma under 0.45 V, and the settled body at ff, 85 C,
+  1.14 V about 2.7 sigma under the window's top, so a rare part can exceed either.
+- IIP3 comes from the model, because a two-tone run of the transistors takes about 6 CPU
+  minutes a level, too long for CI. ``make two-tone`` records one sweep of the transistors
+  outside CI; it is described above.
 
 Behavioural model
 -----------------
@@ -218,14 +286,14 @@ Bias and loop
      - 85 uA
      - one-eighth copy on the shared body
    * - bias
-     - 70 uA
+     - 100 uA
      - reference current, PMOS shares, gate-bias diode, cascode bias, set and sense
    * - OTA
      - 5 uA
      - drives the body, compensated by the 6 pF body capacitor
    * - clamp
      - 17.5 uA
-     - sinks from the body above V_T = 4 x 2.5 uA x 33 kohm (0.35 V at tt)
+     - sinks from the body above V_T = 4 x 2.5 uA x 32 kohm (0.34 V at tt)
 
 The body loop crosses unity near 600 kHz with about 90 degrees of margin. The clamp loop,
 while it conducts, has 65 degrees of margin at tt.

@@ -402,3 +402,12 @@ after attempt 3, against the figures before it: S21 in the band 11.24 dB at tt (
 9.51 dB at ff_hot_lowv (9.45), S11 -18.2 dB at tt (-18.2), NF 3.82 dB at tt (3.84) and
 4.95 dB at ss_hot_rlow (4.98), and mu at least 1 + 1e-6 at tt. The lower body at the hot
 corners gives back a little gain.
+
+Two-tone products read while the bias drifts
+--------------------------------------------
+The first transistor two-tone runs at tt read the tones and products over 200 ns from 20 ns
+after the start. At -30 dBm a tone they put the intercept at -8.44 dBm; the same run read
+from 220, 420, 620 and 820 ns gave -7.88, -7.75, -7.76 and -7.79 dBm. The tones shift the
+bias by rectification, and the body loop and the gate filter take about 400 ns to follow, so
+the early window mixed the products of two operating points. ``make two-tone`` now runs each
+level for 620 ns and reads from 420 ns on, where the figure has settled within 0.05 dB.

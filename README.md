@@ -17,7 +17,7 @@ with a 10 uA reference current.
  iref -> lna_bias -+- vgb -> lna_replica (M1/8, M2/8) -> i_rep -> sense -> v_rep
           pbias, vcas, v_set                                                 |
                    body <---- lna_ota (v_set against v_rep) <----------------+
-                   body <---- lna_clamp (sinks above V_T = 2.5 uA x 129 kohm)
+                   body <---- lna_clamp (sinks above V_T = 4 x 2.5 uA x 32 kohm)
 ```
 
 ## Results
@@ -46,8 +46,16 @@ at 85 C and 1.14 V, ff with resistors and capacitors high); the mismatch rows us
 | IIP3 at 2.44 GHz | at least -20 dBm | -7.7 dBm | -8.4 dBm | ss_hot | model |
 | Model S21 against the transistors, greatest over the band | at most 1 dB | 0.14 dB | 0.15 dB | ss_hot | model and extraction |
 
-The core current over the corners lies between 650 and 728 uA, and together with the mismatch
-samples it stays within 0.87 to 1.08 times its typical value. Each drawn block also passes
+The core current over the corners lies between CORE_LOW and CORE_HIGH uA, and together with the
+mismatch samples it stays within RATIO_LOW to RATIO_HIGH times its typical value.
+
+The configuration adds rows of the project's own beyond the specification, all met in the same
+run: the settled body inside the loop window at every corner and under 20 mismatch samples at
+tt and at ff, 85 C, 1.14 V with resistors low; the body-source peak under 20 samples at ff with
+resistors high; the core current under 20 samples at ss_cold and ff_hot, within 20% of typical;
+the clamp threshold under 20 samples at ss, -40 C, res low; and the stability factor mu above 1
+from 10 MHz to 20 GHz at every corner, so that the IP is unconditionally stable with 50 ohm
+ports. The datasheet lists each with its figure. Each drawn block also passes
 Magic's and the kit's KLayout DRC with no error, matches its schematic in LVS, and meets its
 own row in `signoff/CELL.toml`. The datasheet in `doc/datasheet.rst` gives the ports, how to
 connect the IP, the curves, the model's parameters at each corner, the layouts and the
@@ -70,7 +78,9 @@ cores the whole of it took 5 min 30 s.
 extracted S-parameters at every corner to `build/touchstone/`. `make plots` redraws the
 datasheet's curves, tables, model cards and layout pictures in `doc/` from the last sign-off
 run. `make compression` records, from the same run, a single-tone sweep of the transistors and
-the model and a two-tone sweep of the model at tt and ff_cold in `runs/`.
+the model and a two-tone sweep of the model at tt and ff_cold in `runs/`. `make two-tone`
+records a two-tone sweep of the extracted transistors from -40 to -20 dBm a tone at tt and
+ss_hot in `runs/two_tone_*.csv`; it takes about 6 CPU minutes a level, so CI does not run it.
 
 ## Tools
 
@@ -97,7 +107,7 @@ power-down pin, which the specification does not define yet. CI prints the list 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit per block and the top cell `weilna.spice`; `fingers.py` types out the one-finger rows |
-| `benches/` | ngspice decks: `sp`, `noise`, `startup`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`); `benches/model/` holds the decks of the model bench, whose command is `python -m weilna.model_bench` |
+| `benches/` | ngspice decks: `sp`, `stability`, `noise`, `startup`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`); `benches/model/` holds the decks of the model bench, whose command is `python -m weilna.model_bench` |
 | `model/` | the Verilog-A model |
 | `layout/` | one gdstk script per drawn block and their drawing helpers, `draw.py` |
 | `src/weilna/` | measurement code that reads the benches' output, and the model bench with its fit |
