@@ -104,11 +104,11 @@ last line of the run is SIGNOFF PASS.
 
 .. include:: results.rst
 
-The core current over the corners lies between 650 and 728 uA, and with the mismatch
-samples it stays within 0.87 to 1.08 times its typical value of 676 uA. The two planted
-faults of this configuration are caught: the OTA's inputs swapped (power 1.88 mW at tt)
-and the gate-bias diode's feed units on the cascode bias (IIP3 -21.1 dBm at tt, from the
-model fitted to that faulty circuit).
+The core current over the corners lies between 653 and 731 uA, and with the mismatch
+samples at tt, ss_cold and ff_hot it stays within 0.87 to 1.12 times its typical value of
+678 uA. The two planted faults of this configuration are caught: the OTA's inputs swapped
+(power 1.98 mW at tt) and the gate-bias diode's feed units on the cascode bias (IIP3
+-21.7 dBm at tt, from the model fitted to that faulty circuit).
 
 Curves
 ------
@@ -128,7 +128,7 @@ Curves
    run: supply and reference together in 1 us (reference), the reference 5 us late (late),
    a 20 ns supply edge (fast), and no reference (missing). The reference run draws up to
    2.3 mA for about 1 us while the cascode bias comes up, and the clamp holds the body near
-   0.35 V until the replica conducts.
+   0.34 V until the replica conducts.
 
 .. figure:: linearity.png
 
@@ -152,7 +152,7 @@ bench of the same run, extraction). So no passive source on ``rf_in`` and no pas
 ``rf_out``, a high-Q reactive one included, can make it oscillate. The least mu over the
 sweep lies at 10 MHz, where both ports are nearly open through the coupling capacitors and
 mu tends to 1 from above; from 3 to 20 GHz, where an output with gain is most at risk, mu
-stays above STABILITY_HIGH_BAND. A 2 ohm met3 resistor under the output tap's shunt
+stays at least 1.012 (ss_cold_rlow, near 5.9 GHz). A 2 ohm met3 resistor under the output tap's shunt
 capacitor C2 provides the damping: without it, the drawn wiring capacitance at the tank node
 let the cascode show a negative conductance at ``rf_out`` from about 6 GHz up.
 
@@ -280,7 +280,7 @@ Bias and loop
      - Current at tt
      - Role
    * - core
-     - 676 uA
+     - 678 uA
      - input device (72 fingers of 4 um) and lvt cascode (48 fingers)
    * - replica
      - 85 uA

@@ -17,119 +17,119 @@
      - S21 error (dB)
      - IIP3 (dBm)
    * - ``tt``
-     - 41.8
-     - 9.361
-     - 467.6
-     - 10.48
-     - 8.528
-     - 1119
-     - 9.051
-     - 92.74
-     - 0.8677
-     - 12.41
-     - 0.14
-     - -7.7
-   * - ``ss_cold``
-     - 43.64
-     - 8.845
-     - 499.8
-     - 12.67
-     - 8.306
-     - 1249
-     - 9.636
-     - 91.18
-     - 0.7121
-     - 9.868
-     - 0.15
-     - -6.8
-   * - ``ss_hot``
-     - 43.58
-     - 8.706
-     - 488.8
-     - 9.256
-     - 11.57
-     - 1311
-     - 9.553
-     - 96.33
-     - 1.039
-     - 15.42
-     - 0.15
-     - -8.4
-   * - ``ff_cold``
-     - 37.93
-     - 11.01
-     - 403.8
-     - 11.45
-     - 2.416
-     - 803
-     - 7.712
-     - 142.4
-     - 0.6912
-     - 9.357
-     - 0.15
-     - -3.8
-   * - ``ff_hot``
-     - 38.41
-     - 10.46
-     - 412.3
-     - 8.5
-     - 4.727
-     - 864.4
-     - 7.645
-     - 145.5
-     - 1.01
-     - 14.91
-     - 0.15
-     - -6.5
-   * - ``ss_cold_rlow``
-     - 40.54
-     - 10.62
-     - 410.9
-     - 11.38
-     - 3.387
-     - 963.2
-     - 7.62
-     - 154.2
-     - 0.7204
-     - 9.92
-     - 0.15
-     - -4.9
-   * - ``ff_hot_lowv``
-     - 38.58
-     - 10.38
-     - 416.3
-     - 8.474
-     - 4.421
-     - 861.1
-     - 7.659
-     - 146.3
-     - 1.018
-     - 15.11
-     - 0.15
-     - -6.1
-   * - ``ff_rhigh``
-     - 41.79
-     - 8.794
-     - 504.9
-     - 10.94
-     - 7.038
-     - 1105
-     - 9.891
-     - 74.37
-     - 0.8481
-     - 12.14
+     - 41.84
+     - 9.362
+     - 467.7
+     - 10.51
+     - 8.337
+     - 1120
+     - 9.124
+     - 88.6
+     - 0.8654
+     - 12.35
      - 0.13
-     - -6.2
-   * - ``ss_hot_rlow``
-     - 41.4
-     - 10.09
-     - 419
-     - 8.704
-     - 6.289
-     - 1015
-     - 7.588
-     - 157.5
-     - 1.057
-     - 15.52
+     - -7.6
+   * - ``ss_cold``
+     - 43.66
+     - 8.84
+     - 500.2
+     - 12.69
+     - 8.068
+     - 1244
+     - 9.738
+     - 85.83
+     - 0.7106
+     - 9.825
+     - 0.13
+     - -6.7
+   * - ``ss_hot``
+     - 43.66
+     - 8.694
+     - 489.5
+     - 9.285
+     - 11.31
+     - 1300
+     - 9.704
+     - 88.36
+     - 1.036
+     - 15.33
+     - 0.13
+     - -8.3
+   * - ``ff_cold``
+     - 37.94
+     - 11.03
+     - 403.3
+     - 11.46
+     - 2.31
+     - 804.4
+     - 7.749
+     - 139.7
+     - 0.6899
+     - 9.314
      - 0.15
-     - -7.3
+     - -3.6
+   * - ``ff_hot``
+     - 38.43
+     - 10.48
+     - 411.8
+     - 8.523
+     - 4.624
+     - 866.8
+     - 7.698
+     - 141.6
+     - 1.007
+     - 14.83
+     - 0.14
+     - -6.4
+   * - ``ss_cold_rlow``
+     - 40.52
+     - 10.63
+     - 410.3
+     - 11.41
+     - 3.161
+     - 964.7
+     - 7.65
+     - 151.9
+     - 0.7186
+     - 9.87
+     - 0.15
+     - -4.6
+   * - ``ff_hot_lowv``
+     - 38.6
+     - 10.4
+     - 415.7
+     - 8.505
+     - 4.294
+     - 863.4
+     - 7.712
+     - 142.3
+     - 1.014
+     - 15.02
+     - 0.14
+     - -6.0
+   * - ``ff_rhigh``
+     - 41.87
+     - 8.78
+     - 505.9
+     - 10.96
+     - 6.896
+     - 1103
+     - 10.05
+     - 66.83
+     - 0.8463
+     - 12.08
+     - 0.11
+     - -6.0
+   * - ``ss_hot_rlow``
+     - 41.41
+     - 10.11
+     - 418.3
+     - 8.741
+     - 6.011
+     - 1018
+     - 7.632
+     - 154.1
+     - 1.052
+     - 15.41
+     - 0.15
+     - -7.2

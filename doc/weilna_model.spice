@@ -1,12 +1,12 @@
 * Weilna model cards, one for each sign-off corner
 * written by scripts/datasheet_tables.py (make plots) from the model bench of
 * signoff run signoff/weilna.toml (schematic lna_bias, the rest extracted)
-.model weilna_tt weilna_model r_in=41.8019 l_in=9.3611e-09 c_in=4.6759e-13 gm=0.0104792 a3=8.52827 r_tank=1118.7 l_tank=9.0506e-09 c_tank=9.27361e-14 c1=3.25e-13 c2=4.5e-13 en=8.67736e-10 in=1.24108e-11
-.model weilna_ss_cold weilna_model r_in=43.6371 l_in=8.84516e-09 c_in=4.99766e-13 gm=0.0126695 a3=8.30601 r_tank=1248.99 l_tank=9.63573e-09 c_tank=9.11751e-14 c1=3.25e-13 c2=4.5e-13 en=7.12054e-10 in=9.8683e-12
-.model weilna_ss_hot weilna_model r_in=43.5823 l_in=8.70611e-09 c_in=4.88801e-13 gm=0.00925586 a3=11.5674 r_tank=1310.93 l_tank=9.55294e-09 c_tank=9.63295e-14 c1=3.25e-13 c2=4.5e-13 en=1.0392e-09 in=1.54202e-11
-.model weilna_ff_cold weilna_model r_in=37.9341 l_in=1.10146e-08 c_in=4.03795e-13 gm=0.011445 a3=2.41633 r_tank=802.979 l_tank=7.7122e-09 c_tank=1.42425e-13 c1=3.25e-13 c2=4.5e-13 en=6.91218e-10 in=9.35681e-12
-.model weilna_ff_hot weilna_model r_in=38.413 l_in=1.04635e-08 c_in=4.12285e-13 gm=0.00850024 a3=4.72659 r_tank=864.427 l_tank=7.6448e-09 c_tank=1.45545e-13 c1=3.25e-13 c2=4.5e-13 en=1.01043e-09 in=1.49102e-11
-.model weilna_ss_cold_rlow weilna_model r_in=40.5356 l_in=1.06174e-08 c_in=4.10891e-13 gm=0.0113844 a3=3.38673 r_tank=963.232 l_tank=7.61966e-09 c_tank=1.5424e-13 c1=3.25e-13 c2=4.5e-13 en=7.20441e-10 in=9.92049e-12
-.model weilna_ff_hot_lowv weilna_model r_in=38.5752 l_in=1.03808e-08 c_in=4.1628e-13 gm=0.00847413 a3=4.42116 r_tank=861.143 l_tank=7.65874e-09 c_tank=1.46284e-13 c1=3.25e-13 c2=4.5e-13 en=1.01784e-09 in=1.51121e-11
-.model weilna_ff_rhigh weilna_model r_in=41.7894 l_in=8.79437e-09 c_in=5.04926e-13 gm=0.0109424 a3=7.03767 r_tank=1105.45 l_tank=9.89083e-09 c_tank=7.43674e-14 c1=3.25e-13 c2=4.5e-13 en=8.48125e-10 in=1.21366e-11
-.model weilna_ss_hot_rlow weilna_model r_in=41.3976 l_in=1.00929e-08 c_in=4.19019e-13 gm=0.00870435 a3=6.28881 r_tank=1015.46 l_tank=7.58828e-09 c_tank=1.57516e-13 c1=3.25e-13 c2=4.5e-13 en=1.05688e-09 in=1.55171e-11
+.model weilna_tt weilna_model r_in=41.8432 l_in=9.36174e-09 c_in=4.67694e-13 gm=0.0105109 a3=8.33654 r_tank=1120 l_tank=9.12371e-09 c_tank=8.86001e-14 c1=3.25e-13 c2=4.5e-13 en=8.65441e-10 in=1.23457e-11
+.model weilna_ss_cold weilna_model r_in=43.6642 l_in=8.83951e-09 c_in=5.00153e-13 gm=0.0126852 a3=8.06789 r_tank=1243.56 l_tank=9.73812e-09 c_tank=8.58276e-14 c1=3.25e-13 c2=4.5e-13 en=7.106e-10 in=9.82501e-12
+.model weilna_ss_hot weilna_model r_in=43.659 l_in=8.69447e-09 c_in=4.89535e-13 gm=0.00928496 a3=11.3096 r_tank=1300.29 l_tank=9.70357e-09 c_tank=8.83627e-14 c1=3.25e-13 c2=4.5e-13 en=1.03573e-09 in=1.53275e-11
+.model weilna_ff_cold weilna_model r_in=37.9382 l_in=1.10294e-08 c_in=4.03284e-13 gm=0.0114612 a3=2.31035 r_tank=804.406 l_tank=7.74946e-09 c_tank=1.39731e-13 c1=3.25e-13 c2=4.5e-13 en=6.8986e-10 in=9.3137e-12
+.model weilna_ff_hot weilna_model r_in=38.4336 l_in=1.04791e-08 c_in=4.11793e-13 gm=0.00852313 a3=4.62413 r_tank=866.83 l_tank=7.69818e-09 c_tank=1.41624e-13 c1=3.25e-13 c2=4.5e-13 en=1.00734e-09 in=1.48288e-11
+.model weilna_ss_cold_rlow weilna_model r_in=40.5163 l_in=1.06346e-08 c_in=4.10304e-13 gm=0.0114062 a3=3.16122 r_tank=964.668 l_tank=7.64985e-09 c_tank=1.51934e-13 c1=3.25e-13 c2=4.5e-13 en=7.18622e-10 in=9.87048e-12
+.model weilna_ff_hot_lowv weilna_model r_in=38.5964 l_in=1.03992e-08 c_in=4.15691e-13 gm=0.00850478 a3=4.29381 r_tank=863.445 l_tank=7.71234e-09 c_tank=1.42347e-13 c1=3.25e-13 c2=4.5e-13 en=1.01417e-09 in=1.50162e-11
+.model weilna_ff_rhigh weilna_model r_in=41.8744 l_in=8.7798e-09 c_in=5.05852e-13 gm=0.0109647 a3=6.89634 r_tank=1102.76 l_tank=1.00457e-08 c_tank=6.68296e-14 c1=3.25e-13 c2=4.5e-13 en=8.46324e-10 in=1.20797e-11
+.model weilna_ss_hot_rlow weilna_model r_in=41.4085 l_in=1.0114e-08 c_in=4.1833e-13 gm=0.00874142 a3=6.0111 r_tank=1017.85 l_tank=7.63226e-09 c_tank=1.54135e-13 c1=3.25e-13 c2=4.5e-13 en=1.05241e-09 in=1.54068e-11
