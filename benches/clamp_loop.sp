@@ -14,8 +14,11 @@ cmix mix_out 0 100f
 * OTA forced high: its inverting input held low, so it drives its whole tail current into body
 vforced v_forced 0 0.05
 
+* awake
+vpd pd 0 0
+
 * the circuit, probe in the clamp's body wire
-xdut rf_in rf_out mix_out iref vdd 0 body body v_forced v_rep probe_side body weilna_probed
+xdut rf_in rf_out mix_out iref pd vdd 0 body body v_forced v_rep probe_side body weilna_probed
 
 * Tian probe
 * x is the body side: the clamp senses and sinks at one port, so its loop gain is the ratio

@@ -11,8 +11,11 @@ rsrc rf_in 0 50
 rload rf_out 0 50
 cmix mix_out 0 100f
 
+* awake
+vpd pd 0 0
+
 * the circuit, probe in the OTA output wire
-xdut rf_in rf_out mix_out iref vdd 0 probe_side body v_rep v_rep body body weilna_probed
+xdut rf_in rf_out mix_out iref pd vdd 0 probe_side body v_rep v_rep body body weilna_probed
 
 * Tian probe
 vprobe probe_side body dc 0 ac 1

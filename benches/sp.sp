@@ -11,7 +11,10 @@ vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 cmix mix_out 0 100f
 
-xdut rf_in rf_out mix_out iref vdd 0 weilna
+* awake
+vpd pd 0 0
+
+xdut rf_in rf_out mix_out iref pd vdd 0 weilna
 
 .csparam Rbase=50
 

@@ -8,14 +8,14 @@
 .include lna_clamp.spice
 
 * top cell, every probe point tied
-.subckt weilna rf_in rf_out mix_out iref vdd vss
-xlna rf_in rf_out mix_out iref vdd vss body body v_rep v_rep body body weilna_probed
+.subckt weilna rf_in rf_out mix_out iref pd vdd vss
+xlna rf_in rf_out mix_out iref pd vdd vss body body v_rep v_rep body body weilna_probed
 .ends weilna
 
 * Circuit with its probe points brought out
 * Benches open the body loop between ota_out and body, force the OTA's inverting input apart
 * from v_rep, and reach the clamp's and the core's body pins through ota_inn, clamp_body and core_body.
-.subckt weilna_probed rf_in rf_out mix_out iref vdd vss ota_out body ota_inn v_rep clamp_body core_body
+.subckt weilna_probed rf_in rf_out mix_out iref pd vdd vss ota_out body ota_inn v_rep clamp_body core_body
 
 * coils, Q 10 at 2.44 GHz, off the drawn blocks
 lg rf_in lg_q 9.9n
@@ -39,18 +39,19 @@ rtank_estimate tank_r mix_out 0.5
 xcore lg vg src mix_out rf_out core_body vcas vdd vss lna_core
 xreplica vgb body vcas i_rep vdd vss lna_replica
 xota v_set ota_inn ota_out pbias vdd vss lna_ota
-xbias iref vgb vg vcas pbias v_set i_rep v_rep vdd vss lna_bias
+xbias iref pd vgb vg vcas pbias v_set i_rep v_rep body vdd vss lna_bias
 xclamp clamp_body pbias vdd vss lna_clamp
 
 * estimated wire loads
-xwbias iref vgb vg vcas pbias v_set i_rep v_rep vss wire_bias
+xwbias iref pd vgb vg vcas pbias v_set i_rep v_rep vss wire_bias
 
 .ends weilna_probed
 
 * Wire loads of the bias block, its nets to ground
 * the drawn blocks' own wiring comes with their extraction
-.subckt wire_bias iref vgb vg vcas pbias v_set i_rep v_rep vss
+.subckt wire_bias iref pd vgb vg vcas pbias v_set i_rep v_rep vss
 ciref iref vss 15f
+cpd pd vss 10f
 cvgb vgb vss 10f
 cvg vg vss 10f
 cvcas vcas vss 10f

@@ -13,7 +13,10 @@ rsrc source rf_in 50
 rload rf_out 0 50
 cmix mix_out 0 100f
 
-xdut rf_in rf_out mix_out iref vdd 0 weilna
+* awake
+vpd pd 0 0
+
+xdut rf_in rf_out mix_out iref pd vdd 0 weilna
 
 .control
 set num_threads=1
