@@ -7,7 +7,7 @@ BENCHES := sp stability noise startup loop clamp_loop rf clamp_dc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(wildcard layout/lna_*.py)
 
-.PHONY: all venv gmid cells layout model bench touchstone example check test signoff plots compression two-tone clean
+.PHONY: all venv gmid cells layout model bench touchstone example check test signoff plots compression two-tone s11-asleep clean
 
 all: venv gmid cells layout model bench touchstone
 
@@ -93,6 +93,11 @@ compression: venv model
 # transistor two-tone sweep at tt and ss_hot from the last sign-off run (or RUN=folder, JOBS=runs at once), recorded in runs/
 two-tone: venv
 	$(VENV)/bin/python scripts/two_tone.py $(if $(RUN),--run $(RUN)) $(if $(JOBS),--jobs $(JOBS))
+
+# input match asleep at tt, ss_cold and ff_hot, recorded in runs/
+s11-asleep: venv layout model
+	signoff sim signoff/weilna.toml sp_asleep --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/weilna.sim.sp_asleep
+	$(VENV)/bin/python scripts/s11_asleep.py
 
 clean:
 	rm -rf build spec

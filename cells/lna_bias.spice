@@ -4,24 +4,24 @@
 
 * reference diode, long channel for matching
 * 4 x 4/2 um at 10 uA; each copy below has two of its fingers
-* fingers mr 4: ref ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
+* fingers mr 4: iref iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2
 * (typed out by cells/fingers.py)
-xmr_1 ref ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmr_2 ref ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmr_3 ref ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmr_4 ref ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmr_1 iref iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmr_2 iref iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmr_3 iref iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmr_4 iref iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * pbias reference, one and a half times iref
 * six fingers a side: with two, the diode's draw, which every pbias copy shares,
 * was two thirds of the clamp threshold's spread
-* fingers mq 6: pbias ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
+* fingers mq 6: pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2
 * (typed out by cells/fingers.py)
-xmq_1 pbias ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmq_2 pbias ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmq_3 pbias ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmq_4 pbias ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmq_5 pbias ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmq_6 pbias ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmq_1 pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmq_2 pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmq_3 pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmq_4 pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmq_5 pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmq_6 pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * six units of 2.5 uA; every PMOS unit below is w=2 l=1 at Vsg near 0.55 V
 * fingers mpd 6: pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 * (typed out by cells/fingers.py)
@@ -95,12 +95,12 @@ xrcas ncas vss vss sky130_fd_pr__res_high_po w=0.35 l=80.2
 * The set and sense copies use 4/2 um units from a diode of their own: with w=2 l=1 units
 * the core current's sigma over 20 samples at tt was 9%, with these 4.1%.
 * The diode side has four units a side, as many as the reference diode and the set copy.
-* fingers mqs 4: pset ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
+* fingers mqs 4: pset iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2
 * (typed out by cells/fingers.py)
-xmqs_1 pset ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmqs_2 pset ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmqs_3 pset ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmqs_4 pset ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmqs_1 pset iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmqs_2 pset iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmqs_3 pset iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmqs_4 pset iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * fingers msd 4: pset pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 * (typed out by cells/fingers.py)
 xmsd_1 pset pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -164,9 +164,11 @@ xrrep v_rep vss vss sky130_fd_pr__res_high_po w=1 l=76
 xinvp pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xinvn pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* reference input switch
-* 20/0.35 um lvt, so the source on vdd keeps its compliance: 0.39 V left at ss, -40 C, 1.14 V
-xsref ref pd iref vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* reference mirror's return switch
+* A series pfet at the pin took the reference source's headroom: 20/0.35 um lvt left 0.39 V at
+* ss, -40 C, 1.14 V but leaked 2.4 uA asleep at ff, 85 C, and 40/1 um left 0.32 V. This footer
+* under the diode and its copies drops 5 mV, which every copy shares.
+xsref iref_return pd_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * asleep, every pfet diode and the reference pin to vdd
 xupref iref pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -176,7 +178,6 @@ xupirep i_rep pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.
 
 * asleep, the diode, gate, cascode and body lines to vss
 * The body switch stays off while awake; its leakage at ff, 85 C is far below the OTA's drive.
-xdnref ref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdnnd nd pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdnvgb vgb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdnvcas vcas pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

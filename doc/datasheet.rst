@@ -35,6 +35,9 @@ Ports
    * - ``iref``
      - input
      - 10 uA reference current sunk by the IP; it should rise with the supply
+   * - ``pd``
+     - input
+     - power-down, CMOS level on ``vdd``; high puts the IP to sleep. You must drive it.
    * - ``vdd``
      - supply
      - 1.14 to 1.26 V; also ties the deep n-wells
@@ -86,9 +89,51 @@ which models each with Q = 10 at 2.44 GHz:
 The tap capacitors C1 and C2 sit in the core, so ``rf_out`` drives a 50 ohm port directly.
 A mixer gate larger than 100 fF on ``mix_out`` pulls the tank below the band, so you must
 then retune Ld. Feed ``iref`` with 10 uA from a current source
-on ``vdd``; the pin is the gate of a diode-connected nfet. The IP powers up in any order of
-supply and reference, and with the reference missing its core current stays below 1.1 uA
-(see the power-on plot).
+on ``vdd``; the pin is the gate of a diode-connected nfet and sits at least 0.3 V below
+``vdd`` at every corner (row ``iref_headroom_v``), so your source needs no more headroom than
+that. Drive ``pd`` low to run the IP. The IP powers up in any order of supply and reference,
+and with the reference missing its core current stays below 1.1 uA (see the power-on plot).
+
+Power-down
+----------
+
+Raise ``pd`` to put the IP to sleep and lower it to wake it. Asleep, the bias block holds
+every node: the reference mirror opens at its return and the ``iref`` pin is pulled to
+``vdd``, so a reference source on ``vdd`` carries nothing; every PMOS bias diode goes to
+``vdd``, so every PMOS unit is off; the gate-bias line, and through the choke M1's gate, the
+cascode bias and the body go to ``vss``. The inverter and all the switches sit in the bias
+block, and none touches M1's gate directly. The node between M1 and M2 and the OTA's tail are
+held only by leakage, so they drift for a few tens of microseconds after sleep entry and
+carry no current.
+
+A wake is a power-on with the supply already up: the core current comes within 2% of its
+value in at most WAKE_WORST us and returns to within 0.01% of the value it had before the
+sleep. The body-source bias peaks as at power-on. Keep any input at ``rf_in`` at or below
+-10 dBm while asleep: with M1 off nothing damps the input, and at ff, 85 C, 1.26 V a -10 dBm
+tone at 2.44 GHz takes the sleep current to 0.985 uA, close to the 1 uA limit. Larger tones
+draw more and forward bias the input device's junction (see the sweep below).
+
+The rows below are the project's own, at every corner, from the ``powerdown`` bench of the
+same run: supply and reference come up together with ``pd`` high, ``pd`` falls at 8 us,
+rises at 28 us and falls again at 40 us, and a -10 dBm tone at 2.44 GHz is on ``rf_in`` for
+the last 500 ns of the second sleep. The sleep current is the worst of three windows: before
+the first wake, after the sleep entry, and under the tone. The reference source of this bench
+needs about 0.1 V of headroom, as a real one does.
+
+.. include:: powerdown.rst
+
+.. figure:: powerdown_tt.png
+
+   Core current and body-source bias at tt through the powerdown bench, extraction, from
+   ``signoff run signoff/weilna.toml``; the shaded spans are asleep.
+
+While asleep the input is a reactive load near 0 dB of return loss, so the antenna sees no
+match. If a transmitter shares the antenna, place it with this in mind.
+
+.. figure:: s11_asleep.png
+
+   S11 awake (same run) and asleep (``make s11-asleep``, recorded in
+   ``runs/s11_asleep.csv``), extraction.
 
 Performance
 -----------

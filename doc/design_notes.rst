@@ -411,3 +411,33 @@ from 220, 420, 620 and 820 ns gave -7.88, -7.75, -7.76 and -7.79 dBm. The tones 
 bias by rectification, and the body loop and the gate filter take about 400 ns to follow, so
 the early window mixed the products of two operating points. ``make two-tone`` now runs each
 level for 620 ns and reads from 420 ns on, where the figure has settled within 0.05 dB.
+
+Reference switch that leaked or took the headroom
+-------------------------------------------------
+The first power-down switches opened the reference input with a series lvt pfet between the
+``iref`` pin and the reference diode, gated by pd, and pulled the diode's node to vss asleep.
+At 20/0.35 um it left 0.39 V of headroom to the reference source at ss, -40 C, 1.14 V, but
+asleep at ff, 85 C it leaked 2.4 uA from the pin, held at vdd, into the grounded diode node,
+against a limit of 1 uA for the whole IP. At 40/1 um the leak fell to 39 nA and the headroom
+at ss_cold to 0.32 V, 20 mV from its limit. The reference mirror now opens at its return
+instead: the diode and its copies share an nfet footer (10/0.15 um, gate on the inverted pd)
+that drops 5 mV awake, so no copy's ratio moves, and the pin goes to vdd through a small pfet
+asleep. The headroom at ss_cold is 0.43 V, as with no switch, and the sleep current at ff_hot
+without a tone fell from 0.159 to 0.119 uA (``signoff sim signoff/weilna.toml powerdown``,
+schematic bias block, the rest extracted).
+
+Sleep current read across the pd edge
+-------------------------------------
+The first reading of the sleep current from power-on averaged up to the sample where pd
+crossed one half. That sample already carried the waking current, and the interpolation to it
+added 0.24 uA at tt. Every window and wake now starts or ends at the last sample that still
+lies within 5% of the old state.
+
+Rectified current of a tone asleep
+----------------------------------
+With pd high and -10 dBm at 2.44 GHz on ``rf_in``, the sleep current at ff, 85 C, 1.26 V is
+0.985 uA, of which 0.866 uA flows through the tank coil. M1 is off, so nothing damps the
+input and the gate swings about twice the source voltage. On each peak M1 pulls the node
+between M1 and M2 towards vss, and the lvt cascode, whose gate is held at vss, then conducts
+its leakage near Vgs = 0. Nothing in the bias block can hold the cascode's gate lower, so -10
+dBm is the largest input that the datasheet allows while asleep, with 1.5% of margin at ff_hot.

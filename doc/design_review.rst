@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design, again against the specification, and twice more: after
-the first whole circuit, and before the layout and model were built. The table keeps each
+The plan was reviewed before design, again against the specification, and four times more:
+after the first whole circuit, before the layout and model were built, once the specification
+was built, and before the power-down pin was built. The table keeps each
 fault that held, its severity, what was done, and the row, test or run that covers it. Rows
 named here are rows of ``signoff/weilna.toml`` or of the locked limits it includes, judged at
 the five locked corners and four crossings with the core, replica, OTA and clamp extracted.
@@ -256,3 +257,61 @@ configuration, with signoff's seeds where samples are drawn.
      - wrong document
      - All three corrected.
      - reading
+
+Review of the power-down plan
+-----------------------------
+
+The plan for the power-down pin was read against the specification and run with switches of
+the reviewer's own sizing before the pin was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Once the bias block is drawn, a patch to its schematic alone reaches no row, since every
+       row simulates the extraction. The model fault and the power-down fault both patch that
+       schematic.
+     - blocks the design
+     - Each fault must patch the schematic and the layout script together, with the layout
+       rebuilt, or move to the top netlist, when the bias block is drawn. Until then the bias
+       block is simulated as a schematic and both faults reach their rows.
+     - faults check of ``signoff/weilna.toml``
+   * - 24
+     - A body switch driven by the inverter's output passes a sleep current, wake time and
+       junction row: the amplifier wakes to 442 uA instead of 677 uA in 3.5 us at tt, and a
+       wake time judged against the run's own final value does not notice.
+     - misses a row
+     - The powerdown bench sleeps and wakes twice. The body after a wake must lie inside the
+       loop window, and the current after the second wake within 2% of the current before
+       the sleep.
+     - ``wake_body_v`` and ``wake_current_error_pct``; the planted fault
+       ``body_switch_on_wrong_phase`` is caught by ``wake_body_v`` (0.005 V at tt)
+   * - 25
+     - A series switch that opens the reference input takes the reference source's
+       compliance: 54 mV left at ss, -40 C, 1.14 V behind a 2 um transmission gate. The ideal
+       source of the benches hides it.
+     - margin risk
+     - The reference mirror opens at its return instead, through an nfet footer that every
+       copy shares, and the pin is pulled to vdd. The powerdown bench feeds the pin from a
+       source that needs about 0.1 V of headroom.
+     - ``iref_headroom_v`` (startup bench) and ``iref_headroom_wake_v`` (powerdown bench)
+   * - 26
+     - With M1 off, the input is undamped: at ff, 27 C with resistors high, 0 dBm at rf_in
+       draws 52 uA asleep and puts 0.30 V on the body-source junction, +6 dBm 391 uA and
+       0.49 V.
+     - margin risk
+     - The datasheet gives -10 dBm as the largest input while asleep, and the powerdown bench
+       sleeps with that tone on. ``make sleep-input`` records a sweep of the input level.
+     - ``pd_supply_ua`` and ``wake_vbs_v``; ``runs/sleep_input_*.csv``
+   * - 27
+     - New core-current rows under samples cannot join the locked goals, which cannot be
+       edited without failing the lock check.
+     - misses a row
+     - Two goals of the project's own in ``signoff/weilna.toml``.
+     - goals check

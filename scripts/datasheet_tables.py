@@ -85,6 +85,31 @@ def results(records):
     return rows
 
 
+# power-down rows, one column each, and their format
+POWERDOWN = [
+    ("Sleep current (uA)", "pd_supply_ua", "{:.3g}"),
+    ("Wake time (us)", "wake_us", "{:.2f}"),
+    ("Woken current error (%)", "wake_current_error_pct", "{:.2g}"),
+    ("Body after wake (V)", "wake_body_v", "{:.3f}"),
+    ("Body-source peak (V)", "wake_vbs_v", "{:.3f}"),
+    ("Reference headroom (V)", "iref_headroom_wake_v", "{:.3f}"),
+]
+
+
+def powerdown(records):
+    """The power-down rows at each corner, in the order of the run's values."""
+    figures = {}
+    for row in records:
+        if row["row"] in {name for _, name, _ in POWERDOWN} and "sample" not in row["where"]:
+            figures.setdefault(row["where"], {})[row["row"]] = float(row["value"])
+    missing = [f"{corner} {name}" for corner, values in figures.items() for _, name, _ in POWERDOWN
+               if name not in values]
+    if not figures or missing:
+        raise MeasureError(f"values.csv lacks power-down values: {', '.join(missing) or 'all'}")
+    return [[f"``{corner}``"] + [form.format(values[name]) for _, name, form in POWERDOWN]
+            for corner, values in figures.items()]
+
+
 def rst_table(header, rows, comment):
     table = [f".. {comment}", "", ".. list-table::", "   :header-rows: 1", ""]
     for cells in [header] + rows:
@@ -100,6 +125,7 @@ def main():
         figures = corners(records)
         cards = {corner: card(corner) for corner in figures}
         table = results(records)
+        sleep = powerdown(records)
     except MeasureError as error:
         print(f"datasheet_tables: error: {error}", file=sys.stderr)
         return 1
@@ -123,6 +149,11 @@ def main():
     stretch = [row[:5] for row in table if row[5]]
     out.write_text(rst_table(header, binding, comment) + "\nStretch rows, printed and gating nothing:\n\n"
                    + rst_table(header, stretch, comment))
+    print(f"datasheet_tables: wrote {out.relative_to(ROOT)}")
+
+    # power-down rows by corner for the datasheet
+    out = ROOT / "doc" / "powerdown.rst"
+    out.write_text(rst_table(["Corner"] + [title for title, _, _ in POWERDOWN], sleep, comment))
     print(f"datasheet_tables: wrote {out.relative_to(ROOT)}")
 
     # model parameters for the datasheet

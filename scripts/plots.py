@@ -193,6 +193,43 @@ def startup(out, note):
     save(figure, out, "startup_tt.png")
 
 
+def powerdown(out, note):
+    data = wrdata.read(RUN / "powerdown" / "tt" / "powerdown.txt", ["time", "core", "vbs", "pd_level"])
+    time = data["time"] * 1e6
+    figure, (current, bias) = plt.subplots(1, 2, figsize=(9, 3.4))
+    current.plot(time, data["core"] * 1e6, label="core current")
+    bias.plot(time, data["vbs"], label="body-source bias")
+    for axis in (current, bias):
+        axis.fill_between(time, 0, 1, where=data["pd_level"] > 0.5, color="0.9", transform=axis.get_xaxis_transform(),
+                          label="pd high")
+        axis.set_xlabel("time (us)")
+        axis.grid(True, linewidth=0.3)
+    bias.axhline(0.45, color="k", linestyle=":", linewidth=1)
+    current.set_ylabel("core current (uA)")
+    bias.set_ylabel("body-source bias (V)")
+    current.legend(fontsize=7, loc="upper right")
+    figure.suptitle(f"Power-down at tt: power-on asleep, wake, sleep with -10 dBm at rf_in, wake ({note})",
+                    fontsize=9)
+    save(figure, out, "powerdown_tt.png")
+
+
+def s11_asleep(out, note):
+    record = read_record(RECORDS / "s11_asleep.csv")
+    figure, axis = plt.subplots(figsize=(7, 3.2))
+    for index, corner in enumerate(["tt", "ss_cold", "ff_hot"]):
+        awake = sparams.load(RUN / "sp" / corner / "sp.s2p")
+        axis.plot(awake.f / 1e9, decibels(awake, 0, 0), color=f"C{index}", label=f"{corner} awake")
+        axis.plot(record["frequency_ghz"], record[f"s11_{corner}_db"], "--", color=f"C{index}",
+                  label=f"{corner} asleep")
+    axis.axvspan(2.4, 2.4835, color="0.9")
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("S11 (dB)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, ncol=3)
+    figure.suptitle(f"Input match awake ({note}) and asleep (runs/s11_asleep.csv, make s11-asleep)", fontsize=9)
+    save(figure, out, "s11_asleep.png")
+
+
 def main():
     out = ROOT / "doc"
     try:
@@ -201,6 +238,8 @@ def main():
         s_parameters(out, note)
         noise_figure(out, note)
         startup(out, note)
+        powerdown(out, note)
+        s11_asleep(out, note)
         stability(out, note)
         linearity(out, note)
         two_tone(out)

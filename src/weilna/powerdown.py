@@ -19,11 +19,20 @@ TOLERANCE = 0.02
 
 
 def edges(time, level):
-    """Times where a 0-to-1 control crosses one half: rising and falling, in order."""
-    high = np.asarray(level) > 0.5
-    change = np.flatnonzero(high[1:] != high[:-1])
-    rising = [float(time[index + 1]) for index in change if high[index + 1]]
-    falling = [float(time[index + 1]) for index in change if not high[index + 1]]
+    """Start times of the rising and falling edges of a 0-to-1 control, in order.
+
+    An edge starts at the last sample that still lies within 5 % of the old state before the
+    control crosses one half, so that a window ending there holds none of the transition.
+    """
+    level = np.asarray(level)
+    high = level > 0.5
+    rising, falling = [], []
+    for index in np.flatnonzero(high[1:] != high[:-1]):
+        old = 1.0 if high[index] else 0.0
+        start = index
+        while start > 0 and abs(level[start] - old) > 0.05:
+            start -= 1
+        (falling if high[index] else rising).append(float(time[start]))
     return rising, falling
 
 
@@ -67,7 +76,7 @@ def powerdown_figures(data):
     # worst wake to 2 % of its own settled current
     worst = -1.0
     for start, stop, final in ((first_wake, sleep, before), (second_wake, time[-1], after)):
-        window = (time >= start) & (time <= stop)
+        window = (time >= start) & (time < stop)
         try:
             wake = settling_time(time[window], data["core"][window], final, start, TOLERANCE)
         except NotSettledError as error:

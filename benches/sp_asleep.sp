@@ -1,0 +1,26 @@
+* Weilna S-parameters asleep
+.include ../cells/weilna.spice
+
+* supply, and a reference source that stops when its pin is pulled to vdd
+vdd vdd 0 {vdd}
+biref vdd iref i = 10u * tanh(max(v(vdd, iref), 0) / 0.05)
+
+* 50 ohm ports, mixer gate on the tank
+vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+cmix mix_out 0 100f
+
+* asleep
+vpd pd 0 {vdd}
+
+xdut rf_in rf_out mix_out iref pd vdd 0 weilna
+
+.csparam Rbase=50
+
+.control
+set num_threads=1
+op
+sp lin 601 2.3g 2.6g
+wrs2p sp.s2p
+.endc
+.end
