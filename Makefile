@@ -7,7 +7,7 @@ BENCHES := sp stability noise startup loop clamp_loop rf clamp_dc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(wildcard layout/lna_*.py)
 
-.PHONY: all venv gmid cells layout model bench touchstone example check test signoff plots compression two-tone clean
+.PHONY: all venv gmid cells layout model bench touchstone example xschem-check check test signoff plots compression two-tone clean
 
 all: venv gmid cells layout model bench touchstone
 
@@ -68,8 +68,12 @@ example: model
 	@if grep -qi "error" build/model_example.log; then cat build/model_example.log; exit 1; fi
 	@grep -A4 "^Index" build/model_example.log
 
+# the xschem symbol: netlist the example in batch, run it at tt, check its pin order and figures
+xschem-check:
+	$(PYTHON) scripts/xschem_check.py
+
 # tests and the whole sign-off
-check: test layout model example signoff plots
+check: test layout model example xschem-check signoff plots
 
 test: venv cells
 	$(VENV)/bin/python -m pytest tests -q
