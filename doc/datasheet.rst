@@ -90,6 +90,63 @@ on ``vdd``; the pin is the gate of a diode-connected nfet. The IP powers up in a
 supply and reference, and with the reference missing its core current stays below 1.1 uA
 (see the power-on plot).
 
+Using the IP in xschem
+----------------------
+
+``xschem/weilna.sym`` is the IP's symbol, with its seven pins: ``rf_in``, ``iref`` and
+``pd`` as inputs, ``rf_out`` and ``mix_out`` as outputs, ``vdd`` and ``vss`` as inout.
+
+.. figure:: ../xschem/weilna.png
+
+   The symbol, drawn by xschem from ``xschem/weilna.sym``.
+
+To place it, add the folder to xschem's library path in your ``xschemrc``, with the path
+of your copy of the repository::
+
+   append XSCHEM_LIBRARY_PATH :/path/to/weilna/xschem
+
+Then insert ``weilna.sym`` like any other symbol. It is named ``x1`` and so on. The symbol
+carries no schematic: xschem writes only the instance line, and the nets follow the pin
+order of the subcircuit in ``cells/weilna.spice``, ``.subckt weilna rf_in rf_out mix_out iref
+pd vdd vss``, whatever way you draw the wires::
+
+   x1 rf_in rf_out mix_out iref pd vdd vss weilna
+
+The pin order comes from the symbol's format string, which names each pin, so moving pins
+in the symbol editor does not change it. Your deck supplies the subcircuit and the models.
+Put them in a code block: an ``.include`` of ``cells/weilna.spice``, given relative to the
+folder where ngspice runs the netlist, and the kit's library,
+``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`` (or ``ss`` or ``ff``).
+ngspice expands ``$PDK_ROOT`` itself. The kit's ngspice start-up file asks for
+``set ngbehavior=hsa`` and ``set ng_nomodcheck``. Put them in a ``.spiceinit`` beside the
+netlist, as signoff does. ``pd`` is a CMOS input on ``vdd``, and high powers the IP down.
+You must drive it: tie it low to keep the IP awake.
+
+``xschem/weilna_example.sch`` shows the connections that the IP needs:
+
+- a 1.2 V source on ``vdd``;
+- 10 uA from ``vdd`` into ``iref``;
+- ``pd`` held low by a 0 V source;
+- 50 ohm ports on ``rf_in`` and ``rf_out``;
+- 100 fF on ``mix_out``;
+- a 0 V source ``Vss`` that measures the current leaving ``vss``.
+
+Its code block runs an operating point and an S-parameter point at 2.44 GHz, and prints
+the supply current, S21 and S11. Its ``.include`` path, ``../../cells/weilna.spice``, holds
+where the netlist runs in ``build/xschem/`` of the repository. If your ``netlist_dir`` is
+somewhere else, change the path.
+
+``make xschem-check``, part of ``make check``, tests the symbol against the subcircuit.
+``scripts/xschem_check.py`` netlists the example with xschem in batch mode, into
+``build/xschem/``, with a HOME of its own there. Each net of the example is named after the
+pin that it meets, so the script compares the instance line with the ``.subckt`` line
+directly. ngspice then runs the netlist at tt, 1.2 V and 27 C. The check fails unless the
+supply current is within 10% of 0.89 mA, S21 at 2.44 GHz is at least 8 dB and S11 at most
+-8 dB. The example uses the hand-written cells, not the extraction. It gives 0.885 mA
+(1.06 mW, ``iref`` included), S21 11.1 dB and S11 -11.7 dB. A symbol with two pins swapped
+fails on the pin order. Its netlist also gives figures far off: with ``rf_in`` and ``rf_out``
+swapped, S21 is -33.8 dB, and with ``iref`` and ``pd`` swapped, the supply current is 0.04 mA.
+
 Performance
 -----------
 

@@ -70,7 +70,7 @@ Two commands set everything up and check it:
 
 ```
 make          # Python environment, gm/ID tables, layouts, model, typical-corner benches, Touchstone files
-make check    # pytest, the layouts, the model and its example, signoff run on every configuration, then the plots
+make check    # pytest, the layouts, the model and its example, the xschem example, signoff run on every configuration, then the plots
 ```
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`; on a clean clone with 8
@@ -95,6 +95,7 @@ ss_hot in `runs/two_tone_*.csv`; it takes about 6 CPU minutes a level, so CI doe
 | GNU make, patch | the build and the planted faults |
 | gdstk (PyPI) | the layout scripts |
 | OpenVAF | compiles the Verilog-A model for ngspice |
+| xschem | the IP's symbol and example schematic in `xschem/`, netlisted in batch by `make xschem-check` |
 | Magic, netgen, KLayout | DRC, extraction and LVS, run by signoff; KLayout's Python module (`$PYTHON_EXE`) draws the layout pictures |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models and layout rules; signoff supplies them |
 
@@ -114,8 +115,9 @@ power-down pin, which the specification does not define yet. CI prints the list 
 | `model/` | the Verilog-A model |
 | `layout/` | one gdstk script per drawn block and their drawing helpers, `draw.py` |
 | `src/weilna/` | measurement code that reads the benches' output, and the model bench with its fit |
-| `scripts/` | gm/ID tables, compression sweep, plots, datasheet tables and model cards, layout pictures, mismatch record, results table |
+| `scripts/` | gm/ID tables, compression sweep, plots, datasheet tables and model cards, layout pictures, mismatch record, results table, the xschem check |
 | `signoff/` | the whole-circuit configuration, one configuration per drawn block, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `xschem/` | the xschem symbol `weilna.sym` with its picture, and `weilna_example.sch`, which places it with its sources and loads; `make xschem-check` netlists and runs it |
 | `doc/` | datasheet, design review, design notes, plots, model cards and an example deck |
 | `runs/` | recorded sweeps, each with the command that made it |
