@@ -324,6 +324,10 @@ What the figures leave out
   not at every corner. Twenty samples give a sigma only to about 16%. The body-source peak at
   ff with resistors high lies about 2.9 sigma under 0.45 V, and the settled body at ff, 85 C,
   1.14 V about 2.7 sigma under the window's top, so a rare part can exceed either.
+- The sleep current is read under a -10 dBm tone 500 ns long, which settles within about
+  100 ns, and 12 us after the sleep entry. The node between M1 and M2 and the OTA's tail are
+  still drifting then by leakage, by about a tenth of a microampere at tt; their drift is
+  part of the figure.
 - IIP3 comes from the model, because a two-tone run of the transistors takes about 6 CPU
   minutes a level, too long for CI. ``make two-tone`` records one sweep of the transistors
   outside CI; it is described above.
@@ -389,7 +393,8 @@ Bias and loop
      - one-eighth copy on the shared body
    * - bias
      - 100 uA
-     - reference current, PMOS shares, gate-bias diode, cascode bias, set and sense
+     - reference current, PMOS shares, gate-bias diode, cascode bias, set and sense, and the
+       power-down inverter and switches
    * - OTA
      - 5 uA
      - drives the body, compensated by the 6 pF body capacitor

@@ -5,7 +5,8 @@ industrial wireless sensor node. It is an inductively degenerated cascode whose 
 sits in its own p-well inside a deep n-well. A replica loop forward biases that p-well (net `body`)
 so that the core current holds still over process, supply and temperature, and an active clamp
 keeps the body-source bias below junction turn-on. It runs from 1.14 to 1.26 V over -40 to 85 C
-with a 10 uA reference current.
+with a 10 uA reference current. A CMOS input `pd` puts it to sleep, where it draws under 1 uA,
+and it wakes in under 4 us.
 
 ```
  50 ohm                                   vdd                vdd
@@ -103,15 +104,18 @@ Every package named in the specification is served, so none is replaced.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, with its reason. It holds one item, the
-power-down pin, which the specification does not define yet. CI prints the list before it runs.
+`signoff/pending` lists what is not met or not built, with its reason. It holds one item: the
+bias block is not drawn yet, so its own row, the noise figure with the block extracted, is not
+run. Every row of the specification and of the project is met. The power-down pin's rows are
+the project's own until the specification gives limits for it. CI prints the list before it
+runs.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit per block and the top cell `weilna.spice`; `fingers.py` types out the one-finger rows |
-| `benches/` | ngspice decks: `sp`, `stability`, `noise`, `startup`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`); `benches/model/` holds the decks of the model bench, whose command is `python -m weilna.model_bench` |
+| `benches/` | ngspice decks: `sp`, `stability`, `noise`, `startup`, `powerdown`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, the asleep match `sp_asleep`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`); `benches/model/` holds the decks of the model bench, whose command is `python -m weilna.model_bench` |
 | `model/` | the Verilog-A model |
 | `layout/` | one gdstk script per drawn block and their drawing helpers, `draw.py` |
 | `src/weilna/` | measurement code that reads the benches' output, and the model bench with its fit |
