@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Netlist the xschem example of Weilna in batch, run it at tt and check what it gives.
-
-``make xschem-check`` runs it. xschem netlists ``xschem/weilna_example.sch`` into
-``build/xschem/`` with a HOME of its own there; the instance line of the IP must carry the
-nets in the order of the ``.subckt weilna`` line of ``cells/weilna.spice`` (the example names
-each net after the pin it meets). ngspice then runs the netlist in that folder at tt, 1.2 V,
-and the supply current, the current out of vss, S21 and S11 at 2.44 GHz must be what the IP
-gives. A symbol whose pins are out of order fails on both counts.
-"""
+"""Check of the Weilna xschem symbol"""
 
 import math
 import os
