@@ -7,7 +7,7 @@ BENCHES := sp stability noise startup loop clamp_loop rf clamp_dc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(wildcard layout/lna_*.py)
 
-.PHONY: all venv gmid cells layout model bench touchstone example xschem-check check test signoff plots compression two-tone s11-asleep clean
+.PHONY: all venv gmid cells layout model bench touchstone example xschem-check check test signoff plots compression two-tone sleep-input s11-asleep clean
 
 all: venv gmid cells layout model bench touchstone
 
@@ -102,6 +102,11 @@ two-tone: venv
 s11-asleep: venv layout model
 	signoff sim signoff/weilna.toml sp_asleep --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/weilna.sim.sp_asleep
 	$(VENV)/bin/python scripts/s11_asleep.py
+
+# input level asleep, a tone from -20 to +6 dBm at tt and ff_rhigh from the powerdown bench of the last sign-off run
+# (or RUN=folder of signoff sim ... powerdown, JOBS=runs at once, default 2), recorded in runs/
+sleep-input: venv
+	$(VENV)/bin/python scripts/sleep_input.py $(if $(RUN),--run $(RUN)) $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build spec

@@ -127,6 +127,20 @@ needs about 0.1 V of headroom, as a real one does.
    Core current and body-source bias at tt through the powerdown bench, extraction, from
    ``signoff run signoff/weilna.toml``; the shaded spans are asleep.
 
+The sweep below holds the IP asleep under one tone for 1.5 us at each level. At -10 dBm it
+draws 0.03 uA at tt and 0.14 uA at ff, 27 C with resistors high. From -6 dBm on the current
+rises steeply, to 37 uA at tt and 49 uA at ff_rhigh at 0 dBm, and at +6 dBm the body-source
+junction of the input device reaches 0.42 V at tt and 0.45 V at ff_rhigh, the limit that the
+specification sets for it. One level of the ff_rhigh sweep (-12 dBm) is listed as failed in
+its record: its current, 0.02 uA, still moved by 9% between the last two windows.
+
+.. figure:: sleep_input.png
+
+   Supply current and body-source peak asleep against the level of a tone at 2.44 GHz,
+   extraction, from ``make sleep-input`` on the netlists of ``signoff sim
+   signoff/weilna.toml powerdown --corner tt,ff_rhigh``, recorded in
+   ``runs/sleep_input_tt.csv`` and ``runs/sleep_input_ff_rhigh.csv``.
+
 While asleep the input is a reactive load near 0 dB of return loss, so the antenna sees no
 match. If a transmitter shares the antenna, place it with this in mind.
 

@@ -21,6 +21,7 @@ RECORDS = ROOT / "runs"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 LINEARITY_CORNERS = ["tt", "ff_cold"]
 TWO_TONE_CORNERS = ["tt", "ss_hot"]
+SLEEP_INPUT_CORNERS = ["tt", "ff_rhigh"]
 STABILITY_CORNERS = CORNERS + ["ss_cold_rlow", "ff_hot_lowv", "ff_rhigh", "ss_hot_rlow"]
 
 
@@ -158,6 +159,27 @@ def two_tone(out):
     save(figure, out, "two_tone.png")
 
 
+def sleep_input(out):
+    figure, (supply, bias) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for index, corner in enumerate(SLEEP_INPUT_CORNERS):
+        record = read_record(RECORDS / f"sleep_input_{corner}.csv")
+        supply.semilogy(record["input_dbm"], record["supply_ua"], "o-", color=f"C{index}", markersize=3, label=corner)
+        bias.plot(record["input_dbm"], record["vbs_peak_v"], "o-", color=f"C{index}", markersize=3, label=corner)
+    bias.axhline(0.45, color="k", linestyle=":", linewidth=1)
+    supply.set_ylabel("supply current from vdd, reference included (uA)")
+    supply.set_title("mean over the last 100 ns of 1.5 us", fontsize=9)
+    bias.set_ylabel("body-source bias, peak (V)")
+    bias.set_title("over the same periods; dotted: 0.45 V", fontsize=9)
+    for axis in (supply, bias):
+        axis.axvline(-10, color="0.5", linewidth=1)
+        axis.set_xlabel("input at 2.44 GHz, available (dBm)")
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.legend(fontsize=7)
+    figure.suptitle("Asleep with a tone on rf_in; grey: -10 dBm, the largest input asleep "
+                    "(records runs/sleep_input_*.csv, make sleep-input)", fontsize=9)
+    save(figure, out, "sleep_input.png")
+
+
 def stability(out, note, corners=STABILITY_CORNERS):
     figure, axis = plt.subplots(figsize=(7, 3.2))
     for corner in corners:
@@ -243,6 +265,7 @@ def main():
         stability(out, note)
         linearity(out, note)
         two_tone(out)
+        sleep_input(out)
     except MeasureError as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1

@@ -46,6 +46,9 @@ at 85 C and 1.14 V, ff with resistors and capacitors high); the mismatch rows us
 | Core current | within 20% of typical | 678 uA | 588 to 762 uA | ss_cold and ff_hot samples | extraction |
 | Settled body, 20 samples | 0.08 to 0.22 V | | 0.218 V | ff, 85 C, 1.14 V, res low | extraction |
 | Stability factor mu, 10 MHz to 20 GHz | at least 1 | 1 + 8e-7 | 1 + 6e-7 | ff_cold, at 10 MHz | extraction |
+| Sleep current, pd high, -10 dBm at rf_in | at most 1 uA | 0.032 uA | 0.985 uA | ff_hot | extraction |
+| Wake time to 2% of the core current | at most 5 us | 2.88 us | 3.77 us | ss_cold | extraction |
+| Reference pin headroom to vdd | at least 0.3 V | 0.546 V | 0.429 V | ss_cold | extraction |
 | Tone gain, -40 dBm at 2.44 GHz, transient | at least 8 dB | 11.37 dB | 9.66 dB | ff, 85 C, 1.14 V | extraction |
 | IIP3 at 2.44 GHz | at least -20 dBm | -7.6 dBm | -8.3 dBm | ss_hot | model |
 | Model S21 against the transistors, greatest over the band | at most 1 dB | 0.13 dB | 0.15 dB | ss_cold_rlow | model and extraction |
@@ -85,6 +88,11 @@ run. `make compression` records, from the same run, a single-tone sweep of the t
 the model and a two-tone sweep of the model at tt and ff_cold in `runs/`. `make two-tone`
 records a two-tone sweep of the extracted transistors from -40 to -20 dBm a tone at tt and
 ss_hot in `runs/two_tone_*.csv`; it takes about 6 CPU minutes a level, so CI does not run it.
+`make sleep-input` records the extracted transistors asleep under a tone at 2.44 GHz from -20 to
++6 dBm available at tt and ff_rhigh, with the netlists of the powerdown bench of the last
+sign-off run (or RUN=FOLDER of `signoff sim signoff/weilna.toml powerdown --corner tt,ff_rhigh
+--out FOLDER`), in `runs/sleep_input_*.csv`; it takes about 4 CPU minutes a level. `make
+s11-asleep` records the input match asleep in `runs/s11_asleep.csv`. CI runs neither.
 
 ## Tools
 
