@@ -107,7 +107,7 @@ held only by leakage, so they drift for a few tens of microseconds after sleep e
 carry no current.
 
 A wake is a power-on with the supply already up: the core current comes within 2% of its
-value in at most WAKE_WORST us and returns to within 0.01% of the value it had before the
+value in at most 3.8 us (ss_cold) and returns to within 0.01% of the value it had before the
 sleep. The body-source bias peaks as at power-on. Keep any input at ``rf_in`` at or below
 -10 dBm while asleep: with M1 off nothing damps the input, and at ff, 85 C, 1.26 V a -10 dBm
 tone at 2.44 GHz takes the sleep current to 0.985 uA, close to the 1 uA limit. Larger tones
@@ -222,9 +222,10 @@ last line of the run is SIGNOFF PASS.
 
 The core current over the corners lies between 653 and 731 uA, and with the mismatch
 samples at tt, ss_cold and ff_hot it stays within 0.87 to 1.12 times its typical value of
-678 uA. The two planted faults of this configuration are caught: the OTA's inputs swapped
-(power 1.98 mW at tt) and the gate-bias diode's feed units on the cascode bias (IIP3
--21.7 dBm at tt, from the model fitted to that faulty circuit).
+678 uA. The three planted faults of this configuration are caught: the OTA's inputs swapped
+(power 1.98 mW at tt), the gate-bias diode's feed units on the cascode bias (IIP3
+-21.7 dBm at tt, from the model fitted to that faulty circuit), and the body switch driven
+by the inverted ``pd`` (body after a wake 0.003 V at ff_cold, below the window).
 
 Curves
 ------

@@ -11,32 +11,32 @@
    * - S21, least over 2.400 to 2.4835 GHz
      - at least 8 dB
      - 11.24 dB
-     - 9.515 dB (ff_hot_lowv)
+     - 9.511 dB (ff_hot_lowv)
      - extraction
    * - S11, greatest over 2.400 to 2.4835 GHz
      - at most -8 dB
-     - -18.22 dB
+     - -18.23 dB
      - -14.57 dB (ff_cold)
      - extraction
    * - Noise figure at 2.44 GHz, from .noise
      - at most 5.5 dB
-     - 3.822 dB
-     - 4.947 dB (ss_hot_rlow)
+     - 3.823 dB
+     - 4.949 dB (ss_hot_rlow)
      - extraction
    * - Body-source bias of the input device, greatest from power-on to steady state
      - at most 0.45 V
-     - 0.3409 V
-     - 0.403 V (ff_rhigh)
+     - 0.3407 V
+     - 0.4029 V (ff_rhigh)
      - extraction
    * - Total supply power, reference current included, settled
      - at most 1.1 mW
-     - 1.065 mW
-     - 1.065 mW (tt)
+     - 1.064 mW
+     - 1.064 mW (tt)
      - extraction
    * - Time from power-on at zero until the core current stays within 2% of its final value
      - at most 20 us
-     - 3.439 us
-     - 4.435 us (ss_cold)
+     - 3.497 us
+     - 4.502 us (ss_cold)
      - extraction
    * - Phase margin of the body-bias loop
      - at least 50 deg
@@ -45,8 +45,8 @@
      - extraction
    * - Phase margin of the body clamp's loop while it conducts
      - at least 50 deg
-     - 66.03 deg
-     - 63.84 deg (ss_hot_rlow)
+     - 66.04 deg
+     - 63.85 deg (ss_hot_rlow)
      - extraction
    * - Transducer gain of a -40 dBm tone at 2.44 GHz in transient, whole circuit
      - at least 8 dB
@@ -56,16 +56,16 @@
    * - Transducer gain of a -40 dBm tone at 2.44 GHz in transient, whole circuit, every corner
      - at least 8 dB
      - 11.37 dB
-     - 9.66 dB (ff_hot_lowv)
+     - 9.657 dB (ff_hot_lowv)
      - extraction
    * - Input third-order intercept at 2.44 GHz, from the model
      - at least -20 dBm
-     - -7.561 dBm
-     - -8.327 dBm (ss_hot)
+     - -7.556 dBm
+     - -8.336 dBm (ss_hot)
      - model fitted to the extraction
    * - Greatest S21 difference across the band between the model and the transistors
      - at most 1 dB
-     - 0.1293 dB
+     - 0.1294 dB
      - 0.1505 dB (ss_cold_rlow)
      - model fitted to the extraction
    * - Settled body voltage inside the loop window, so that the gate diode tracks M1
@@ -80,8 +80,8 @@
      - extraction, 20 samples
    * - Cascode bias below the supply, settled
      - at least 0.15 V
-     - 0.3516 V
-     - 0.2128 V (ss_cold)
+     - 0.3517 V
+     - 0.2129 V (ss_cold)
      - extraction
    * - Clamp sinks 10 uA, twice the OTA's full output, within this much above its threshold
      - at most 20 mV
@@ -101,7 +101,7 @@
    * - Body-source bias from power-on to steady state, 20 mismatch samples at ff, 27 C, 1.2 V, resistors high
      - at most 0.45 V
      - 
-     - 0.4356 V (ff_rhigh sample 5)
+     - 0.4376 V (ff_rhigh sample 3)
      - extraction, 20 samples
    * - Settled body voltage inside the loop window, 20 mismatch samples at ff, 85 C, 1.14 V, resistors low
      - at least 0.08, at most 0.22 V
@@ -112,6 +112,41 @@
      - at least 1
      - 1 
      - 1  (ff_cold)
+     - extraction
+   * - Supply current asleep, settled, reference source connected, -10 dBm at 2.44 GHz on rf_in
+     - at most 1 uA
+     - 0.03158 uA
+     - 0.9853 uA (ff_hot)
+     - extraction
+   * - Time from pd falling until the core current stays within 2% of its final value, worst of two wakes
+     - at most 5 us
+     - 2.881 us
+     - 3.768 us (ss_cold)
+     - extraction
+   * - Core current after a wake against the same run's current before it slept
+     - at least -2, at most 2 %
+     - 1.291e-07 %
+     - -9.805e-07 % (ff_cold)
+     - extraction
+   * - Settled body voltage after a wake, inside the loop window
+     - at least 0.08, at most 0.22 V
+     - 0.1327 V
+     - 0.1138 V (ss_cold)
+     - extraction
+   * - Body-source bias of the input device from the first pd edge on, the -10 dBm tone asleep included
+     - at most 0.45 V
+     - 0.34 V
+     - 0.4016 V (ff_rhigh)
+     - extraction
+   * - Supply minus the reference pin's voltage, settled after power-on, for the reference source's compliance
+     - at least 0.3 V
+     - 0.5458 V
+     - 0.4291 V (ss_cold)
+     - extraction
+   * - Supply minus the reference pin's voltage, settled after a wake, before the next sleep
+     - at least 0.3 V
+     - 0.546 V
+     - 0.4292 V (ss_cold)
      - extraction
 
 Stretch rows, printed and gating nothing:
@@ -128,33 +163,33 @@ Stretch rows, printed and gating nothing:
      - Source
    * - Core current at the typical corner
      - uA
-     - 678.3 uA
-     - 678.3 uA (tt)
+     - 678 uA
+     - 678 uA (tt)
      - extraction
    * - Core current, least over the corners
      - at least 0 uA
-     - 678.3 uA
-     - 652.9 uA (ss_cold)
+     - 678 uA
+     - 652.4 uA (ss_cold)
      - extraction
    * - Core current, greatest over the corners
      - at most 10000 uA
-     - 678.3 uA
-     - 730.8 uA (ff_cold)
+     - 678 uA
+     - 730.6 uA (ff_cold)
      - extraction
    * - Core current, least over 20 mismatch samples at the typical corner
      - at least 0 uA
      - 
-     - 622 uA (tt sample 16)
+     - 621.7 uA (tt sample 16)
      - extraction, 20 samples
    * - Core current, greatest over 20 mismatch samples at the typical corner
      - at most 10000 uA
      - 
-     - 737.5 uA (tt sample 13)
+     - 737.2 uA (tt sample 13)
      - extraction, 20 samples
    * - Noise figure at 2.44 GHz, typical
      - at most 4.5 dB
-     - 3.822 dB
-     - 3.822 dB (tt)
+     - 3.823 dB
+     - 3.823 dB (tt)
      - extraction
    * - S21 across the band, typical
      - at least 10.5 dB
@@ -164,10 +199,10 @@ Stretch rows, printed and gating nothing:
    * - Core current, least over 20 mismatch samples at ss_cold and at ff_hot
      - at least 0 uA
      - 
-     - 588.3 uA (ss_cold sample 16)
+     - 587.8 uA (ss_cold sample 16)
      - extraction, 20 samples
    * - Core current, greatest over 20 mismatch samples at ss_cold and at ff_hot
      - at most 10000 uA
      - 
-     - 761.7 uA (ff_hot sample 13)
+     - 761.6 uA (ff_hot sample 13)
      - extraction, 20 samples

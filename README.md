@@ -34,13 +34,13 @@ at 85 C and 1.14 V, ff with resistors and capacitors high); the mismatch rows us
 
 | Row | Limit | Typical | Worst | At | Source |
 |---|---|---|---|---|---|
-| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.24 dB | 9.52 dB | ff, 85 C, 1.14 V | extraction |
+| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.24 dB | 9.51 dB | ff, 85 C, 1.14 V | extraction |
 | S11, greatest over the band | at most -8 dB | -18.2 dB | -14.6 dB | ff_cold | extraction |
 | Noise figure at 2.44 GHz | at most 5.5 dB | 3.82 dB | 4.95 dB | ss, 85 C, res low | extraction |
 | Body-source bias, power-on to steady state | at most 0.45 V | 0.341 V | 0.403 V | ff, res high | extraction |
-| Body-source bias, 20 samples | at most 0.45 V | | 0.436 V | ff, res high | extraction |
-| Total power, iref included | at most 1.1 mW | 1.065 mW | | tt only | extraction |
-| Core current settling to 2% | at most 20 us | 3.44 us | 4.44 us | ss_cold | extraction |
+| Body-source bias, 20 samples | at most 0.45 V | | 0.438 V | ff, res high | extraction |
+| Total power, iref included | at most 1.1 mW | 1.064 mW | | tt only | extraction |
+| Core current settling to 2% | at most 20 us | 3.50 us | 4.50 us | ss_cold | extraction |
 | Body loop phase margin | at least 50 deg | 91.4 deg | 90.0 deg | ss_cold | extraction |
 | Clamp loop phase margin | at least 50 deg | 66.0 deg | 63.8 deg | ss, 85 C, res low | extraction |
 | Core current | within 20% of typical | 678 uA | 588 to 762 uA | ss_cold and ff_hot samples | extraction |
@@ -78,7 +78,7 @@ make check    # pytest, the layouts, the model and its example, the xschem examp
 ```
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`; on a clean clone with 8
-cores the whole of it took 6 min 46 s.
+cores the whole of it took 11 min 42 s.
 
 `make layout` writes the drawn blocks to `build/gds/`, `make model` compiles
 `model/weilna.va` into `build/weilna.osdi`, and `make touchstone` (part of `make`) writes the
