@@ -441,3 +441,11 @@ input and the gate swings about twice the source voltage. On each peak M1 pulls 
 between M1 and M2 towards vss, and the lvt cascode, whose gate is held at vss, then conducts
 its leakage near Vgs = 0. Nothing in the bias block can hold the cascode's gate lower, so -10
 dBm is the largest input that the datasheet allows while asleep, with 1.5% of margin at ff_hot.
+
+The power-down switches cost no active row. From ``signoff sim signoff/weilna.toml BENCH
+--corner C -j 1`` before and after they went in (core, replica, OTA and clamp extracted, bias
+block schematic): S21 in the band 11.243 to 11.239 dB at tt and 9.515 to 9.511 dB at
+ff_hot_lowv, NF 3.822 to 3.823 dB at tt and 4.947 to 4.950 dB at ss_hot_rlow, and the core
+current 678.3 to 678.0 uA at tt, 652.9 to 652.4 uA at ss_cold and 730.8 to 730.6 uA at
+ff_cold. Settling from power-on grew from 4.44 to 4.50 us at ss_cold, as the reference
+mirror's footer adds its gate to the power-on path.

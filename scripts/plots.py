@@ -230,7 +230,7 @@ def powerdown(out, note):
     current.set_ylabel("core current (uA)")
     bias.set_ylabel("body-source bias (V)")
     current.legend(fontsize=7, loc="upper right")
-    figure.suptitle(f"Power-down at tt: power-on asleep, wake, sleep with -10 dBm at rf_in, wake ({note})",
+    figure.suptitle(f"Power-down at tt: power-on asleep, wake, sleep with -10 dBm at rf_in, wake\n({note})",
                     fontsize=9)
     save(figure, out, "powerdown_tt.png")
 
