@@ -447,5 +447,5 @@ The power-down switches cost no active row. From ``signoff sim signoff/weilna.to
 block schematic): S21 in the band 11.243 to 11.239 dB at tt and 9.515 to 9.511 dB at
 ff_hot_lowv, NF 3.822 to 3.823 dB at tt and 4.947 to 4.950 dB at ss_hot_rlow, and the core
 current 678.3 to 678.0 uA at tt, 652.9 to 652.4 uA at ss_cold and 730.8 to 730.6 uA at
-ff_cold. Settling from power-on grew from 4.44 to 4.50 us at ss_cold, as the reference
-mirror's footer adds its gate to the power-on path.
+ff_cold. Settling from power-on grew from 4.44 to 4.50 us at ss_cold; the cause was not
+traced.
