@@ -38,14 +38,15 @@ def values():
         return list(csv.DictReader(handle))
 
 
-def corners(records):
-    """Model figures at each corner, in the order of the run's values."""
+def by_corner(records, names):
+    """Figures of the named rows at each corner, in the order of the run's values, samples left out."""
     figures = {}
     for row in records:
-        if row["row"] in ("iip3", "model_agreement"):
+        if row["row"] in names and "sample" not in row["where"]:
             figures.setdefault(row["where"], {})[row["row"]] = float(row["value"])
-    if not figures:
-        raise MeasureError("values.csv holds no iip3 or model_agreement values")
+    missing = [f"{corner} {name}" for corner, values in figures.items() for name in names if name not in values]
+    if not figures or missing:
+        raise MeasureError(f"values.csv lacks {', '.join(missing) or ' and '.join(names)} values")
     return figures
 
 
@@ -97,15 +98,8 @@ POWERDOWN = [
 
 
 def powerdown(records):
-    """The power-down rows at each corner, in the order of the run's values."""
-    figures = {}
-    for row in records:
-        if row["row"] in {name for _, name, _ in POWERDOWN} and "sample" not in row["where"]:
-            figures.setdefault(row["where"], {})[row["row"]] = float(row["value"])
-    missing = [f"{corner} {name}" for corner, values in figures.items() for _, name, _ in POWERDOWN
-               if name not in values]
-    if not figures or missing:
-        raise MeasureError(f"values.csv lacks power-down values: {', '.join(missing) or 'all'}")
+    """The power-down rows at each corner, formatted for the datasheet."""
+    figures = by_corner(records, [name for _, name, _ in POWERDOWN])
     return [[f"``{corner}``"] + [form.format(values[name]) for _, name, form in POWERDOWN]
             for corner, values in figures.items()]
 
@@ -122,7 +116,7 @@ def main():
     try:
         note = run_report.blocks_note(RUN / "report.json")
         records = values()
-        figures = corners(records)
+        figures = by_corner(records, ["iip3", "model_agreement"])
         cards = {corner: card(corner) for corner in figures}
         table = results(records)
         sleep = powerdown(records)

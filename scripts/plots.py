@@ -237,8 +237,9 @@ def powerdown(out, note):
 
 def s11_asleep(out, note):
     record = read_record(RECORDS / "s11_asleep.csv")
+    corners = [name[len("s11_"):-len("_db")] for name in record if name.startswith("s11_")]
     figure, axis = plt.subplots(figsize=(7, 3.2))
-    for index, corner in enumerate(["tt", "ss_cold", "ff_hot"]):
+    for index, corner in enumerate(corners):
         awake = sparams.load(RUN / "sp" / corner / "sp.s2p")
         axis.plot(awake.f / 1e9, decibels(awake, 0, 0), color=f"C{index}", label=f"{corner} awake")
         axis.plot(record["frequency_ghz"], record[f"s11_{corner}_db"], "--", color=f"C{index}",
