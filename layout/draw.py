@@ -60,6 +60,7 @@ MIN_SIDE = {"li": 0.24, "met1": 0.29, "met2": 0.27, "met3": 0.5, "met4": 0.5, "m
 DEVICES = {
     "nfet_01v8": {"implant": "nsdm", "well": None, "vt": None, "head_gap": 0.11},
     "nfet_01v8_lvt": {"implant": "nsdm", "well": None, "vt": "lvtn", "head_gap": 0.11},
+    "pfet_01v8": {"implant": "psdm", "well": "nwell", "vt": None, "head_gap": 0.155},
     "pfet_01v8_lvt": {"implant": "psdm", "well": "nwell", "vt": "lvtn", "head_gap": 0.155},
 }
 

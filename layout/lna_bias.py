@@ -1,0 +1,509 @@
+# Weilna bias block layout
+
+import draw
+
+NAME = "lna_bias"
+TAP = 0.34
+CLEAR = 0.5  # row to tap ring
+W, L = 4.0, 2.0  # the long-channel unit of the mirrors
+GAP = 0.27  # row end to its dummy
+
+# replica sense, two rows of units of two fingers sharing a drain: D diode (mrd), S sense (mrs)
+SENSE = "DDDDSDDDD"
+# set point, units of two fingers sharing a drain: G gate feed (mg), D diode (msd), C copy (mps);
+# the nineteenth gate-feed finger ends the row alone
+SET_POINT = "GGDGCGGGCGDGG"
+# reference, units of two fingers sharing a drain: Q pbias (mq), R diode (mr), S set point (mqs)
+REFERENCE = "QRSQSRQ"
+PBIAS_UNITS = 6  # diode fingers in pairs, then the cascode feed alone at the end
+
+# diode, as M1: 4/0.15 fingers with two gate contacts at each end
+DIODE_FINGERS = 8
+CASCODE_FINGERS = 4  # of 3.6 um, 14.4 in all
+FOOTER_FINGERS = 4  # of 2.5 um, 10 in all
+
+# resistor banks: segments in series, each bank between two dummies
+CHOKE_SEGMENTS = 2  # xrch, 37 um
+CASCODE_SEGMENTS = 4  # xrcas, 80.2 um
+SET_SEGMENTS = 4  # xrset and xrrep, 76 um each
+NARROW_PITCH = 1.2
+WIDE_PITCH = 1.45
+
+# substrate tap pads along the vss track, right of the ncas and gate lines that cross it
+TAP_PADS = (11.55, 16.0, 27.3, 33.0, 40.0, 47.0, 54.0, 62.0, 66.0)
+
+# straps over a 4 um row, from the diffusion's lower edge
+LOW = (0.25, 1.15)
+MID = (1.55, 2.45)
+HIGH = (2.85, 3.75)
+# the set-point row carries four nets
+SET_BANDS = ((0.2, 0.8), (1.13, 1.73), (2.07, 2.67), (3.0, 3.6))
+# the pbias row is 2 um wide
+PBIAS_BANDS = ((0.1, 0.55), (0.78, 1.23), (1.46, 1.91))
+
+
+def drains(pattern, kind):
+    """Drain columns of the units of one kind."""
+    return [2 * unit + 1 for unit, name in enumerate(pattern) if name == kind]
+
+
+def fingers(pattern, kind):
+    """Finger indices of the units of one kind."""
+    return [finger for unit, name in enumerate(pattern) if name == kind for finger in (2 * unit, 2 * unit + 1)]
+
+
+def extend(cell, row, index, y):
+    """Run a column's met1 strip on to y."""
+    x = row.columns[index]
+    y0, y1 = row.strips
+    return draw.rect(cell, "met1", x - 0.13, min(y0, y), x + 0.13, max(y1, y))
+
+
+def head_bar(cell, row, indices, side):
+    """Contact the given gate heads and join them with a met1 bar."""
+    y0, y1 = row.heads[side]
+    for index in indices:
+        x = row.gates[index]
+        draw.cut_array(cell, "mcon", x - 0.2, y0, x + 0.2, y1)
+    return draw.rect(cell, "met1", row.gates[indices[0]] - 0.31, y0 - 0.03, row.gates[indices[-1]] + 0.31, y1 + 0.03)
+
+
+def gate_ties(cell, row, reach=0.45):
+    """Join the top and bottom gate bars with met1 at both row ends; returns the two ties."""
+    top, bottom = row.heads["top"], row.heads["bottom"]
+    left = row.diff[0] - reach
+    right = row.diff[2] + reach
+    for y0, y1 in (top, bottom):
+        draw.rect(cell, "met1", left, y0, right, y1)
+    return (draw.rect(cell, "met1", left, bottom[0], left + 0.28, top[1]),
+            draw.rect(cell, "met1", right - 0.28, bottom[0], right, top[1]))
+
+
+def dummies(cell, device, row, w, l):
+    """One-finger dummies beyond both ends of a row, every terminal on one met1 plate; returns the plates."""
+    plates = []
+    for x in (row.diff[0] - GAP - 2 * draw.SD - l, row.diff[2] + GAP):
+        dummy = draw.finger_row(cell, device, 1, w, l, x=x, y=row.diff[1], gates="top")
+        plates.append(draw.rect(cell, "met1", dummy.columns[0] - 0.13, dummy.strips[0],
+                                dummy.columns[1] + 0.13, dummy.heads["top"][1]))
+    x0, y0, x1, y1 = row.diff
+    draw.rect(cell, draw.DEVICES[device]["implant"], x0 - GAP - 2 * draw.SD - l - 0.125, y0 - 0.125,
+              x1 + GAP + 2 * draw.SD + l + 0.125, y1 + 0.125)
+    return plates
+
+
+def switch(cell, device, x, y, w=1.0):
+    """A one-finger switch of l 0.15 at x, y; column 0 is its node, column 1 its supply.
+
+    Returns the row and a met1 pad on its gate, tall enough for a via.
+    """
+    row = draw.finger_row(cell, device, 1, w, 0.15, x=x, y=y, gates="top")
+    y0, _ = row.heads["top"]
+    gate = row.gates[0]
+    pad = draw.rect(cell, "met1", gate - 0.145, y0, gate + 0.145, y0 + 0.5)
+    return row, pad
+
+
+def track(cell, x0, x1, y):
+    """A met2 track 0.5 um high centred on y."""
+    return draw.rect(cell, "met2", x0, y - 0.25, x1, y + 0.25)
+
+
+def rail(cell, x, y0, y1):
+    """A met3 rail 0.6 um wide centred on x."""
+    return draw.rect(cell, "met3", x - 0.3, y0, x + 0.3, y1)
+
+
+def jumper(cell, cut, upper, lower):
+    """Cuts over the overlap of two wires on neighbouring metals."""
+    x0, y0 = max(upper[0], lower[0]) + 0.085, max(upper[1], lower[1]) + 0.085
+    x1, y1 = min(upper[2], lower[2]) - 0.085, min(upper[3], lower[3]) - 0.085
+    draw.cut_array(cell, cut, x0, y0, x1, y1)
+
+
+def land(cell, x, y, bottom, top="met3"):
+    """A via stack centred on x, y."""
+    return draw.via_stack(cell, x - 0.075, y - 0.075, x + 0.075, y + 0.075, bottom, top)
+
+
+def bank(cell, x, y, w, pitch, lengths):
+    """Straight res_high_po segments side by side, bottoms level, with a dummy of its neighbour's length at each end."""
+    lengths = [lengths[0], *lengths, lengths[-1]]
+    return [draw.resistor(cell, x + index * pitch, y, w, length) for index, length in enumerate(lengths)]
+
+
+def join(cell, first, second, end):
+    """Join two segments' heads with met1, at the outer edge of the bottom (0) or top (1) heads."""
+    a, b = first[end]["met1"], second[end]["met1"]
+    y = a[1] if end == 0 else a[3] - 0.4
+    draw.rect(cell, "met1", a[0], y, b[2], y + 0.4)
+
+
+def serpentine(cell, segments, first_end):
+    """Join segments in series, alternating ends, starting at first_end."""
+    end = first_end
+    for first, second in zip(segments, segments[1:]):
+        join(cell, first, second, end)
+        end = 1 - end
+
+
+def main():
+    library, cell = draw.start(NAME)
+
+    # draw the gate bank: dummy, xrcas, xrch, xrf, dummy
+    bank_y = 1.0
+    gate_bank_x = 0.7
+    gate_lengths = [80.2 / CASCODE_SEGMENTS] * CASCODE_SEGMENTS + [37.0 / CHOKE_SEGMENTS] * CHOKE_SEGMENTS + [19.9]
+    gate_bank = bank(cell, gate_bank_x, bank_y, 0.35, NARROW_PITCH, gate_lengths)
+    cascode = gate_bank[1:1 + CASCODE_SEGMENTS][::-1]  # from ncas
+    choke = gate_bank[1 + CASCODE_SEGMENTS:1 + CASCODE_SEGMENTS + CHOKE_SEGMENTS]  # from vg
+    filter_segment = gate_bank[-2]
+    serpentine(cell, cascode, 0)
+    serpentine(cell, choke, 1)
+    join(cell, choke[-1], filter_segment, 0)
+
+    # draw the set and sense bank: dummy, xrset mirrored, xrrep, dummy
+    # Both run from the middle of the bank out to vss, so that their segments see the same surroundings.
+    set_bank_x = gate_bank_x + (len(gate_bank) - 1) * NARROW_PITCH + 2.5
+    set_bank = bank(cell, set_bank_x, bank_y, 1.0, WIDE_PITCH, [76.0 / SET_SEGMENTS] * 2 * SET_SEGMENTS)
+    set_segments = set_bank[SET_SEGMENTS:0:-1]  # from v_set
+    sense_segments = set_bank[SET_SEGMENTS + 1:-1]  # from v_rep
+    serpentine(cell, set_segments, 0)
+    serpentine(cell, sense_segments, 0)
+
+    # cover the bank with one implant, npc and resistor marker
+    # Each 1 um segment's own would leave slivers under the spacing rules at this pitch.
+    top = set_bank[-1][1]["li"][3] + 0.08
+    left = set_bank_x - 0.75
+    right = set_bank_x + (len(set_bank) - 1) * WIDE_PITCH + 0.75
+    draw.rect(cell, "rpm", left, bank_y - 0.2, right, top + 0.2)
+    draw.rect(cell, "psdm", left + 0.1, bank_y - 0.11, right - 0.1, top + 0.11)
+    draw.rect(cell, "npc", left + 0.1, bank_y - 0.095, right - 0.1, top + 0.095)
+
+    # place the filter capacitor right of the banks
+    cap_x = right + 1.5
+    cap_bottom, cap_top = draw.mim_cap(cell, cap_x, bank_y + 0.5, 22.4, 22.4)
+
+    # place the diode row over the gate bank: xmcd over xrcas, md over xrf, then mdc, the footer and the reference
+    row_y = 28.0
+    cascode_diode = draw.finger_row(cell, "nfet_01v8_lvt", 1, 0.72, 0.15, x=cascode[0][1]["met1"][0], y=row_y,
+                                    gates="top")
+    diode = draw.finger_row(cell, "nfet_01v8", DIODE_FINGERS, W, 0.15, x=gate_bank_x + 7.0, y=row_y, gates="both",
+                            gate_contacts=2)
+    left_tie, right_tie = gate_ties(cell, diode)
+    cascode_row = draw.finger_row(cell, "nfet_01v8_lvt", CASCODE_FINGERS, 3.6, 0.15, x=diode.diff[2] + 2.0, y=row_y,
+                                  gates="top")
+    footer = draw.finger_row(cell, "nfet_01v8", FOOTER_FINGERS, 2.5, 0.15, x=cascode_row.diff[2] + 2.0, y=row_y,
+                             gates="top")
+    reference_x = footer.diff[2] + 1.5 + 2 * draw.SD + L + GAP
+    reference = draw.finger_row(cell, "nfet_01v8", 2 * len(REFERENCE), W, L, x=reference_x, y=row_y, gates="top")
+    reference_dummies = dummies(cell, "nfet_01v8", reference, W, L)
+
+    # place the n-well rows: set point at the bottom, then the two sense rows with pbias beside the upper one
+    set_y, sense_y = 38.5, (50.2, 44.8)
+    set_row = draw.finger_row(cell, "pfet_01v8_lvt", 2 * len(SET_POINT) + 1, W, L, x=0.0, y=set_y, gates="both",
+                              join=False)
+    set_dummies = dummies(cell, "pfet_01v8_lvt", set_row, W, L)
+    sense_rows = [draw.finger_row(cell, "pfet_01v8_lvt", 2 * len(SENSE), W, L, x=0.0, y=y, gates="top")
+                  for y in sense_y]
+    sense_dummies = [dummies(cell, "pfet_01v8_lvt", row, W, L) for row in sense_rows]
+    pbias_row = draw.finger_row(cell, "pfet_01v8_lvt", PBIAS_UNITS + 1, 2.0, 1.0, x=47.0, y=sense_y[0],
+                                gates="top")
+    pbias_dummies = dummies(cell, "pfet_01v8_lvt", pbias_row, 2.0, 1.0)
+
+    # place the switch column right of the rows, pull-ups in the n-well and pull-downs below it
+    # Each switch's gate sits under its rail: pd_n over the pull-ups, pd over the pull-downs.
+    up_x = set_dummies[1][2] + 2.93
+    pd_n_x = up_x + 0.365
+    pd_x = pd_n_x + 1.135
+    down_x = pd_x - 0.365
+    pset_x = pd_n_x - 2.465  # and the iref rail below it
+    vcas_x = pd_n_x - 1.465
+    up = {}
+    for name, y in (("iref", set_y + 0.3), ("pset", set_y + 2.8), ("i_rep", sense_y[1] + 1.5),
+                    ("pbias", sense_y[0] + 0.5), ("inverter", sense_y[0] + 2.8)):
+        up[name] = switch(cell, "pfet_01v8", up_x, y)
+    down = {}
+    for name, y, w in (("vgb", bank_y, 1.0), ("body", 5.0, 1.0), ("inverter", 9.0, 0.5), ("vcas", 13.0, 1.0),
+                       ("nd", 34.0, 1.0)):
+        down[name] = switch(cell, "nfet_01v8", down_x, y, w)
+
+    # ring the n-well with vdd taps
+    boxes = [set_row.box, pbias_row.box, *(row.box for row in sense_rows), up["inverter"][0].box, up["iref"][0].box]
+    well_inner = (set_row.diff[0] - 2 * draw.SD - L - GAP - 0.18 - CLEAR, set_y - 0.585 - CLEAR,
+                  pd_x + 0.6, max(box[3] for box in boxes) + CLEAR)
+    well = (well_inner[0] - TAP, well_inner[1] - TAP, well_inner[2] + TAP, well_inner[3] + TAP)
+    draw.tap_ring(cell, "n", *well, width=TAP)
+    draw.rect(cell, "nwell", well[0] - 0.25, well[1] - 0.25, well[2] + 0.25, well[3] + 0.25)
+
+    # ring the block with substrate taps on vss
+    sub = (well[0] - 1.3, bank_y - 1.2, well[2] + 1.4, well[3] + 1.35)
+    draw.tap_ring(cell, "p", *sub, width=TAP)
+
+    # run the vss track between the banks and the diode row
+    vss_y = 26.3
+    vss = track(cell, sub[0], sub[2], vss_y)
+    for x in (sub[0], sub[2] - TAP):
+        draw.cut_array(cell, "via1", x + 0.095, vss[1] + 0.085, x + TAP - 0.095, vss[3] - 0.085)
+
+    # tap the substrate under the vss track, within the latch-up distance of the diode row
+    # The strip stays on li so that the met1 lines from the banks cross it; pads between them reach the track.
+    draw.rect(cell, "tap", sub[0], vss_y - 0.17, sub[2], vss_y + 0.17)
+    draw.rect(cell, "psdm", sub[0], vss_y - 0.295, sub[2], vss_y + 0.295)
+    draw.cut_array(cell, "licon", sub[0] + TAP + 0.36, vss_y - 0.085, sub[2] - TAP - 0.36, vss_y + 0.085,
+                   size=draw.LICON, space=draw.LICON_SPACE)
+    draw.rect(cell, "li", sub[0] + TAP + 0.3, vss_y - 0.17, sub[2] - TAP - 0.3, vss_y + 0.17)
+    for x in TAP_PADS:
+        draw.via_stack(cell, x - 0.5, vss_y - 0.085, x + 0.5, vss_y + 0.085, "li", "met2")
+
+    # set the channel tracks between the diode row and the n-well
+    iref_y, nd_y, vcas_y, pd_n_y = 33.55, 34.45, 35.35, 36.25
+
+    # tie bank ends, dummies and the footer's sources to the vss track
+    for segments in (gate_bank, set_bank):
+        for pads in (segments[0], segments[-1]):
+            draw.rect(cell, "met1", pads[0]["met1"][0], pads[0]["met1"][1], pads[0]["met1"][2], pads[1]["met1"][3])
+    for pads in (gate_bank[0], gate_bank[-1], cascode[-1], set_bank[0], set_bank[-1], set_segments[-1],
+                 sense_segments[-1]):
+        head = pads[1]["met1"]
+        tie = draw.rect(cell, "met1", head[0], head[1], head[2], vss[3])
+        jumper(cell, "via1", vss, tie)
+    for plate in reference_dummies:
+        tie = draw.rect(cell, "met1", plate[0], vss[1], plate[2], plate[3])
+        jumper(cell, "via1", vss, tie)
+    for index in range(0, FOOTER_FINGERS + 1, 2):
+        tie = extend(cell, footer, index, vss[1])
+        jumper(cell, "via1", vss, tie)
+
+    # tie the cap's bottom plate to the vss track
+    plate_tie = draw.rect(cell, "met3", cap_bottom[0] + 2.0, cap_bottom[3] - 1.0, cap_bottom[2] - 2.0, vss[3])
+    jumper(cell, "via2", plate_tie, vss)
+
+    # strap the diode: sources low down to the vss track, drains high with the cascode's sources
+    low = (row_y + 0.3, row_y + 1.5)
+    high = (row_y + 2.4, row_y + 3.4)
+    diode_vss = draw.strap(cell, diode, list(range(0, DIODE_FINGERS + 1, 2)), *low, x0=left_tie[0] - 0.9)
+    draw.rect(cell, "met2", diode_vss[0], vss[1], diode_vss[0] + 0.4, diode_vss[3])
+    draw.strap(cell, diode, list(range(1, DIODE_FINGERS + 1, 2)), *high, x1=cascode_row.columns[-1] + 0.13)
+    draw.strap(cell, cascode_row, list(range(0, CASCODE_FINGERS + 1, 2)), *high)
+
+    # strap the gate: cascode drains low to the diode's right tie, bottom bar down to xrf
+    gate_band = draw.strap(cell, cascode_row, list(range(1, CASCODE_FINGERS + 1, 2)), *low, x0=right_tie[0])
+    jumper(cell, "via1", gate_band, right_tie)
+    filter_top = filter_segment[1]["met1"]
+    draw.rect(cell, "met1", filter_top[0], filter_top[1], filter_top[2], diode.heads["bottom"][1])
+
+    # drop ncas from xmcd's source to xrcas
+    ncas_x = cascode_diode.columns[0]
+    draw.rect(cell, "met1", ncas_x - 0.13, cascode[0][1]["met1"][1], ncas_x + 0.13, cascode_diode.strips[1])
+
+    # raise vcas from xmcd's gate and drain, and from the cascode's gate bar, to the vcas track
+    vcas_track = track(cell, cascode_diode.columns[1] - 0.2, vcas_x + 0.3, vcas_y)
+    head = cascode_diode.heads["top"]
+    draw.rect(cell, "met1", cascode_diode.gates[0] - 0.145, head[0], cascode_diode.columns[1] + 0.13, head[1])
+    column = extend(cell, cascode_diode, 1, vcas_track[3])
+    jumper(cell, "via1", vcas_track, column)
+    x = (cascode_row.columns[0] + cascode_row.columns[-1]) / 2
+    bar = cascode_row.heads["top"]
+    column = draw.rect(cell, "met1", x - 0.2, bar[0], x + 0.2, vcas_track[3])
+    jumper(cell, "via1", vcas_track, column)
+
+    # raise nd to its track, which runs on to the pull-down
+    track(cell, diode.columns[-1] - 0.2, down["nd"][0].columns[0] + 0.2, nd_y)
+    x = diode.columns[-1]
+    land(cell, x, sum(high) / 2, "met2")
+    land(cell, x, nd_y, "met2")
+    rail(cell, x, sum(high) / 2 - 0.2, nd_y + 0.2)
+
+    # strap the footer's drains on the reference's source band, and its gate bar up to the pd_n track
+    draw.strap(cell, reference, list(range(0, 2 * len(REFERENCE) + 1, 2)), row_y + LOW[0], row_y + LOW[1],
+               x0=footer.columns[1] - 0.13)
+    draw.strap(cell, footer, list(range(1, FOOTER_FINGERS + 1, 2)), row_y + LOW[0], row_y + LOW[1])
+    pd_n_track = track(cell, footer.gates[1] - 0.3, pd_n_x + 0.3, pd_n_y)
+    x = (footer.gates[1] + footer.gates[2]) / 2
+    bar = footer.heads["top"]
+    column = draw.rect(cell, "met1", x - 0.2, bar[0], x + 0.2, pd_n_track[3])
+    jumper(cell, "via1", pd_n_track, column)
+
+    # strap the reference: pbias middle, pset high, iref on the gate bar and the diode drains
+    reference_bar = reference.heads["top"]
+    for index in drains(REFERENCE, "R"):
+        extend(cell, reference, index, reference_bar[0] + 0.05)
+    reference_pbias = draw.strap(cell, reference, drains(REFERENCE, "Q"), row_y + MID[0], row_y + MID[1])
+    reference_pset = draw.strap(cell, reference, drains(REFERENCE, "S"), row_y + HIGH[0], row_y + HIGH[1])
+    iref_track = track(cell, reference.columns[2] - 0.2, pset_x + 0.3, iref_y)
+    x = reference.gates[2]
+    column = draw.rect(cell, "met1", x - 0.2, reference_bar[0], x + 0.2, iref_track[3])
+    jumper(cell, "via1", iref_track, column)
+
+    # strap the set-point row: vdd, v_set, gate and pset bands, pset also on the bottom gate bar
+    vdd_band, set_band, gate_feed, pset_band = ((set_y + y0, set_y + y1) for y0, y1 in SET_BANDS)
+    gate_columns = drains(SET_POINT, "G") + [2 * len(SET_POINT) + 1]
+    feed_fingers = fingers(SET_POINT, "G") + [2 * len(SET_POINT)]
+    pset_fingers = sorted(fingers(SET_POINT, "D") + fingers(SET_POINT, "C"))
+    draw.strap(cell, set_row, list(range(0, 2 * len(SET_POINT) + 1, 2)), *vdd_band, x0=well[0],
+               x1=set_dummies[1][2])
+    v_set_band = draw.strap(cell, set_row, drains(SET_POINT, "C"), *set_band, x0=set_segments[0][1]["met1"][0] - 0.5)
+    gate_feed_band = draw.strap(cell, set_row, gate_columns, *gate_feed)
+    set_pset = draw.strap(cell, set_row, drains(SET_POINT, "D"), *pset_band, x1=up["pset"][0].columns[0] + 0.2)
+    pset_bar = head_bar(cell, set_row, pset_fingers, "bottom")
+    for index in drains(SET_POINT, "D"):
+        extend(cell, set_row, index, pset_bar[3] - 0.05)
+    feed_bar = head_bar(cell, set_row, feed_fingers, "top")
+
+    # strap the sense rows: vdd low, i_rep middle, v_rep high, diode drains to the gate bars
+    for row, reach in zip(sense_rows, (pbias_dummies[0][2], sense_dummies[1][1][2])):
+        draw.strap(cell, row, list(range(0, 2 * len(SENSE) + 1, 2)), row.diff[1] + LOW[0], row.diff[1] + LOW[1],
+                   x0=well[0], x1=reach)
+        bar = row.heads["top"]
+        for index in drains(SENSE, "D"):
+            extend(cell, row, index, bar[0] + 0.05)
+    upper, lower = sense_rows
+    i_rep_bands = [draw.strap(cell, row, drains(SENSE, "D"), row.diff[1] + MID[0], row.diff[1] + MID[1],
+                              x1=up["i_rep"][0].columns[0] + 0.2 if row is lower else None)
+                   for row in sense_rows]
+    v_rep_bands = [draw.strap(cell, row, drains(SENSE, "S"), row.diff[1] + HIGH[0], row.diff[1] + HIGH[1],
+                              x0=sense_segments[0][1]["met1"][0] - 0.5)
+                   for row in sense_rows]
+
+    # strap the pbias row: vdd, pbias and vcas bands, diode drains to the gate bar
+    pbias_vdd, pbias_mid, pbias_vcas = ((sense_y[0] + y0, sense_y[0] + y1) for y0, y1 in PBIAS_BANDS)
+    pbias_columns = list(range(1, PBIAS_UNITS, 2))
+    draw.strap(cell, pbias_row, list(range(0, PBIAS_UNITS + 1, 2)), *pbias_vdd, x0=pbias_dummies[0][0],
+               x1=pbias_dummies[1][2])
+    pbias_band = draw.strap(cell, pbias_row, pbias_columns, *pbias_mid, x1=up["pbias"][0].columns[0] + 0.2)
+    vcas_band = draw.strap(cell, pbias_row, [PBIAS_UNITS + 1], *pbias_vcas, x1=vcas_x + 0.3)
+    pbias_bar = pbias_row.heads["top"]
+    for index in pbias_columns:
+        extend(cell, pbias_row, index, pbias_bar[0] + 0.05)
+
+    # tie the dummies' plates to the vdd bands, and the bands to the ring
+    for plates, band in ((set_dummies, vdd_band), (sense_dummies[0], (sense_y[0] + LOW[0], sense_y[0] + LOW[1])),
+                         (sense_dummies[1], (sense_y[1] + LOW[0], sense_y[1] + LOW[1])), (pbias_dummies, pbias_vdd)):
+        for plate in plates:
+            jumper(cell, "via1", (plate[0], band[0], plate[2], band[1]), plate)
+    draw.cut_array(cell, "via1", well[0] + 0.095, vdd_band[0] + 0.085, well[0] + TAP - 0.095, vdd_band[1] - 0.085)
+    for y in sense_y:
+        draw.cut_array(cell, "via1", well[0] + 0.095, y + LOW[0] + 0.085, well[0] + TAP - 0.095, y + LOW[1] - 0.085)
+
+    # join i_rep between the sense rows, and bring v_rep and v_set down to the set bank
+    x = upper.columns[13]
+    rail(cell, x, i_rep_bands[1][1], i_rep_bands[0][3])
+    for band in i_rep_bands:
+        land(cell, x, (band[1] + band[3]) / 2, "met2")
+    v_rep_top = sense_segments[0][1]["met1"]
+    v_set_top = set_segments[0][1]["met1"]
+    for band_list, pad in ((v_rep_bands, v_rep_top), ([v_set_band], v_set_top)):
+        x = (pad[0] + pad[2]) / 2
+        rail(cell, x, pad[3] - 1.0, band_list[0][3])
+        for band in band_list:
+            land(cell, x, (band[1] + band[3]) / 2, "met2")
+        land(cell, x, pad[3] - 0.8, "met1")
+
+    # bring the gate feed down to the diode's top bar, and pset and pbias down to the reference
+    top_bar = diode.heads["top"]
+    x = diode.columns[4]
+    rail(cell, x, top_bar[0], gate_feed_band[3])
+    land(cell, x, (top_bar[0] + top_bar[1]) / 2, "met1")
+    land(cell, x, (gate_feed_band[1] + gate_feed_band[3]) / 2, "met2")
+    for upper_band, lower_band, x in ((set_pset, reference_pset, reference.columns[7]),
+                                      (pbias_band, reference_pbias, pbias_row.columns[3])):
+        rail(cell, x, lower_band[1], upper_band[3])
+        land(cell, x, (upper_band[1] + upper_band[3]) / 2, "met2")
+        land(cell, x, (lower_band[1] + lower_band[3]) / 2, "met2")
+
+    # run the vcas rail from the pbias row past the set-point row down to its pull-down
+    vcas_row = down["vcas"][0]
+    vcas_rail = rail(cell, vcas_x, vcas_row.diff[1], vcas_band[3])
+    jumper(cell, "via2", vcas_rail, vcas_band)
+    jumper(cell, "via2", vcas_rail, vcas_track)
+    link = track(cell, vcas_x - 0.3, vcas_row.columns[0] + 0.2, vcas_row.diff[1] + 0.5)
+    jumper(cell, "via2", vcas_rail, link)
+
+    # run the gate-feed bar's stub across a pset rail and the vcas rail
+    feed_pad = draw.rect(cell, "met1", feed_bar[2] - 0.5, feed_bar[1], feed_bar[2], feed_bar[3] + 0.9)
+    feed_stub = track(cell, feed_pad[0], vcas_x + 0.45, feed_bar[3] + 0.65)
+    jumper(cell, "via1", feed_stub, feed_pad)
+    pset_rail = rail(cell, pset_x, set_pset[1], feed_stub[3])
+    jumper(cell, "via2", pset_rail, set_pset)
+
+    # tie the 19 gate-feed gates to pset: this via is their only tie
+    jumper(cell, "via2", pset_rail, feed_stub)
+
+    # run the iref rail up to its pull-up
+    iref_row = up["iref"][0]
+    iref_rail = rail(cell, pset_x, iref_track[1], iref_row.diff[1] + 0.75)
+    jumper(cell, "via2", iref_rail, iref_track)
+    link = track(cell, pset_x - 0.3, iref_row.columns[0] + 0.2, iref_row.diff[1] + 0.5)
+    jumper(cell, "via2", iref_rail, link)
+
+    # run the pd and pd_n rails over the switch column
+    top = up["inverter"][0].diff[3] + 0.8
+    pd_rail = rail(cell, pd_x, down["vgb"][0].diff[1], top)
+    pd_n_rail = rail(cell, pd_n_x, down["body"][0].diff[3], top - 0.6)
+    jumper(cell, "via2", pd_n_rail, pd_n_track)
+
+    # wire the pull-ups: node in on met2, source to the ring, gate to pd_n; the inverter's drain to pd_n, gate to pd
+    for name, (row, pad) in up.items():
+        x = row.columns[0]
+        y = (row.diff[1] + row.diff[3]) / 2
+        draw.rect(cell, "met1", row.columns[1] - 0.13, y - 0.2, well[2], y + 0.2)
+        if name == "inverter":
+            land(cell, x, y, "met1")
+            draw.rect(cell, "met1", pad[0], pad[3] - 0.35, pd_x + 0.2, pad[3])
+            land(cell, pd_x, pad[3] - 0.175, "met1")
+        else:
+            draw.cut_array(cell, "via1", x - 0.075, y - 0.2, x + 0.075, y + 0.2)
+            land(cell, pd_n_x, row.diff[3] + 0.47, "met1")
+
+    # wire the pull-downs: node in on met2, source to the ring, gate to pd; the inverter's drain to pd_n
+    for name, (row, pad) in down.items():
+        x = row.columns[0]
+        y = (row.diff[1] + row.diff[3]) / 2
+        draw.rect(cell, "met1", row.columns[1] - 0.13, y - 0.15, sub[2], y + 0.15)
+        if name == "inverter":
+            extend(cell, row, 0, row.diff[1] - 0.6)
+            pads = land(cell, x, row.diff[1] - 0.45, "met1", "met2")
+            link = draw.rect(cell, "met2", pd_n_x - 0.3, pads["met2"][1], pads["met2"][2], pads["met2"][3])
+            jumper(cell, "via2", pd_n_rail, link)
+        else:
+            draw.cut_array(cell, "via1", x - 0.075, y - 0.2, x + 0.075, y + 0.2)
+        if name != "body":
+            land(cell, pd_x, row.diff[3] + 0.43, "met1")
+
+    # carry vgb from the filter and choke joint along the bottom to its pull-down, and up to the cap's top plate
+    joint = choke[-1][0]["met1"]
+    vgb_track = track(cell, joint[0], down["vgb"][0].columns[0] + 0.2, bank_y + 0.5)
+    jumper(cell, "via1", vgb_track, joint)
+    plate_x = cap_bottom[2] + 1.5
+    land(cell, plate_x, bank_y + 0.5, "met2", "met4")
+    draw.rect(cell, "met4", cap_top[2] - 1.0, bank_y + 0.25, plate_x + 0.3, bank_y + 0.75)
+
+    # run the body switch's gate stub across the pd_n and pd rails, and its drain out to the port
+    body_row, body_pad = down["body"]
+    body_gate = track(cell, pd_n_x - 0.45, pd_x + 0.45, body_pad[3] - 0.25)
+    jumper(cell, "via1", body_gate, body_pad)
+    body_port = track(cell, vcas_x - 0.3, body_row.columns[0] + 0.2, (body_row.diff[1] + body_row.diff[3]) / 2)
+
+    # tie the body switch's gate to pd: this via is its only tie
+    jumper(cell, "via2", pd_rail, body_gate)
+
+    # label the ports
+    draw.label(cell, "iref", "met2", iref_track[0], iref_track[1], iref_track[0] + 1.0, iref_track[3])
+    draw.label(cell, "pd", "met3", *pd_rail[:3], pd_rail[1] + 1.0)
+    draw.label(cell, "vgb", "met2", plate_x - 2.0, vgb_track[1], plate_x - 1.0, vgb_track[3])
+    draw.label(cell, "vg", "met1", *choke[0][0]["met1"])
+    draw.label(cell, "vcas", "met2", vcas_track[0], vcas_track[1], vcas_track[0] + 1.0, vcas_track[3])
+    draw.label(cell, "pbias", "met2", *pbias_band)
+    draw.label(cell, "v_set", "met2", *v_set_band)
+    draw.label(cell, "i_rep", "met2", *i_rep_bands[1])
+    draw.label(cell, "v_rep", "met2", *v_rep_bands[0])
+    draw.label(cell, "body", "met2", *body_port)
+    draw.label(cell, "vdd", "met1", well[0], well[3] - TAP, well[2], well[3])
+    draw.label(cell, "vss", "met1", sub[0], sub[1], sub[2], sub[1] + TAP)
+
+    draw.write(library, NAME)
+
+
+if __name__ == "__main__":
+    main()
