@@ -25,7 +25,7 @@ rls ls_q vss 1.196
 ld vdd ld_q 8.0n
 rld ld_q tank_r 12.26
 
-* Resistance of the drawn core that its capacitance-only extraction leaves out
+* Resistance of the drawn blocks that their capacitance-only extraction leaves out
 * gate: 72 fingers of about 179 ohm in parallel (2.5 ohm), each 107 ohm poly finger fed from
 * both ends through two stacked contacts (72 ohm for the two ends), and the met1 and met4
 * strap from the vg pin (0.5 ohm)
@@ -34,6 +34,8 @@ rgate_estimate lg_r lg 3.0
 rsource_estimate src src_r 0.8
 * tank: the met2 bands and the met3 bus from the M2 drains to the tank pin
 rtank_estimate tank_r mix_out 0.5
+* choke feed: the bias block's vg pin is the choke's own head, and its two segments meet on a
+* short met1 bar of under 1 ohm, so nothing is added in series with its 37 kohm
 
 * blocks
 xcore lg vg src mix_out rf_out core_body vcas vdd vss lna_core
@@ -42,21 +44,5 @@ xota v_set ota_inn ota_out pbias vdd vss lna_ota
 xbias iref pd vgb vg vcas pbias v_set i_rep v_rep body vdd vss lna_bias
 xclamp clamp_body pbias vdd vss lna_clamp
 
-* estimated wire loads
-xwbias iref pd vgb vg vcas pbias v_set i_rep v_rep vss wire_bias
-
 .ends weilna_probed
 
-* Wire loads of the bias block, its nets to ground
-* the drawn blocks' own wiring comes with their extraction
-.subckt wire_bias iref pd vgb vg vcas pbias v_set i_rep v_rep vss
-ciref iref vss 15f
-cpd pd vss 10f
-cvgb vgb vss 10f
-cvg vg vss 10f
-cvcas vcas vss 10f
-cpbias pbias vss 15f
-cvset v_set vss 5f
-cirep i_rep vss 10f
-cvrep v_rep vss 5f
-.ends wire_bias

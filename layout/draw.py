@@ -354,6 +354,43 @@ def strap(cell, row, columns, y0, y1, x0=None, x1=None):
     return rect(cell, "met2", left, y0, right, y1)
 
 
+def drains(pattern, kind):
+    """Drain columns of the two-finger units of one kind in a row pattern."""
+    return [2 * unit + 1 for unit, name in enumerate(pattern) if name == kind]
+
+
+def unit_fingers(pattern, kind):
+    """Finger indices of the two-finger units of one kind in a row pattern."""
+    return [finger for unit, name in enumerate(pattern) if name == kind for finger in (2 * unit, 2 * unit + 1)]
+
+
+def extend(cell, row, index, y):
+    """Run a column's met1 strip on to y."""
+    x = row.columns[index]
+    y0, y1 = row.strips
+    return rect(cell, "met1", x - 0.13, min(y0, y), x + 0.13, max(y1, y))
+
+
+def head_bar(cell, row, fingers, side):
+    """Contact the given gate heads and join them with a met1 bar."""
+    y0, y1 = row.heads[side]
+    for index in fingers:
+        x = row.gates[index]
+        cut_array(cell, "mcon", x - 0.2, y0, x + 0.2, y1)
+    return rect(cell, "met1", row.gates[fingers[0]] - 0.31, y0 - 0.03, row.gates[fingers[-1]] + 0.31, y1 + 0.03)
+
+
+def gate_ties(cell, row, reach=0.45):
+    """Join the top and bottom gate bars with met1 at both row ends; returns the two ties."""
+    top, bottom = row.heads["top"], row.heads["bottom"]
+    left = row.diff[0] - reach
+    right = row.diff[2] + reach
+    for y0, y1 in (top, bottom):
+        rect(cell, "met1", left, y0, right, y1)
+    return (rect(cell, "met1", left, bottom[0], left + 0.28, top[1]),
+            rect(cell, "met1", right - 0.28, bottom[0], right, top[1]))
+
+
 def start(name):
     """A library holding one top cell of the given name."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)

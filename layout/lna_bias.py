@@ -42,43 +42,6 @@ SET_BANDS = ((0.2, 0.8), (1.13, 1.73), (2.07, 2.67), (3.0, 3.6))
 PBIAS_BANDS = ((0.1, 0.55), (0.78, 1.23), (1.46, 1.91))
 
 
-def drains(pattern, kind):
-    """Drain columns of the units of one kind."""
-    return [2 * unit + 1 for unit, name in enumerate(pattern) if name == kind]
-
-
-def fingers(pattern, kind):
-    """Finger indices of the units of one kind."""
-    return [finger for unit, name in enumerate(pattern) if name == kind for finger in (2 * unit, 2 * unit + 1)]
-
-
-def extend(cell, row, index, y):
-    """Run a column's met1 strip on to y."""
-    x = row.columns[index]
-    y0, y1 = row.strips
-    return draw.rect(cell, "met1", x - 0.13, min(y0, y), x + 0.13, max(y1, y))
-
-
-def head_bar(cell, row, indices, side):
-    """Contact the given gate heads and join them with a met1 bar."""
-    y0, y1 = row.heads[side]
-    for index in indices:
-        x = row.gates[index]
-        draw.cut_array(cell, "mcon", x - 0.2, y0, x + 0.2, y1)
-    return draw.rect(cell, "met1", row.gates[indices[0]] - 0.31, y0 - 0.03, row.gates[indices[-1]] + 0.31, y1 + 0.03)
-
-
-def gate_ties(cell, row, reach=0.45):
-    """Join the top and bottom gate bars with met1 at both row ends; returns the two ties."""
-    top, bottom = row.heads["top"], row.heads["bottom"]
-    left = row.diff[0] - reach
-    right = row.diff[2] + reach
-    for y0, y1 in (top, bottom):
-        draw.rect(cell, "met1", left, y0, right, y1)
-    return (draw.rect(cell, "met1", left, bottom[0], left + 0.28, top[1]),
-            draw.rect(cell, "met1", right - 0.28, bottom[0], right, top[1]))
-
-
 def dummies(cell, device, row, w, l):
     """One-finger dummies beyond both ends of a row, every terminal on one met1 plate; returns the plates."""
     plates = []
@@ -190,7 +153,7 @@ def main():
                                     gates="top")
     diode = draw.finger_row(cell, "nfet_01v8", DIODE_FINGERS, W, 0.15, x=gate_bank_x + 7.0, y=row_y, gates="both",
                             gate_contacts=2)
-    left_tie, right_tie = gate_ties(cell, diode)
+    left_tie, right_tie = draw.gate_ties(cell, diode)
     cascode_row = draw.finger_row(cell, "nfet_01v8_lvt", CASCODE_FINGERS, 3.6, 0.15, x=diode.diff[2] + 2.0, y=row_y,
                                   gates="top")
     footer = draw.finger_row(cell, "nfet_01v8", FOOTER_FINGERS, 2.5, 0.15, x=cascode_row.diff[2] + 2.0, y=row_y,
@@ -272,7 +235,7 @@ def main():
         tie = draw.rect(cell, "met1", plate[0], vss[1], plate[2], plate[3])
         jumper(cell, "via1", vss, tie)
     for index in range(0, FOOTER_FINGERS + 1, 2):
-        tie = extend(cell, footer, index, vss[1])
+        tie = draw.extend(cell, footer, index, vss[1])
         jumper(cell, "via1", vss, tie)
 
     # tie the cap's bottom plate to the vss track
@@ -301,7 +264,7 @@ def main():
     vcas_track = track(cell, cascode_diode.columns[1] - 0.2, vcas_x + 0.3, vcas_y)
     head = cascode_diode.heads["top"]
     draw.rect(cell, "met1", cascode_diode.gates[0] - 0.145, head[0], cascode_diode.columns[1] + 0.13, head[1])
-    column = extend(cell, cascode_diode, 1, vcas_track[3])
+    column = draw.extend(cell, cascode_diode, 1, vcas_track[3])
     jumper(cell, "via1", vcas_track, column)
     x = (cascode_row.columns[0] + cascode_row.columns[-1]) / 2
     bar = cascode_row.heads["top"]
@@ -327,10 +290,10 @@ def main():
 
     # strap the reference: pbias middle, pset high, iref on the gate bar and the diode drains
     reference_bar = reference.heads["top"]
-    for index in drains(REFERENCE, "R"):
-        extend(cell, reference, index, reference_bar[0] + 0.05)
-    reference_pbias = draw.strap(cell, reference, drains(REFERENCE, "Q"), row_y + MID[0], row_y + MID[1])
-    reference_pset = draw.strap(cell, reference, drains(REFERENCE, "S"), row_y + HIGH[0], row_y + HIGH[1])
+    for index in draw.drains(REFERENCE, "R"):
+        draw.extend(cell, reference, index, reference_bar[0] + 0.05)
+    reference_pbias = draw.strap(cell, reference, draw.drains(REFERENCE, "Q"), row_y + MID[0], row_y + MID[1])
+    reference_pset = draw.strap(cell, reference, draw.drains(REFERENCE, "S"), row_y + HIGH[0], row_y + HIGH[1])
     iref_track = track(cell, reference.columns[2] - 0.2, pset_x + 0.3, iref_y)
     x = reference.gates[2]
     column = draw.rect(cell, "met1", x - 0.2, reference_bar[0], x + 0.2, iref_track[3])
@@ -338,31 +301,31 @@ def main():
 
     # strap the set-point row: vdd, v_set, gate and pset bands, pset also on the bottom gate bar
     vdd_band, set_band, gate_feed, pset_band = ((set_y + y0, set_y + y1) for y0, y1 in SET_BANDS)
-    gate_columns = drains(SET_POINT, "G") + [2 * len(SET_POINT) + 1]
-    feed_fingers = fingers(SET_POINT, "G") + [2 * len(SET_POINT)]
-    pset_fingers = sorted(fingers(SET_POINT, "D") + fingers(SET_POINT, "C"))
+    gate_columns = draw.drains(SET_POINT, "G") + [2 * len(SET_POINT) + 1]
+    feed_fingers = draw.unit_fingers(SET_POINT, "G") + [2 * len(SET_POINT)]
+    pset_fingers = sorted(draw.unit_fingers(SET_POINT, "D") + draw.unit_fingers(SET_POINT, "C"))
     draw.strap(cell, set_row, list(range(0, 2 * len(SET_POINT) + 1, 2)), *vdd_band, x0=well[0],
                x1=set_dummies[1][2])
-    v_set_band = draw.strap(cell, set_row, drains(SET_POINT, "C"), *set_band, x0=set_segments[0][1]["met1"][0] - 0.5)
+    v_set_band = draw.strap(cell, set_row, draw.drains(SET_POINT, "C"), *set_band, x0=set_segments[0][1]["met1"][0] - 0.5)
     gate_feed_band = draw.strap(cell, set_row, gate_columns, *gate_feed)
-    set_pset = draw.strap(cell, set_row, drains(SET_POINT, "D"), *pset_band, x1=up["pset"][0].columns[0] + 0.2)
-    pset_bar = head_bar(cell, set_row, pset_fingers, "bottom")
-    for index in drains(SET_POINT, "D"):
-        extend(cell, set_row, index, pset_bar[3] - 0.05)
-    feed_bar = head_bar(cell, set_row, feed_fingers, "top")
+    set_pset = draw.strap(cell, set_row, draw.drains(SET_POINT, "D"), *pset_band, x1=up["pset"][0].columns[0] + 0.2)
+    pset_bar = draw.head_bar(cell, set_row, pset_fingers, "bottom")
+    for index in draw.drains(SET_POINT, "D"):
+        draw.extend(cell, set_row, index, pset_bar[3] - 0.05)
+    feed_bar = draw.head_bar(cell, set_row, feed_fingers, "top")
 
     # strap the sense rows: vdd low, i_rep middle, v_rep high, diode drains to the gate bars
     for row, reach in zip(sense_rows, (pbias_dummies[0][2], sense_dummies[1][1][2])):
         draw.strap(cell, row, list(range(0, 2 * len(SENSE) + 1, 2)), row.diff[1] + LOW[0], row.diff[1] + LOW[1],
                    x0=well[0], x1=reach)
         bar = row.heads["top"]
-        for index in drains(SENSE, "D"):
-            extend(cell, row, index, bar[0] + 0.05)
+        for index in draw.drains(SENSE, "D"):
+            draw.extend(cell, row, index, bar[0] + 0.05)
     upper, lower = sense_rows
-    i_rep_bands = [draw.strap(cell, row, drains(SENSE, "D"), row.diff[1] + MID[0], row.diff[1] + MID[1],
+    i_rep_bands = [draw.strap(cell, row, draw.drains(SENSE, "D"), row.diff[1] + MID[0], row.diff[1] + MID[1],
                               x1=up["i_rep"][0].columns[0] + 0.2 if row is lower else None)
                    for row in sense_rows]
-    v_rep_bands = [draw.strap(cell, row, drains(SENSE, "S"), row.diff[1] + HIGH[0], row.diff[1] + HIGH[1],
+    v_rep_bands = [draw.strap(cell, row, draw.drains(SENSE, "S"), row.diff[1] + HIGH[0], row.diff[1] + HIGH[1],
                               x0=sense_segments[0][1]["met1"][0] - 0.5)
                    for row in sense_rows]
 
@@ -375,7 +338,7 @@ def main():
     vcas_band = draw.strap(cell, pbias_row, [PBIAS_UNITS + 1], *pbias_vcas, x1=vcas_x + 0.3)
     pbias_bar = pbias_row.heads["top"]
     for index in pbias_columns:
-        extend(cell, pbias_row, index, pbias_bar[0] + 0.05)
+        draw.extend(cell, pbias_row, index, pbias_bar[0] + 0.05)
 
     # tie the dummies' plates to the vdd bands, and the bands to the ring
     for plates, band in ((set_dummies, vdd_band), (sense_dummies[0], (sense_y[0] + LOW[0], sense_y[0] + LOW[1])),
@@ -462,7 +425,7 @@ def main():
         y = (row.diff[1] + row.diff[3]) / 2
         draw.rect(cell, "met1", row.columns[1] - 0.13, y - 0.15, sub[2], y + 0.15)
         if name == "inverter":
-            extend(cell, row, 0, row.diff[1] - 0.6)
+            draw.extend(cell, row, 0, row.diff[1] - 0.6)
             pads = land(cell, x, row.diff[1] - 0.45, "met1", "met2")
             link = draw.rect(cell, "met2", pd_n_x - 0.3, pads["met2"][1], pads["met2"][2], pads["met2"][3])
             jumper(cell, "via2", pd_n_rail, link)

@@ -19,33 +19,6 @@ SEGMENT = 15.65
 SEGMENT_PITCH = 1.2
 
 
-def drains(pattern, kind):
-    """Drain columns of the units of one kind."""
-    return [2 * unit + 1 for unit, name in enumerate(pattern) if name == kind]
-
-
-def gates(pattern, kind):
-    """Finger indices of the units of one kind."""
-    return [finger for unit, name in enumerate(pattern) if name == kind for finger in (2 * unit, 2 * unit + 1)]
-
-
-
-def extend(cell, row, index, y):
-    """Run a column's met1 strip on to y."""
-    x = row.columns[index]
-    y0, y1 = row.strips
-    draw.rect(cell, "met1", x - 0.13, min(y0, y), x + 0.13, max(y1, y))
-
-
-def head_bar(cell, row, fingers, side):
-    """Contact the given gate heads and join them with a met1 bar."""
-    y0, y1 = row.heads[side]
-    for index in fingers:
-        x = row.gates[index]
-        draw.cut_array(cell, "mcon", x - 0.2, y0, x + 0.2, y1)
-    return draw.rect(cell, "met1", row.gates[fingers[0]] - 0.31, y0 - 0.03, row.gates[fingers[-1]] + 0.31, y1 + 0.03)
-
-
 def riser(cell, x, y_from, y_to, bottom_from, bottom_to):
     """A met3 riser at x between two points on lower metals."""
     for y, bottom in ((y_from, bottom_from), (y_to, bottom_to)):
@@ -59,8 +32,8 @@ def main():
     # diode and mirror, one gate bar on the diode drains
     mirror_row = draw.finger_row(cell, "nfet_01v8_lvt", 2 * len(MIRROR), 1.0, 1.0, x=0.0, y=0.0, gates="top")
     mirror_bar = mirror_row.heads["top"]
-    for index in drains(MIRROR, "D"):
-        extend(cell, mirror_row, index, mirror_bar[0] + 0.05)
+    for index in draw.drains(MIRROR, "D"):
+        draw.extend(cell, mirror_row, index, mirror_bar[0] + 0.05)
 
     # pair with a dummy at each end, in the n-well on vdd
     pair_x, pair_y = 3.0, 4.5
@@ -89,7 +62,7 @@ def main():
                            gates="bottom")
     master_drain = SINK_FINGERS + 1
     sink_bar = sink.heads["bottom"]
-    extend(cell, sink, master_drain, sink_bar[1] - 0.05)
+    draw.extend(cell, sink, master_drain, sink_bar[1] - 0.05)
     draw.rect(cell, "met1", sink.gates[-1], sink_bar[0], sink.columns[master_drain] + 0.13, sink_bar[1])
 
     # threshold resistor right of the diode row and the n-well
@@ -105,27 +78,27 @@ def main():
 
     # sources to the substrate ring
     for index in range(0, 2 * len(MIRROR) + 1, 2):
-        extend(cell, mirror_row, index, substrate[1] + TAP / 2)
+        draw.extend(cell, mirror_row, index, substrate[1] + TAP / 2)
     for index in range(0, SINK_FINGERS + 1, 2):
-        extend(cell, sink, index, substrate[3] - TAP / 2)
+        draw.extend(cell, sink, index, substrate[3] - TAP / 2)
 
     # body: sink drains and the pair's body gates
     body_band = (sink.diff[1] + 1.5, sink.diff[1] + 3.5)
     body_drains = list(range(1, SINK_FINGERS, 2))
     draw.strap(cell, sink, body_drains, *body_band)
-    body_bar = head_bar(cell, pair, gates(PAIR, "B"), "top")
+    body_bar = draw.head_bar(cell, pair, draw.unit_fingers(PAIR, "B"), "top")
     body_x = sink.columns[5]
     draw.via_stack(cell, body_x - 0.1, body_bar[1] + 0.03, body_x + 0.1, body_bar[3] - 0.03, "met1", "met2")
     draw.rect(cell, "met2", body_x - 0.2, body_bar[1], body_x + 0.2, body_band[1])
 
     # threshold: pair gates on the bottom bar, out to the reference units and the resistor
-    threshold = gates(PAIR, "T")
-    head_bar(cell, pair, threshold, "bottom")
+    threshold = draw.unit_fingers(PAIR, "T")
+    draw.head_bar(cell, pair, threshold, "bottom")
     y0, y1 = pair.heads["bottom"]
     threshold_y = (y0 + y1) / 2
     threshold_bar = draw.rect(cell, "met1", pair.gates[threshold[0]] - 0.31, y0 - 0.03, well[2] - TAP - 0.5, y1 + 0.03)
-    for column in drains(UNITS, "R"):
-        extend(cell, units, column, threshold_bar[1] + 0.05)
+    for column in draw.drains(UNITS, "R"):
+        draw.extend(cell, units, column, threshold_bar[1] + 0.05)
     draw.via_stack(cell, threshold_bar[2] - 0.4, y0, threshold_bar[2] - 0.1, y1, "met1", "met2")
     pad = first_segment[0]["met1"]
     drop_x = resistor_x - 1.1
@@ -139,11 +112,11 @@ def main():
     tail_band = (pair_y + 0.35, pair_y + 0.95)
     mirror_band = (pair_y + 2.0, pair_y + 4.0)
     sense_band = (pair_y + 5.0, pair_y + 7.0)
-    tail_units = drains(UNITS, "T")
+    tail_units = draw.drains(UNITS, "T")
     draw.strap(cell, pair, list(range(0, 2 * len(PAIR) + 1, 2)), *tail_band, x1=units.columns[tail_units[-1]] + 0.13)
     draw.strap(cell, units, tail_units, *tail_band)
-    draw.strap(cell, pair, drains(PAIR, "B"), *mirror_band)
-    draw.strap(cell, pair, drains(PAIR, "T"), *sense_band)
+    draw.strap(cell, pair, draw.drains(PAIR, "B"), *mirror_band)
+    draw.strap(cell, pair, draw.drains(PAIR, "T"), *sense_band)
 
     # unit sources to vdd on the right ring
     vdd_band = (pair_y + 1.35, pair_y + 2.05)
@@ -161,7 +134,7 @@ def main():
 
     # sense: sink gates, pair's threshold-side drains and the mirror drains
     sense_x = pair_x + 4.0
-    draw.strap(cell, mirror_row, drains(MIRROR, "M"), 0.25, 0.75)
+    draw.strap(cell, mirror_row, draw.drains(MIRROR, "M"), 0.25, 0.75)
     draw.rect(cell, "met1", sense_x - 0.2, sink_bar[0] - 0.5, sense_x + 0.2, sink_bar[1])
     riser(cell, sense_x, sink_bar[0] - 0.3, 0.5, "met1", "met2")
     middle = sum(sense_band) / 2

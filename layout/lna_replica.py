@@ -8,24 +8,12 @@ TAP = 0.34
 GATE_CONTACTS = 2  # as in the core: two licons at each gate end
 
 
-def gate_ties(cell, row, reach=0.45):
-    """Join the top and bottom gate bars with met1 at both row ends."""
-    top, bottom = row.heads["top"], row.heads["bottom"]
-    left = row.diff[0] - reach
-    right = row.diff[2] + reach
-    for y0, y1 in (top, bottom):
-        draw.rect(cell, "met1", left, y0, right, y1)
-    draw.rect(cell, "met1", left, bottom[0], left + 0.28, top[1])
-    draw.rect(cell, "met1", right - 0.28, bottom[0], right, top[1])
-
-
-
 def main():
     library, cell = draw.start(NAME)
 
     # M1/8 in its own p-well: even columns source (vss), odd drain (n1)
     m1 = draw.finger_row(cell, "nfet_01v8", 9, W, L, x=0.0, y=0.0, gates="both", gate_contacts=GATE_CONTACTS)
-    gate_ties(cell, m1)
+    draw.gate_ties(cell, m1)
 
     # body ring, n-well guard and deep n-well around M1
     body = (-1.34, -1.80, m1.diff[2] + 1.34, W + 1.80)
@@ -36,7 +24,7 @@ def main():
     m2_x = well[2] + 2.5
     m2 = draw.finger_row(cell, "nfet_01v8_lvt", 6, W, L, x=m2_x, y=0.0, gates="both",
                          gate_contacts=GATE_CONTACTS)
-    gate_ties(cell, m2)
+    draw.gate_ties(cell, m2)
 
     # substrate ring on vss
     sub = (well[0] - 1.0, well[1] - 1.0, m2.diff[2] + 1.6, well[3] + 1.0)

@@ -122,7 +122,7 @@ def test_bench_places_the_top_once(bench):
     [
         ("vprobe probe_side body", "xcore lg vg src mix_out rf_out body vcas vdd 0 lna_core\nvprobe probe_side body"),
         ("vprobe probe_side body", "lg rf_in lg_q 9.9n\nvprobe probe_side body"),
-        ("vprobe probe_side body", "xwbias iref pd vgb vg vcas pbias v_set i_rep v_rep 0 wire_bias\nvprobe probe_side body"),
+        ("vprobe probe_side body", "xbias iref pd vgb vg vcas pbias v_set i_rep v_rep body vdd 0 lna_bias\nvprobe probe_side body"),
         ("xdut rf_in", "xsecond rf_in rf_out mix_out iref pd vdd 0 weilna\nxdut rf_in"),
     ],
 )
