@@ -56,7 +56,8 @@ touchstone: venv layout model
 	signoff sim signoff/weilna.toml sp --out build/touchstone/runs
 	@for run in build/touchstone/runs/spec/sp/*/; do \
 		corner=$$(basename $$run); \
-		{ echo "! Weilna S-parameters at corner $$corner, core, replica, OTA and clamp extracted"; \
+		blocks=$$($(VENV)/bin/python -c "import sys; from weilna.run_report import netlist_note; print(netlist_note(sys.argv[1]))" $$run/cells.spice) || exit 1; \
+		{ echo "! Weilna S-parameters at corner $$corner, $$blocks"; \
 		  echo "! from signoff sim signoff/weilna.toml sp (make touchstone)"; \
 		  cat $$run/sp.s2p; } > build/touchstone/weilna_$$corner.s2p || exit 1; \
 		echo "touchstone: build/touchstone/weilna_$$corner.s2p"; \

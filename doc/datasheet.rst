@@ -9,9 +9,10 @@ body-source bias below junction turn-on during power-on. A Verilog-A model, fitt
 extracted transistors at each corner, carries gain, match, noise and the cubic term for
 system simulation.
 
-Every figure names its source. "Extraction" means the core, replica, OTA and clamp drawn by
-``make layout`` and extracted by Magic (capacitance only), with the bias block as a schematic
-with estimated wire loads, as simulated by ``signoff run signoff/weilna.toml``. "Model" means
+Every figure names its source. "Extraction" means every block (core, replica, OTA, bias and
+clamp) drawn by ``make layout`` and extracted by Magic (capacitance only), as simulated by
+``signoff run signoff/weilna.toml``; each table written from that run names in its heading
+which blocks it simulated extracted. "Model" means
 the Verilog-A model with the parameters that the same run fitted at that corner.
 
 Ports
@@ -332,6 +333,9 @@ What the figures leave out
 - A capacitance-only extraction does not see resistance. M1's gate poly and contacts (3.0
   ohm), the source strap to Ls (0.8 ohm) and the tank strap (0.5 ohm) are reckoned by hand
   from the drawn geometry and placed as resistors beside the coils in ``cells/weilna.spice``.
+  The choke's feed adds nothing, since the bias block's vg pin is the choke's own head.
+- The wiring between the five blocks is not drawn yet, so the benches join the blocks'
+  extractions by ideal wires, and the capacitance of those straps is left out.
 - The deep n-well and p-well junctions are extracted as capacitance only. M1's body junction
   current is read at the core's body pin by the startup bench: 0.02 nA at tt and 6.2 nA at
   ff, 85 C, 1.14 V.
@@ -423,9 +427,10 @@ while it conducts, has 65 degrees of margin at tt.
 Layout
 ------
 
-The core, replica, OTA and clamp are drawn by the gdstk scripts in ``layout/`` (``make
-layout``). Each passes Magic's and the kit's KLayout DRC with no error and matches its
-schematic in LVS, in its own configuration ``signoff/CELL.toml``.
+Every block is drawn by a gdstk script in ``layout/`` (``make layout``). Each passes Magic's
+and the kit's KLayout DRC with no error and matches its schematic in LVS, in its own
+configuration ``signoff/CELL.toml``. The five blocks cover 17 968 um2 in all; the wiring
+between them is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -434,7 +439,7 @@ schematic in LVS, in its own configuration ``signoff/CELL.toml``.
      - Area
      - Floorplan
    * - ``lna_core``
-     - 117 x 102 um
+     - 117 x 101 um
      - M1 in four rows of 18 fingers in one deep n-well, gates contacted at both ends;
        M2 in four rows beside it under lvtn; C_body and C_vcas above, C_dc at the gate,
        C1 and C2 at the tank
@@ -444,6 +449,15 @@ schematic in LVS, in its own configuration ``signoff/CELL.toml``.
    * - ``lna_ota``
      - 611 um2
      - common-centroid pair with end dummies in a well on the tail, interdigitated mirror
+   * - ``lna_bias``
+     - 77 x 57 um
+     - gate-feed, set and sense units interdigitated in two-finger units with end dummies,
+       sense copies in the middle of their rows; the reference diode and its copies in one
+       row; the gate-bias diode with M1's finger and contacts beside its cascode; choke,
+       filter and cascode resistors in one bank, set and sense resistors mirrored in a
+       second, each bank between dummy segments; filter capacitor beside the banks; the
+       power-down switches in one column at the right edge under the pd and pd_n rails, so
+       that no pd line crosses the matched rows
    * - ``lna_clamp``
      - 772 um2
      - interdigitated pair with dummies, V_T resistor in two segments with end dummies,
@@ -464,3 +478,7 @@ schematic in LVS, in its own configuration ``signoff/CELL.toml``.
 .. figure:: layout_lna_clamp.png
 
    The clamp.
+
+.. figure:: layout_lna_bias.png
+
+   The bias block.

@@ -449,3 +449,68 @@ ff_hot_lowv, NF 3.822 to 3.823 dB at tt and 4.947 to 4.950 dB at ss_hot_rlow, an
 current 678.3 to 678.0 uA at tt, 652.9 to 652.4 uA at ss_cold and 730.8 to 730.6 uA at
 ff_cold. Settling from power-on grew from 4.44 to 4.50 us at ss_cold; the cause was not
 traced.
+
+Bias block drawn
+----------------
+Once the bias block was drawn, its resistors of 0.35 um came out 11 to 16% above the
+schematic's. LVS matches the schematic's ``sky130_fd_pr__res_high_po`` of w 0.35 against the
+extraction's ``sky130_fd_pr__res_high_po_0p35``, whose model has its own sheet and head
+resistance. An ngspice operating point at tt gives 36.9 kohm for the schematic's choke and
+42.3 kohm for its two drawn segments, 78.9 and 91.7 kohm for the cascode resistor, and 20.3 and
+22.6 kohm for the filter resistor. The set and sense resistors (1 um, generic model on both
+sides) each went from 24.5 to 25.6 kohm through the heads of their four segments, alike, so
+their ratio holds. The higher cascode resistor raises vcas by 5 to 7 mV, and the body settles
+4 to 9 mV lower. The choke, at 42 kohm, loads the gate less. The schematic keeps its values,
+and the extraction is what every row simulates.
+
+Magic's latch-up rule asked for a p-tap within reach of the NMOS row between the resistor
+banks and the n-well, so a tap strip runs under the vss track there.
+
+The drawing stays inside the layout budget (at most 0.2 dB of NF and of S21, 2% of core
+current). From ``signoff sim signoff/weilna.toml BENCH --corner C`` (sp, noise and startup)
+with the bias block as a schematic with its wire loads, then drawn and extracted with the
+wire loads gone. The rest is extracted in both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21, least in band (dB)
+     - NF at 2.44 GHz (dB)
+     - Core current (uA)
+     - Settling (us)
+     - Settled body (V)
+   * - tt
+     - 11.239 to 11.338
+     - 3.823 to 3.802
+     - 678.0 to 677.0
+     - 3.50 to 3.50
+     - 0.133 to 0.128
+   * - ss_cold
+     - 11.901 to 11.995
+     - 2.861 to 2.843
+     - 652.4 to 651.5
+     - 4.50 to 4.55
+     - 0.114 to 0.109
+   * - ss_hot_rlow
+     - 10.226 to 10.297
+     - 4.950 to 4.931
+     - 665.5 to 664.2
+     - 3.29 to 3.24
+     - 0.138 to 0.135
+   * - ff_hot_lowv
+     - 9.511 to 9.600
+     - 4.756 to 4.729
+     - 706.6 to 704.5
+     - 2.99 to 2.91
+     - 0.173 to 0.165
+
+NF and S21 improved a little at every corner, and the core current moved by 0.3% at most.
+The settled body under 20 mismatch samples went from 0.112 to 0.174 V to 0.096 to 0.151 V at
+tt, and from 0.147 to 0.218 V to 0.130 to 0.191 V at ff_hot_lowv, inside the 0.08 to 0.22 V
+window. The 20 samples also put the core current's sigma at tt at 35.5 uA, up from 28.0 uA.
+The extracted netlist hands every device other draws, so the startup bench was run again with
+60 samples at tt (``signoff sim ... startup --corner tt --samples 60``), once with the bias block
+as a schematic and once drawn, with the wire loads gone in both. The sigma came out at 31.2
+and 34.1 uA, and the body's at 16.0 mV in both. The two sigmas differ by about the spread that
+60 samples give, so no added mismatch from the drawing was resolved.

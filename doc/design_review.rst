@@ -278,10 +278,12 @@ the reviewer's own sizing before the pin was built.
        row simulates the extraction. The model fault and the power-down fault both patch that
        schematic.
      - blocks the design
-     - Each fault must patch the schematic and the layout script together, with the layout
-       rebuilt, or move to the top netlist, when the bias block is drawn. Until then the bias
-       block is simulated as a schematic and both faults reach their rows.
-     - faults check of ``signoff/weilna.toml``
+     - Each fault patches the schematic and the layout script together, and the layout is
+       rebuilt (``build = "make layout"``), so LVS still matches and the extraction carries
+       the slip.
+     - faults check of ``signoff/weilna.toml``; on the extracted bias block at tt
+       (``signoff sim ... --corner tt`` on a patched copy), the gate feed on vcas puts IIP3 at
+       -21.7 dBm and the body switch on pd's complement puts the woken body at 0.005 V
    * - 24
      - A body switch driven by the inverter's output passes a sleep current, wake time and
        junction row: the amplifier wakes to 442 uA instead of 677 uA in 3.5 us at tt, and a

@@ -23,10 +23,11 @@ and it wakes in under 4 us.
 
 ## Results
 
-From `signoff run signoff/weilna.toml`, whose last line is SIGNOFF PASS. "Extraction" is the
-core, replica, OTA and clamp drawn and extracted by Magic (capacitance only), with the bias
-block as a schematic with estimated wire loads and the gate, source and tank resistance that
-the extraction leaves out as estimated resistors in the top netlist. "Model" is the Verilog-A
+From `signoff run signoff/weilna.toml`, whose last line is SIGNOFF PASS. "Extraction" is every
+block (core, replica, OTA, bias and clamp) drawn and extracted by Magic (capacitance only), with
+the gate, source and tank resistance that the extraction leaves out as estimated resistors in
+the top netlist; the blocks are joined by ideal wires, since the wiring between them is not
+drawn yet. "Model" is the Verilog-A
 model that the same run fits to the extracted transistors at each corner. The corners are the
 five of the locked limits (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40 and 85 C) and four
 crossings that the configuration adds (ss at -40 and 85 C with resistors and capacitors low, ff
@@ -62,9 +63,19 @@ tt and at ff, 85 C, 1.14 V with resistors low; the body-source peak under 20 sam
 resistors high; the core current under 20 samples at ss_cold and ff_hot, within 20% of typical;
 the clamp threshold under 20 samples at ss, -40 C, res low; and the stability factor mu above 1
 from 10 MHz to 20 GHz at every corner, so that the IP is unconditionally stable with 50 ohm
-ports. The datasheet lists each with its figure. Each drawn block also passes
+ports. The datasheet lists each with its figure. All five blocks are drawn, and each passes
 Magic's and the kit's KLayout DRC with no error, matches its schematic in LVS, and meets its
-own row in `signoff/CELL.toml`. The datasheet in `doc/datasheet.rst` gives the ports, how to
+own row in `signoff/CELL.toml`.
+
+| Block | Area |
+|---|---|
+| `lna_core` | 117 x 101 um (11 885 um2) |
+| `lna_bias` | 77 x 57 um (4 430 um2) |
+| `lna_clamp` | 32 x 24 um (771 um2) |
+| `lna_ota` | 40 x 15 um (611 um2) |
+| `lna_replica` | 19 x 14 um (271 um2) |
+| all five | 17 968 um2, before the wiring between them |
+ The datasheet in `doc/datasheet.rst` gives the ports, how to
 connect the IP, the curves, the model's parameters at each corner, the layouts and the
 project's own rows.
 
@@ -112,9 +123,8 @@ Every package named in the specification is served, so none is replaced.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, with its reason. It holds one item: the
-bias block is not drawn yet, so its own row, the noise figure with the block extracted, is not
-run. Every row of the specification and of the project is met. The power-down pin's rows are
+`signoff/pending` lists what is not met or not built, with its reason. It is empty: every
+block is drawn, and every row of the specification and of the project is met. The power-down pin's rows are
 the project's own until the specification gives limits for it. CI prints the list before it
 runs.
 
