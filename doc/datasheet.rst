@@ -111,7 +111,7 @@ A wake is a power-on with the supply already up: the core current comes within 2
 value in at most 3.8 us (ss_cold) and returns to within 0.01% of the value it had before the
 sleep. The body-source bias peaks as at power-on. Keep any input at ``rf_in`` at or below
 -10 dBm while asleep: with M1 off nothing damps the input, and at ff, 85 C, 1.26 V a -10 dBm
-tone at 2.44 GHz takes the sleep current to 0.985 uA, close to the 1 uA limit. Larger tones
+tone at 2.44 GHz takes the sleep current to 0.923 uA, close to the 1 uA limit. Larger tones
 draw more and forward bias the input device's junction (see the sweep below).
 
 The rows below are the project's own, at every corner, from the ``powerdown`` bench of the
@@ -138,7 +138,8 @@ its record: its current, 0.02 uA, still moved by 9% between the last two windows
 .. figure:: sleep_input.png
 
    Supply current and body-source peak asleep against the level of a tone at 2.44 GHz,
-   extraction, from ``make sleep-input`` on the netlists of ``signoff sim
+   extraction with the bias block as a schematic (recorded before it was drawn, and not
+   run again since), from ``make sleep-input`` on the netlists of ``signoff sim
    signoff/weilna.toml powerdown --corner tt,ff_rhigh``, recorded in
    ``runs/sleep_input_tt.csv`` and ``runs/sleep_input_ff_rhigh.csv``.
 
@@ -221,10 +222,10 @@ last line of the run is SIGNOFF PASS.
 
 .. include:: results.rst
 
-The core current over the corners lies between 653 and 731 uA, and with the mismatch
-samples at tt, ss_cold and ff_hot it stays within 0.87 to 1.12 times its typical value of
-678 uA. The three planted faults of this configuration are caught: the OTA's inputs swapped
-(power 1.98 mW at tt), the gate-bias diode's feed units on the cascode bias (IIP3
+The core current over the corners lies between 651 and 730 uA, and with the mismatch
+samples at tt, ss_cold and ff_hot it stays within 0.81 to 1.14 times its typical value of
+677 uA. The three planted faults of this configuration are caught: the OTA's inputs swapped
+(power 2.00 mW at tt), the gate-bias diode's feed units on the cascode bias (IIP3
 -21.7 dBm at tt, from the model fitted to that faulty circuit), and the body switch driven
 by the inverted ``pd`` (body after a wake 0.003 V at ff_cold, below the window).
 
@@ -287,7 +288,8 @@ single-tone gain of the transistors from -50 to -28 dBm. A two-tone transient of
 extracted transistors at 2.44 and 2.46 GHz tells you how far that figure carries. Each level
 runs 620 ns from the operating point, and the tones and products are read over 200 ns of
 whole periods from 420 ns on, once the bias has taken up the tones (a window from 20 ns read
-the intercept 0.7 dB low at -30 dBm).
+the intercept 0.7 dB low at -30 dBm). The table and the figure below come from one record, made
+with the bias block as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +322,8 @@ intercept's difference.
 
 .. figure:: two_tone.png
 
-   Transistor two-tone sweep at tt and ss_hot, extraction, from ``make two-tone`` on the
+   Transistor two-tone sweep at tt and ss_hot, extraction with the bias block as a
+   schematic (recorded before it was drawn, and not run again since), from ``make two-tone`` on the
    netlists of ``signoff sim signoff/weilna.toml model --corner tt,ss_hot``, recorded in
    ``runs/two_tone_tt.csv`` and ``runs/two_tone_ss_hot.csv``. Left, tones and third-order
    products against the lines of the model's IIP3; right, the intercept read at each level.
@@ -341,8 +344,8 @@ What the figures leave out
   ff, 85 C, 1.14 V.
 - Mismatch is sampled at the corner where each mismatch row is worst, 20 samples each, and
   not at every corner. Twenty samples give a sigma only to about 16%. The body-source peak at
-  ff with resistors high lies about 2.9 sigma under 0.45 V, and the settled body at ff, 85 C,
-  1.14 V about 2.7 sigma under the window's top, so a rare part can exceed either.
+  ff with resistors high lies about 3.5 sigma under 0.45 V, and the settled body at ff, 85 C,
+  1.14 V about 3.3 sigma under the window's top, so a rare part can exceed either.
 - The sleep current is read under a -10 dBm tone 500 ns long, which settles within about
   100 ns, and 12 us after the sleep entry. The node between M1 and M2 and the OTA's tail are
   still drifting then by leakage, by about a tenth of a microampere at tt; their drift is
@@ -422,7 +425,7 @@ Bias and loop
      - sinks from the body above V_T = 4 x 2.5 uA x 32 kohm (0.34 V at tt)
 
 The body loop crosses unity near 600 kHz with about 90 degrees of margin. The clamp loop,
-while it conducts, has 65 degrees of margin at tt.
+while it conducts, has 66 degrees of margin at tt.
 
 Layout
 ------

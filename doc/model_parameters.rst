@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet_tables.py (make plots) from signoff run signoff/weilna.toml (schematic lna_bias, the rest extracted).
+.. Written by scripts/datasheet_tables.py (make plots) from signoff run signoff/weilna.toml (every block extracted).
 
 .. list-table::
    :header-rows: 1
@@ -17,119 +17,119 @@
      - S21 error (dB)
      - IIP3 (dBm)
    * - ``tt``
-     - 41.84
-     - 9.361
-     - 467.7
+     - 42.75
+     - 9.362
+     - 459.8
      - 10.51
-     - 8.327
-     - 1120
-     - 9.124
-     - 88.6
-     - 0.8656
-     - 12.35
+     - 8.399
+     - 1125
+     - 9.103
+     - 90
+     - 0.8685
+     - 12.11
      - 0.13
-     - -7.6
+     - -7.7
    * - ``ss_cold``
-     - 43.66
-     - 8.84
-     - 500.1
-     - 12.68
-     - 8.062
-     - 1244
-     - 9.738
-     - 85.83
-     - 0.7108
-     - 9.829
-     - 0.13
-     - -6.7
+     - 44.65
+     - 8.816
+     - 492.4
+     - 12.71
+     - 8.137
+     - 1248
+     - 9.714
+     - 87.24
+     - 0.7126
+     - 9.644
+     - 0.14
+     - -6.8
    * - ``ss_hot``
-     - 43.66
-     - 8.694
-     - 489.5
-     - 9.278
-     - 11.33
-     - 1300
-     - 9.703
-     - 88.37
-     - 1.036
-     - 15.33
+     - 44.69
+     - 8.66
+     - 482
+     - 9.318
+     - 11.45
+     - 1304
+     - 9.683
+     - 89.57
+     - 1.041
+     - 15.05
      - 0.13
-     - -8.3
+     - -8.4
    * - ``ff_cold``
-     - 37.94
-     - 11.03
-     - 403.3
-     - 11.46
-     - 2.287
-     - 804.5
-     - 7.749
-     - 139.7
-     - 0.6899
-     - 9.315
+     - 38.67
+     - 11.1
+     - 395.3
+     - 11.43
+     - 2.257
+     - 809.5
+     - 7.729
+     - 141.7
+     - 0.6905
+     - 9.105
      - 0.15
-     - -3.6
+     - -3.7
    * - ``ff_hot``
-     - 38.43
-     - 10.48
-     - 411.8
-     - 8.521
-     - 4.622
-     - 866.9
-     - 7.698
-     - 141.6
-     - 1.007
-     - 14.83
+     - 39.21
+     - 10.52
+     - 404
+     - 8.498
+     - 4.651
+     - 871.4
+     - 7.682
+     - 143.2
+     - 1.011
+     - 14.54
      - 0.14
-     - -6.4
+     - -6.6
    * - ``ss_cold_rlow``
-     - 40.51
-     - 10.63
-     - 410.3
-     - 11.4
-     - 3.145
-     - 964.8
-     - 7.65
-     - 151.9
-     - 0.7188
-     - 9.875
+     - 41.33
+     - 10.68
+     - 402.5
+     - 11.36
+     - 3.553
+     - 970
+     - 7.635
+     - 153.3
+     - 0.7209
+     - 9.69
      - 0.15
-     - -4.6
+     - -5.2
    * - ``ff_hot_lowv``
-     - 38.6
-     - 10.4
-     - 415.7
-     - 8.501
-     - 4.296
-     - 863.5
-     - 7.712
-     - 142.3
-     - 1.014
-     - 15.02
+     - 39.37
+     - 10.44
+     - 407.8
+     - 8.479
+     - 4.38
+     - 868.1
+     - 7.696
+     - 143.9
+     - 1.018
+     - 14.73
      - 0.14
-     - -6.0
+     - -6.2
    * - ``ff_rhigh``
-     - 41.87
-     - 8.78
-     - 505.8
-     - 10.96
-     - 6.888
-     - 1103
-     - 10.05
-     - 66.83
-     - 0.8464
-     - 12.08
+     - 42.85
+     - 8.749
+     - 498.4
+     - 11.03
+     - 6.717
+     - 1106
+     - 10.02
+     - 68.58
+     - 0.848
+     - 11.83
      - 0.11
      - -6.0
    * - ``ss_hot_rlow``
-     - 41.41
-     - 10.11
-     - 418.3
-     - 8.736
-     - 6.014
-     - 1018
-     - 7.632
-     - 154.1
-     - 1.053
-     - 15.41
+     - 42.29
+     - 10.14
+     - 410.5
+     - 8.722
+     - 6.341
+     - 1022
+     - 7.62
+     - 155.3
+     - 1.058
+     - 15.13
      - 0.15
-     - -7.2
+     - -7.5

@@ -35,27 +35,27 @@ at 85 C and 1.14 V, ff with resistors and capacitors high); the mismatch rows us
 
 | Row | Limit | Typical | Worst | At | Source |
 |---|---|---|---|---|---|
-| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.24 dB | 9.51 dB | ff, 85 C, 1.14 V | extraction |
-| S11, greatest over the band | at most -8 dB | -18.2 dB | -14.6 dB | ff_cold | extraction |
-| Noise figure at 2.44 GHz | at most 5.5 dB | 3.82 dB | 4.95 dB | ss, 85 C, res low | extraction |
+| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.34 dB | 9.60 dB | ff, 85 C, 1.14 V | extraction |
+| S11, greatest over the band | at most -8 dB | -20.2 dB | -15.8 dB | ff_cold | extraction |
+| Noise figure at 2.44 GHz | at most 5.5 dB | 3.80 dB | 4.93 dB | ss, 85 C, res low | extraction |
 | Body-source bias, power-on to steady state | at most 0.45 V | 0.341 V | 0.403 V | ff, res high | extraction |
-| Body-source bias, 20 samples | at most 0.45 V | | 0.438 V | ff, res high | extraction |
-| Total power, iref included | at most 1.1 mW | 1.064 mW | | tt only | extraction |
-| Core current settling to 2% | at most 20 us | 3.50 us | 4.50 us | ss_cold | extraction |
-| Body loop phase margin | at least 50 deg | 91.4 deg | 90.0 deg | ss_cold | extraction |
-| Clamp loop phase margin | at least 50 deg | 66.0 deg | 63.8 deg | ss, 85 C, res low | extraction |
-| Core current | within 20% of typical | 678 uA | 588 to 762 uA | ss_cold and ff_hot samples | extraction |
-| Settled body, 20 samples | 0.08 to 0.22 V | | 0.218 V | ff, 85 C, 1.14 V, res low | extraction |
+| Body-source bias, 20 samples | at most 0.45 V | | 0.424 V | ff, res high | extraction |
+| Total power, iref included | at most 1.1 mW | 1.063 mW | | tt only | extraction |
+| Core current settling to 2% | at most 20 us | 3.50 us | 4.55 us | ss_cold | extraction |
+| Body loop phase margin | at least 50 deg | 91.3 deg | 89.9 deg | ss_cold | extraction |
+| Clamp loop phase margin | at least 50 deg | 66.1 deg | 63.9 deg | ss, 85 C, res low | extraction |
+| Core current | within 20% of typical | 677 uA | 550 to 773 uA | ss_cold and ff_hot samples | extraction |
+| Settled body, 20 samples | 0.08 to 0.22 V | | 0.096 to 0.191 V | tt and ff, 85 C, 1.14 V, res low | extraction |
 | Stability factor mu, 10 MHz to 20 GHz | at least 1 | 1 + 8e-7 | 1 + 6e-7 | ff_cold, at 10 MHz | extraction |
-| Sleep current, pd high, -10 dBm at rf_in | at most 1 uA | 0.032 uA | 0.985 uA | ff_hot | extraction |
-| Wake time to 2% of the core current | at most 5 us | 2.88 us | 3.77 us | ss_cold | extraction |
-| Reference pin headroom to vdd | at least 0.3 V | 0.546 V | 0.429 V | ss_cold | extraction |
-| Tone gain, -40 dBm at 2.44 GHz, transient | at least 8 dB | 11.37 dB | 9.66 dB | ff, 85 C, 1.14 V | extraction |
-| IIP3 at 2.44 GHz | at least -20 dBm | -7.6 dBm | -8.3 dBm | ss_hot | model |
+| Sleep current, pd high, -10 dBm at rf_in | at most 1 uA | 0.029 uA | 0.923 uA | ff_hot | extraction |
+| Wake time to 2% of the core current | at most 5 us | 2.87 us | 3.80 us | ss_cold | extraction |
+| Reference pin headroom to vdd | at least 0.3 V | 0.545 V | 0.429 V | ss_cold | extraction |
+| Tone gain, -40 dBm at 2.44 GHz, transient | at least 8 dB | 11.46 dB | 9.76 dB | ff, 85 C, 1.14 V | extraction |
+| IIP3 at 2.44 GHz | at least -20 dBm | -7.7 dBm | -8.4 dBm | ss_hot | model |
 | Model S21 against the transistors, greatest over the band | at most 1 dB | 0.13 dB | 0.15 dB | ss_cold_rlow | model and extraction |
 
-The core current over the corners lies between 653 and 731 uA, and together with the
-mismatch samples at tt, ss_cold and ff_hot it stays within 0.87 to 1.12 times its typical value.
+The core current over the corners lies between 651 and 730 uA, and together with the
+mismatch samples at tt, ss_cold and ff_hot it stays within 0.81 to 1.14 times its typical value.
 
 The configuration adds rows of the project's own beyond the specification, all met in the same
 run: the settled body inside the loop window at every corner and under 20 mismatch samples at
@@ -89,7 +89,7 @@ make check    # pytest, the layouts, the model and its example, the xschem examp
 ```
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`; on a clean clone with 8
-cores the whole of it took 11 min 42 s.
+cores the whole of it took 20 min 1 s.
 
 `make layout` writes the drawn blocks to `build/gds/`, `make model` compiles
 `model/weilna.va` into `build/weilna.osdi`, and `make touchstone` (part of `make`) writes the
