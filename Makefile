@@ -28,13 +28,23 @@ gmid: venv
 cells:
 	$(PYTHON) cells/fingers.py --check cells/*.spice
 
-# drawn blocks, build/gds/CELL.gds
+# drawn blocks, build/gds/CELL.gds, then the macro over them
 layout: venv
 	@mkdir -p build/gds
 	@for script in $(LAYOUTS); do \
 		echo "layout: $$script"; \
 		$(VENV)/bin/python $$script build/gds || exit 1; \
 	done
+	@$(MAKE) --no-print-directory build/gds/weilna_ip.gds
+
+build/gds/lna_%.gds: layout/lna_%.py layout/draw.py
+	@mkdir -p build/gds
+	$(VENV)/bin/python $< build/gds
+
+# the macro, build/gds/weilna_core.gds and weilna_ip.gds, and its abstract build/lef/weilna_ip.lef
+build/gds/weilna_ip.gds: layout/weilna_core.py layout/draw.py $(LAYOUTS:layout/%.py=build/gds/%.gds)
+	@echo "layout: layout/weilna_core.py"
+	$(VENV)/bin/python layout/weilna_core.py build/gds
 
 # compiled Verilog-A model
 model: build/weilna.osdi
