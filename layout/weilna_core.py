@@ -11,7 +11,7 @@ import draw
 
 LEAVES = ["lna_core", "lna_replica", "lna_ota", "lna_bias", "lna_clamp"]
 
-# leaf port to macro net
+# leaf ports and their macro nets
 NETS = {
     "lna_core": {"lg": "lg", "vg": "vg", "src": "src", "tank": "tank", "rf_out": "rf_out", "body": "core_body",
                  "vcas": "vcas", "vdd": "vdd", "vss": "vss"},
@@ -31,12 +31,14 @@ RF_PINS = ["lg", "src", "tank", "rf_out"]
 # spacing of each metal, and the clearance kept when choosing where to land
 SPACE = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.4, "met4": 0.4, "met5": 1.6}
 CLEARANCE = {"met1": 0.2, "met2": 0.2, "met3": 0.45, "met4": 0.45, "met5": 1.7}
+# Keep met3 and met4 pads of a landing, and so its via2 and via3, off the MIM capacitors (capm.5, capm.11);
+# a via4 on a capacitor's met4 top plate is allowed.
 CAPM_CLEARANCE = 1.0
 CUT_CLEARANCE = {"via1": 0.22, "via2": 0.25, "via3": 0.25, "via4": 0.85}
 
 LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4", "met5": "met5"}
 
-# floorplan, um
+# floorplan in um
 GAP = 3.0  # between blocks of the upper row
 CHANNEL = 6.0  # between the core and the upper row
 EDGE = 5.0  # macro edge to the blocks
@@ -280,7 +282,7 @@ class Macro:
     def land(self, block, port, top, near=None):
         """A via stack from a port's own metal up to top, placed nearest to near where it fits.
 
-        Only the port's metal may lie under the stack, and no cut goes near a MIM capacitor.
+        The stack may start on any metal of the port's net, and only that net may lie under it.
         """
         net = NETS[block.name][port]
         if near is None:
@@ -306,7 +308,7 @@ class Macro:
                 if self.blocked(net, layer, box, CLEARANCE[layer]):
                     fits = False
                     break
-                if layer != metal and overlaps(capm, box, CAPM_CLEARANCE).any():
+                if layer in ("met3", "met4") and layer != metal and overlaps(capm, box, CAPM_CLEARANCE).any():
                     fits = False
                     break
             if fits and self.near_cuts(scratch, x, y, metal, top):
@@ -407,7 +409,7 @@ def tie_vss(macro, blocks, width, height):
     def spread(low, high, count):
         return [low + (high - low) * (index + 0.5) / count for index in range(count)]
 
-    # core to the ring on three sides
+    # tie the core to the ring on three sides
     x0, y0, x1, y1 = core.box
     for x in spread(x0, x1, 6):
         across(x, VSS_RING - 0.1, y0 + 0.4)
@@ -415,13 +417,13 @@ def tie_vss(macro, blocks, width, height):
         along(y, VSS_RING - 0.1, x0 + 0.4)
         along(y, x1 - 0.4, width - VSS_RING + 0.1)
 
-    # upper row to the core across the channel
+    # tie the upper row to the core across the channel
     for block in (bias, replica):
         bx0, by0, bx1, _ = block.box
         for x in spread(bx0, bx1, 4 if block is bias else 2):
             across(x, y1 - 0.4, by0 + 0.4)
 
-    # bias block to the ring and to the column
+    # tie the bias block to the ring and to the column
     bx0, by0, bx1, by1 = bias.box
     for y in spread(by0, by1, 3):
         along(y, VSS_RING - 0.1, bx0 + 0.4)
@@ -431,7 +433,7 @@ def tie_vss(macro, blocks, width, height):
         _, cy0, _, cy1 = block.box
         along((cy0 + cy1) / 2, bx1 - 0.4, block.box[0] + 0.4)
 
-    # column to the ring, and its blocks to each other
+    # tie the column to the ring, and its blocks to each other
     for block in (replica, clamp, ota):
         _, cy0, cx1, cy1 = block.box
         along(cy0 + 2.0, cx1 - 0.4, width - VSS_RING + 0.1)
@@ -454,7 +456,7 @@ def draw_macro(blocks, width, height, closed):
     right = width - VDD_RING / 2
     routes = {}
 
-    # coil and RF pins straight down from the core to the lower edge
+    # bring the coil and RF pins straight down from the core to the lower edge
     for port in RF_PINS:
         metal, _ = core.pin(port)
         boxes = core.boxes(port)
@@ -464,9 +466,9 @@ def draw_macro(blocks, width, height, closed):
         top = base[1] + min(1.0, (base[3] - base[1]) / 2)
         macro.rect(port, metal, centre - strap / 2, 0.0, centre + strap / 2, top)
         macro.pin(port, metal, centre - strap / 2, 0.0, centre + strap / 2, 1.0)
-        routes[port] = (metal, top, strap, centre)
+        routes[port] = (metal, base[1], strap)
 
-    # vdd: the core down to the ring, the bias block up, the column out to the right
+    # feed vdd: the core from below, the bias block from above, the column from the right
     x, y = macro.land(core, "vdd", "met5")
     macro.wire("vdd", "met5", [(x, y), (x, VDD_RING / 2)])
     _, (_, _, _, top) = bias.pin("vdd")
@@ -482,7 +484,7 @@ def draw_macro(blocks, width, height, closed):
     x, y = macro.land(ota, "vdd", "met5", near=(boxes[:, 2].max(), (boxes[:, 1].min() + boxes[:, 3].max()) / 2))
     macro.wire("vdd", "met5", [(x, y), (right, y)])
 
-    # vg: up from the core's gate bus, along the channel, into the choke's head
+    # run vg up from the core's gate bus, along the channel, into the choke's head
     boxes = core.boxes("vg")
     _, (px0, _, px1, _) = core.pin("vg")
     gate = macro.land(core, "vg", "met5", near=((px0 + px1) / 2, boxes[:, 3].max()))
@@ -492,11 +494,10 @@ def draw_macro(blocks, width, height, closed):
     macro.stack("vg", gate[0], vg_y, "met4", "met5")
     macro.wire("vg", "met4", [(gate[0], vg_y), (choke[0], vg_y), choke])
 
-    # body: the core's pin up to the channel, across to the spine between the bias block and the column
+    # run body from the core up to the channel and across to the spine between the bias block and the column
     boxes = core.boxes("body")
-    _, (px0, py0, px1, py1) = core.pin("body")
-    tie = next(box for box in boxes if box[0] <= px0 and box[2] >= px1 and box[1] <= py0 and box[3] >= py1)
-    body_x, body_y = macro.land(core, "body", "met5", near=((px0 + px1) / 2, tie[3]))
+    _, (px0, _, px1, _) = core.pin("body")
+    body_x, body_y = macro.land(core, "body", "met5", near=((px0 + px1) / 2, boxes[:, 3].max()))
     body_y_channel = channel + 1.5
     macro.probe("core_body", "body", "met5", (body_x, body_y), (body_x, body_y_channel))
     macro.stack("body", body_x, body_y_channel, "met4", "met5")
@@ -524,7 +525,7 @@ def draw_macro(blocks, width, height, closed):
     macro.probe("clamp_body", "body", "met4", clamp_body, (spine_x, clamp_body[1]))
     macro.probe("ota_out", "body", "met4", ota_out, (spine_x, ota_out[1]))
 
-    # vcas: up from the core's cascode gate bus to the bias block's track, across to the replica
+    # run vcas up from the core's cascode gate bus to the bias block's track, and across to the replica
     boxes = core.boxes("vcas")
     _, (px0, _, px1, _) = core.pin("vcas")
     cascode = macro.land(core, "vcas", "met5", near=((px0 + px1) / 2, boxes[:, 3].max()))
@@ -538,7 +539,7 @@ def draw_macro(blocks, width, height, closed):
     macro.stack("vcas", feed[0], replica_gate[1], "met4", "met5")
     macro.wire("vcas", "met4", [(feed[0], replica_gate[1]), replica_gate])
 
-    # vgb: along the bias block's lower edge to the replica's gate
+    # run vgb along the bias block's lower edge to the replica's gate
     boxes = replica.boxes("vgb")
     _, (px0, _, px1, _) = replica.pin("vgb")
     replica_vgb = macro.land(replica, "vgb", "met4", near=((px0 + px1) / 2, boxes[:, 1].min()))
@@ -546,7 +547,7 @@ def draw_macro(blocks, width, height, closed):
     bias_vgb = macro.land(bias, "vgb", "met4", near=(boxes[:, 2].max(), boxes[:, 1].min()))
     macro.wire("vgb", "met4", [bias_vgb, (replica_vgb[0], bias_vgb[1]), replica_vgb])
 
-    # i_rep: out east over the OTA's lower edge, down the column's right side, into the replica's drain
+    # run i_rep east over the OTA's lower edge, down the column's right side, into the replica's drain
     boxes = bias.boxes("i_rep")
     bias_rep = macro.land(bias, "i_rep", "met4", near=(boxes[:, 2].max(), boxes[:, 1].min()))
     replica_drain = macro.land(replica, "drain", "met4")
@@ -557,7 +558,7 @@ def draw_macro(blocks, width, height, closed):
     macro.stack("i_rep", rep_x, replica_drain[1], "met4", "met5")
     macro.wire("i_rep", "met4", [(rep_x, replica_drain[1]), replica_drain])
 
-    # pbias: under the OTA's inputs to the clamp, on to the OTA's tail
+    # run pbias under the OTA's inputs to its tail, with a drop to the clamp
     bias_pbias = macro.land(bias, "pbias", "met4")
     clamp_pbias = macro.land(clamp, "pbias", "met5")
     ota_pbias = macro.land(ota, "pbias", "met4")
@@ -566,7 +567,7 @@ def draw_macro(blocks, width, height, closed):
     macro.stack("pbias", clamp_pbias[0], pbias_y, "met4", "met5")
     macro.wire("pbias", "met5", [clamp_pbias, (clamp_pbias[0], pbias_y)])
 
-    # v_rep: over the bias block's top to the OTA's inverting input
+    # run v_rep over the bias block's top to the OTA's inverting input
     sense = macro.land(bias, "v_rep", "met4")
     boxes = ota.boxes("inn")
     inverting = macro.land(ota, "inn", "met4", near=((boxes[:, 0].min() + boxes[:, 2].max()) / 2, boxes[:, 1].min()))
@@ -574,7 +575,7 @@ def draw_macro(blocks, width, height, closed):
     macro.probe("ota_inn", "v_rep", "met4", inverting, turn)
     macro.wire("v_rep", "met4", [turn, (turn[0], sense[1]), sense])
 
-    # v_set: up from the set point and over to the OTA's other input
+    # run v_set up from the set point and over to the OTA's other input
     boxes = ota.boxes("inp")
     plus = macro.land(ota, "inp", "met4", near=(boxes[:, 0].min(), boxes[:, 1].min()))
     boxes = bias.boxes("v_set")
@@ -583,7 +584,7 @@ def draw_macro(blocks, width, height, closed):
     macro.stack("v_set", set_point[0], plus[1], "met4", "met5")
     macro.wire("v_set", "met4", [(set_point[0], plus[1]), plus])
 
-    # iref out to the left edge, pd up to the top edge
+    # bring iref out to the left edge and pd up to the top edge
     boxes = bias.boxes("iref")
     reference = macro.land(bias, "iref", "met4", near=(boxes[:, 0].min(), (boxes[:, 1].min() + boxes[:, 3].max()) / 2))
     macro.wire("iref", "met4", [reference, (WIRE["met4"] / 2, reference[1])])
@@ -593,10 +594,8 @@ def draw_macro(blocks, width, height, closed):
     pd_x = (rail[0] + rail[2]) / 2
     macro.wire("pd", "met3", [(pd_x, rail[3] - 0.5), (pd_x, height - WIRE["met3"] / 2)])
     macro.pin("pd", "met3", pd_x - WIRE["met3"] / 2, height - 1.0, pd_x + WIRE["met3"] / 2, height)
-    routes["iref"] = ("met4", reference)
-    routes["pd"] = ("met3", pd_x)
 
-    # supply pins on the upper edge
+    # label the supplies on the upper edge
     macro.pin("vdd", "met5", width / 2 - 5.0, height - VDD_RING, width / 2 + 5.0, height)
     macro.pin("vss", "met1", width / 2 - 5.0, height - VSS_RING, width / 2 + 5.0, height)
 
@@ -628,7 +627,7 @@ def write_lef(macro, width, height, path):
     pins["vdd"] = [("met5", box) for box in macro.rings["vdd"]]
     pins["vss"] = [("met1", box) for box in macro.rings["vss"]]
 
-    # obstructions: each block's outline on every metal it uses, and the macro's own straps, less the pins
+    # cover each block's outline on every metal it uses, and the macro's own metal, less the pins
     obstructions = {layer: [] for layer in LEF_LAYERS}
     for block in macro.blocks.values():
         for layer in LEF_LAYERS:
@@ -680,8 +679,9 @@ def report(macro, blocks, width, height):
     for net, metal, (x0, y0, x1, y1) in macro.labels:
         print(f"  pin {net:10s} {metal}  {(x0 + x1) / 2:8.3f} {(y0 + y1) / 2:8.3f}")
     for port in RF_PINS:
-        metal, top, strap, centre = macro.routes[port]
-        print(f"  strap {port:6s} {metal} {top:.2f} um long, {strap:.2f} um wide, no vias")
+        metal, length, strap = macro.routes[port]
+        print(f"  strap {port:6s} {metal} from the edge to the core's metal {length:.2f} um, "
+              f"{strap:.2f} um wide, no vias")
     for net, length in macro.strap_lengths.items():
         print(f"  {net} straps {length:.1f} um")
 
