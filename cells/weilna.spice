@@ -7,6 +7,9 @@
 .include lna_bias.spice
 .include lna_clamp.spice
 
+* drawn macro over the leaves
+.include weilna_core.spice
+
 * top cell, every probe point tied
 .subckt weilna rf_in rf_out mix_out iref pd vdd vss
 xlna rf_in rf_out mix_out iref pd vdd vss body body v_rep v_rep body body weilna_probed
@@ -25,24 +28,24 @@ rls ls_q vss 1.196
 ld vdd ld_q 8.0n
 rld ld_q tank_r 12.26
 
-* Resistance of the drawn blocks that their capacitance-only extraction leaves out
+* Resistance of the drawn macro that its capacitance-only extraction leaves out
 * gate: 72 fingers of about 179 ohm in parallel (2.5 ohm), each 107 ohm poly finger fed from
-* both ends through two stacked contacts (72 ohm for the two ends), and the met1 and met4
-* strap from the vg pin (0.5 ohm)
-rgate_estimate lg_r lg 3.0
-* source: the met2 bands, the met3 bus to the src pin and the diffusion contacts
-rsource_estimate src src_r 0.8
-* tank: the met2 bands and the met3 bus from the M2 drains to the tank pin
-rtank_estimate tank_r mix_out 0.5
-* choke feed: the bias block's vg pin is the choke's own head, and its two segments meet on a
-* short met1 bar of under 1 ohm, so nothing is added in series with its 37 kohm
+* both ends through two stacked contacts (72 ohm for the two ends), the met1 and met4 strap
+* from the vg pin (0.5 ohm), and the macro's met3 strap to its lg pin, 6.9 by 4 um (0.1 ohm)
+rgate_estimate lg_r lg 3.1
+* source: the met2 bands, the met3 bus to the src pin and the diffusion contacts, and the
+* macro's met3 strap to its src pin, 5.1 by 3.5 um (0.1 ohm)
+rsource_estimate src src_r 0.9
+* tank: the met2 bands and the met3 bus from the M2 drains to the tank pin, and the macro's
+* met3 strap to its tank pin, 8.8 by 2 um (0.2 ohm)
+rtank_estimate tank_r mix_out 0.7
+* choke feed: the bias block's vg pin is the choke's own head, its two segments meet on a short
+* met1 bar, and the macro's 0.6 um met4 strap to the gate is about 110 um (9 ohm), all in
+* series with its 42 kohm, so nothing is added
+* rf_out: the macro's 13 by 4 um met4 strap (0.2 ohm) is left out beside the 50 ohm port
 
-* blocks
-xcore lg vg src mix_out rf_out core_body vcas vdd vss lna_core
-xreplica vgb body vcas i_rep vdd vss lna_replica
-xota v_set ota_inn ota_out pbias vdd vss lna_ota
-xbias iref pd vgb vg vcas pbias v_set i_rep v_rep body vdd vss lna_bias
-xclamp clamp_body pbias vdd vss lna_clamp
+* blocks and their wiring
+xmacro lg src mix_out rf_out iref pd vdd vss ota_out body ota_inn v_rep clamp_body core_body weilna_core
 
 .ends weilna_probed
 

@@ -45,6 +45,7 @@ EDGE = 5.0  # macro edge to the blocks
 VSS_RING = 2.0  # met1 over the substrate taps
 VDD_RING = 3.0  # met5
 WIRE = {"met3": 0.6, "met4": 1.0, "met5": 1.6}
+VG_WIRE = 0.6  # gate feed, kept narrow for its capacitance
 CUT_GAP = {"met4": 1.0, "met5": 2.0}  # probe cuts
 PROBE_PIN = 1.0  # length of each pin beside a cut
 
@@ -484,15 +485,15 @@ def draw_macro(blocks, width, height, closed):
     x, y = macro.land(ota, "vdd", "met5", near=(boxes[:, 2].max(), (boxes[:, 1].min() + boxes[:, 3].max()) / 2))
     macro.wire("vdd", "met5", [(x, y), (right, y)])
 
-    # run vg up from the core's gate bus, along the channel, into the choke's head
+    # run vg from C_dc's top plate out to the left edge, up the edge and along the channel into the choke's head
+    # The strap is M1's gate node, so it stays narrow and off the core's plates: over the core it
+    # added 25 fF to the gate and coupled into the body capacitor.
     boxes = core.boxes("vg")
-    _, (px0, _, px1, _) = core.pin("vg")
-    gate = macro.land(core, "vg", "met5", near=((px0 + px1) / 2, boxes[:, 3].max()))
+    gate = macro.land(core, "vg", "met4", near=(core.box[0], boxes[:, 3].max()))
     choke = macro.land(bias, "vg", "met4")
+    vg_x = core.box[0] - 0.7
     vg_y = channel - 1.5
-    macro.wire("vg", "met5", [gate, (gate[0], vg_y)])
-    macro.stack("vg", gate[0], vg_y, "met4", "met5")
-    macro.wire("vg", "met4", [(gate[0], vg_y), (choke[0], vg_y), choke])
+    macro.wire("vg", "met4", [gate, (vg_x, gate[1]), (vg_x, vg_y), (choke[0], vg_y), choke], width=VG_WIRE)
 
     # run body from the core up to the channel and across to the spine between the bias block and the column
     boxes = core.boxes("body")

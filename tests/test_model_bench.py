@@ -17,7 +17,7 @@ def test_outside_signoff_fails(module, monkeypatch):
 def test_top_netlist_drops_leaf_includes(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in
-                               ["lna_core", "lna_replica", "lna_ota", "lna_bias", "LNA_CLAMP"]))
+                               ["weilna_core", "lna_core", "lna_replica", "lna_ota", "lna_bias", "LNA_CLAMP"]))
     top = model_bench.top_netlist(netlist, tmp_path).read_text()
     assert ".include" not in top
     assert ".subckt weilna rf_in rf_out mix_out iref pd vdd vss" in top
