@@ -1,0 +1,44 @@
+* Weilna drawn macro S-parameters, coils in the bench
+.include ../cells/lna_core.spice
+.include ../cells/lna_replica.spice
+.include ../cells/lna_ota.spice
+.include ../cells/lna_bias.spice
+.include ../cells/lna_clamp.spice
+.include ../cells/weilna_core.spice
+.include ../cells/weilna_ip.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+riref vdd iref 20meg
+
+* coils, Q 10 at 2.44 GHz, with the resistance the extraction leaves out
+lg rf_in lg_q 9.9n
+rlg lg_q lg_r 15.18
+rgate_estimate lg_r lg 3.1
+rsource_estimate src src_r 0.9
+ls src_r ls_q 0.78n
+rls ls_q 0 1.196
+ld vdd ld_q 8.0n
+rld ld_q tank_r 12.26
+rtank_estimate tank_r mix_out 0.7
+
+* 50 ohm ports, mixer gate on the tank
+vp1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+cmix mix_out 0 100f
+
+* awake
+vpd pd 0 0
+
+xdut lg src mix_out rf_out iref pd vdd 0 weilna_ip
+
+.csparam Rbase=50
+
+.control
+set num_threads=1
+op
+sp lin 601 2.3g 2.6g
+wrs2p sp.s2p
+.endc
+.end

@@ -133,12 +133,12 @@ runs.
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit per block and the top cell `weilna.spice`; `fingers.py` types out the one-finger rows |
-| `benches/` | ngspice decks: `sp`, `stability`, `noise`, `startup`, `powerdown`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, the asleep match `sp_asleep`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`); `benches/model/` holds the decks of the model bench, whose command is `python -m weilna.model_bench` |
+| `benches/` | ngspice decks: `sp`, `stability`, `noise`, `startup`, `powerdown`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, the asleep match `sp_asleep`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`); `ip_sp`, `ip_noise` and `ip_stability` place the drawn macro `weilna_ip` with the coils and estimated resistors of `weilna_probed` in the bench; `benches/model/` holds the decks of the model bench, whose command is `python -m weilna.model_bench` |
 | `model/` | the Verilog-A model |
 | `layout/` | one gdstk script per drawn block and their drawing helpers, `draw.py` |
 | `src/weilna/` | measurement code that reads the benches' output, and the model bench with its fit |
 | `scripts/` | gm/ID tables, compression sweep, plots, datasheet tables and model cards, layout pictures, mismatch record, results table, the xschem check |
-| `signoff/` | the whole-circuit configuration, one configuration per drawn block, the locked limits and the pending list |
+| `signoff/` | the whole-circuit configuration, the drawn macro's `weilna_ip.toml`, one configuration per drawn block, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `xschem/` | the xschem symbol `weilna.sym` with its picture, and `weilna_example.sch`, which places it with its sources and loads; `make xschem-check` netlists and runs it |
 | `doc/` | datasheet, design review, design notes, plots, model cards and an example deck |
