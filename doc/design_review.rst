@@ -317,3 +317,58 @@ the reviewer's own sizing before the pin was built.
      - misses a row
      - Two goals of the project's own in ``signoff/weilna.toml``.
      - goals check
+
+Review of the plan for the macro and the half-milliwatt mode
+------------------------------------------------------------
+
+The plan for the drawn macro and the half-milliwatt mode was read against the netlists,
+benches and Makefile as built, and one trial of the half-milliwatt switching was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Switching two of the four set units off gives 0.593 mW at tt against 0.55 mW, with
+       the core at 361.5 uA (0.533 of normal, since the OTA's offset is now 9% of a 0.129 V
+       set point). About 50 uA of overhead does not halve, so even an exact halving of the
+       rest gives 0.561 mW.
+     - misses a row
+     - Keep v_set near 0.25 V in the low-power mode (half the current into twice the
+       resistance), take about 15 uA more out of the fixed share, and show power and S21
+       together at tt before the switches are drawn.
+     - not built yet: the half-milliwatt mode and its rows come after the macro
+   * - 29
+     - Once the wiring between the blocks lives in the macro, the OTA fault, a patch to the
+       ``xota`` line of ``cells/weilna.spice``, changes no simulated netlist, and the
+       faults check fails. The Makefile also built only the leaf scripts.
+     - blocks the design
+     - The OTA fault patches ``cells/weilna_core.spice`` and ``layout/weilna_core.py``
+       together and rebuilds the layout. ``make layout`` draws the leaves and then the
+       macro, whose GDS depends on theirs.
+     - faults check of ``signoff/weilna.toml`` (``ota_inputs_swapped`` on the macro's
+       extraction)
+   * - 30
+     - With only the macro listed, the benches that place ``lna_clamp`` directly would fall
+       back to its schematic, whose threshold is 3% below the drawn one, while the datasheet
+       still wrote "extraction" as a fixed word.
+     - hides a row's evidence
+     - ``signoff/weilna.toml`` lists the macro and the leaves with their layouts. signoff
+       hands a whole-circuit bench the macro's flat extraction and a leaf bench that leaf's
+       own. The datasheet reads each row's source from the cells netlist of its run.
+     - Source column of the results table (``macro extraction``, ``lna_clamp extraction``)
+   * - 31
+     - A macro whose body net is split into probe pins, joined by ideal wires in the
+       benches, never simulates the product's body strap. A capacitance-only extraction
+       leaves the loop rows blind to its length, and RF coupled from a strap near the tank
+       shows only in S21, S22 and mu.
+     - hides a row's evidence
+     - ``weilna_ip`` is the macro with its cuts closed by short straps, judged on its own
+       extraction with the coils in the bench. The body and v_rep straps stay in the upper
+       part of the macro, over 90 um from the tank and rf_out straps.
+     - rows ``s21_band``, ``nf_2g44`` and ``stability_mu`` of ``signoff/weilna_ip.toml``

@@ -99,7 +99,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        source = run_report.blocks_note(RUN / "report.json")
+        source = run_report.bench_note(RUN, "model")
         arguments.out.mkdir(exist_ok=True)
         with ThreadPoolExecutor(len(arguments.corners)) as pool:
             results = list(pool.map(lambda corner: sweep(corner, arguments.out), arguments.corners))

@@ -4,6 +4,7 @@
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,6 +61,29 @@ def card(corner):
     return dict(field.split("=", 1) for field in match.group(1).split())
 
 
+CONFIGS = [ROOT / "signoff" / "weilna.limits.toml", ROOT / "signoff" / "weilna.toml"]
+MODEL_ROWS = ("iip3", "model_agreement")
+
+
+def row_benches():
+    """The bench of each row of the configuration, from its figure."""
+    benches = {}
+    for path in CONFIGS:
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            benches[spec["name"]] = spec["figure"].split(".")[0]
+    return benches
+
+
+def source(name, bench, notes):
+    """What a row's run simulated, in the datasheet's words."""
+    if bench not in notes:
+        raise MeasureError(f"row {name}: the run has no {bench} bench")
+    note = notes[bench]
+    words = {"macro weilna_core extracted": "macro extraction", "every block extracted": "block extractions"}
+    text = words.get(note, note.replace(" extracted", " extraction") if note.count(" ") == 1 else note)
+    return f"model fitted to the {text}" if name in MODEL_ROWS else text
+
+
 def results(records):
     """The run's table.md as rows of name, limit, typical, worst and where, stretch and source."""
     table = RUN / "spec" / "table.md"
@@ -73,16 +97,20 @@ def results(records):
     if len(names) != len(lines) - 1:
         raise MeasureError(f"{table.relative_to(ROOT)} has {len(lines) - 1} rows, values.csv {len(names)}")
 
+    benches = row_benches()
+    notes = run_report.bench_notes(RUN)
     rows = []
     for name, cells in zip(names, lines[1:]):
         about, limit, worst, unit, where, _, _, status = (cell.strip() for cell in cells)
         typical = [record["value"] for record in records if record["row"] == name and record["where"] == "tt"]
-        source = "model fitted to the extraction" if name in ("iip3", "model_agreement") else "extraction"
+        if name not in benches:
+            raise MeasureError(f"row {name} is in no configuration")
+        text = source(name, benches[name], notes)
         if "sample" in where:
-            source += ", 20 samples"
+            text += ", 20 samples"
         rows.append([about[0].upper() + about[1:], f"{limit} {unit}".replace("no limit", "").strip(),
                      f"{float(typical[0]):.4g} {unit}" if typical else "",
-                     f"{float(worst):.4g} {unit} ({where})", source, "stretch" in status])
+                     f"{float(worst):.4g} {unit} ({where})", text, "stretch" in status])
     return rows
 
 
@@ -114,7 +142,9 @@ def rst_table(header, rows, comment):
 
 def main():
     try:
-        note = run_report.blocks_note(RUN / "report.json")
+        notes = run_report.bench_notes(RUN)
+        note = "; ".join(f"{text}: {', '.join(sorted(bench for bench in notes if notes[bench] == text))}"
+                         for text in sorted(set(notes.values())))
         records = values()
         figures = by_corner(records, ["iip3", "model_agreement"])
         cards = {corner: card(corner) for corner in figures}

@@ -11,7 +11,8 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = sorted(script.stem for script in (ROOT / "layout").glob("lna_*.py"))
+# the leaves, and the macro that layout/weilna_core.py draws over them
+CELLS = sorted(script.stem for script in (ROOT / "layout").glob("lna_*.py")) + ["weilna_ip"]
 WIDTH = 640
 
 

@@ -256,15 +256,17 @@ def s11_asleep(out, note):
 def main():
     out = ROOT / "doc"
     try:
-        note = f"{run_report.blocks_note(RUN.parent / 'report.json')}; signoff run signoff/weilna.toml"
-        print(f"plots: {note}")
-        s_parameters(out, note)
-        noise_figure(out, note)
-        startup(out, note)
-        powerdown(out, note)
-        s11_asleep(out, note)
-        stability(out, note)
-        linearity(out, note)
+        def note(bench):
+            return f"{run_report.bench_note(RUN.parent, bench)}; signoff run signoff/weilna.toml"
+
+        print(f"plots: {note('sp')}")
+        s_parameters(out, note("sp"))
+        noise_figure(out, note("noise"))
+        startup(out, note("startup"))
+        powerdown(out, note("powerdown"))
+        s11_asleep(out, note("sp"))
+        stability(out, note("stability"))
+        linearity(out, note("model"))
         two_tone(out)
         sleep_input(out)
     except MeasureError as error:

@@ -7,6 +7,7 @@ from pathlib import Path
 from weilna.errors import MeasureError
 
 SCHEMATIC_NOTE = ": simulated from the SPICE netlist, with no layout extracted"
+MACROS = ("weilna_core", "weilna_ip")
 
 
 def blocks_note(report):
@@ -37,4 +38,33 @@ def netlist_note(cells):
     if not named:
         raise MeasureError(f"{cells}: no cell is headed by its name")
     schematic = sorted(name for name, extracted in named if not extracted)
-    return f"schematic {', '.join(schematic)}, the rest extracted" if schematic else "every block extracted"
+    macros = sorted(name for name, extracted in named if extracted and name.lower() in MACROS)
+    if schematic:
+        return f"schematic {', '.join(schematic)}, the rest extracted"
+    if macros:
+        return f"macro {', '.join(macros)} extracted"
+    if len(named) == 1:
+        return f"{named[0][0]} extracted"
+    return "every block extracted"
+
+
+def bench_notes(run):
+    """The netlist note of each bench of a signoff run folder, read from its first corner's cells."""
+    run = Path(run)
+    notes = {}
+    for bench in sorted(path for path in (run / "spec").glob("*") if path.is_dir()):
+        cells = sorted(bench.glob("*/cells.spice"))
+        if not cells:
+            raise MeasureError(f"{bench}: no run holds a cells.spice")
+        notes[bench.name] = netlist_note(cells[0])
+    if not notes:
+        raise MeasureError(f"{run}: no bench folders under spec/")
+    return notes
+
+
+def bench_note(run, bench):
+    """The netlist note of one bench of a signoff run folder."""
+    notes = bench_notes(run)
+    if bench not in notes:
+        raise MeasureError(f"{run}: the run has no {bench} bench")
+    return notes[bench]
