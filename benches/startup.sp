@@ -21,7 +21,7 @@ vjunction body core_body 0
 
 * saved as a card, because reset drops a save command and a device probe left unsaved
 * reads back as one number, its last value
-.save v(body) v(xdut.src) v(xdut.vcas) v(iref) v(vdd) i(vdd) i(vjunction) @r.xdut.rld[i]
+.save v(body) v(xdut.src) v(xdut.xmacro.vcas) v(iref) v(vdd) i(vdd) i(vjunction) @r.xdut.rld[i]
 
 .control
 set num_threads=1
@@ -37,7 +37,7 @@ let supply = -i(vdd)
 let junction = i(vjunction)
 wrdata startup_reference.txt core vbs supply junction
 meas tran body_v avg v(body) from=29u to=30u
-meas tran vcas_v avg v(xdut.vcas) from=29u to=30u
+meas tran vcas_v avg v(xdut.xmacro.vcas) from=29u to=30u
 meas tran supply_v avg v(vdd) from=29u to=30u
 meas tran iref_v avg v(iref) from=29u to=30u
 let vcas_headroom_v = supply_v - vcas_v
