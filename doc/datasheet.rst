@@ -95,6 +95,18 @@ on ``vdd``; the pin is the gate of a diode-connected nfet and sits at least 0.3 
 that. Drive ``pd`` low to run the IP. The IP powers up in any order of supply and reference,
 and with the reference missing its core current stays below 1.1 uA (see the power-on plot).
 
+Supply current at power-on and wake
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While the cascode bias comes up, the IP draws about 2 mA from ``vdd`` for about a
+microsecond, at power-on and again at each wake, more than twice its settled current. Size
+your regulator and its decoupling for the peaks below, not for the settled current. They are
+the rows ``supply_peak_power_on``, the greatest over the four power-on orders of the
+``startup`` bench, and ``supply_peak_wake``, the greater of the two wakes of the
+``powerdown`` bench, at each corner of the same run; they are measured, with no limit.
+
+.. include:: peak_current.rst
+
 Power-down
 ----------
 
@@ -274,6 +286,13 @@ mu tends to 1 from above; from 3 to 20 GHz, where an output with gain is most at
 stays at least 1.012 (ss_cold_rlow, near 5.9 GHz). A 2 ohm met3 resistor under the output tap's shunt
 capacitor C2 provides the damping: without it, the drawn wiring capacitance at the tank node
 let the cascode show a negative conductance at ``rf_out`` from about 6 GHz up.
+
+The table below gives the least mu at each corner of the same run over the whole sweep (row
+``stability_mu``) and from 1 GHz up (row ``stability_mu_above_1g``, which must be at least 1 at
+every corner). Read your margin from the second column: the first is set at 10 MHz, where the
+input's capacitive tap is lossless and mu lies within 1e-6 of 1 at every corner.
+
+.. include:: stability.rst
 
 .. figure:: stability.png
 

@@ -43,7 +43,10 @@ def by_corner(records, names):
     figures = {}
     for row in records:
         if row["row"] in names and "sample" not in row["where"]:
-            figures.setdefault(row["where"], {})[row["row"]] = float(row["value"])
+            try:
+                figures.setdefault(row["where"], {})[row["row"]] = float(row["value"])
+            except ValueError:
+                raise MeasureError(f"values.csv: {row['row']} at {row['where']} reads {row['value']!r}") from None
     missing = [f"{corner} {name}" for corner, values in figures.items() for name in names if name not in values]
     if not figures or missing:
         raise MeasureError(f"values.csv lacks {', '.join(missing) or ' and '.join(names)} values")
@@ -97,10 +100,23 @@ POWERDOWN = [
 ]
 
 
-def powerdown(records):
-    """The power-down rows at each corner, formatted for the datasheet."""
-    figures = by_corner(records, [name for _, name, _ in POWERDOWN])
-    return [[f"``{corner}``"] + [form.format(values[name]) for _, name, form in POWERDOWN]
+# stability rows, over the whole sweep and above 1 GHz
+STABILITY = [
+    ("Least mu, 10 MHz to 20 GHz", "stability_mu", "{:.7f}"),
+    ("Least mu, 1 to 20 GHz", "stability_mu_above_1g", "{:.4f}"),
+]
+
+# supply current peaks
+PEAK_CURRENT = [
+    ("Peak at power-on (mA)", "supply_peak_power_on", "{:.2f}"),
+    ("Peak at wake (mA)", "supply_peak_wake", "{:.2f}"),
+]
+
+
+def corner_rows(records, columns):
+    """The named rows at each corner, one column each, formatted for the datasheet."""
+    figures = by_corner(records, [name for _, name, _ in columns])
+    return [[f"``{corner}``"] + [form.format(values[name]) for _, name, form in columns]
             for corner, values in figures.items()]
 
 
@@ -119,7 +135,9 @@ def main():
         figures = by_corner(records, ["iip3", "model_agreement"])
         cards = {corner: card(corner) for corner in figures}
         table = results(records)
-        sleep = powerdown(records)
+        sleep = corner_rows(records, POWERDOWN)
+        stability = corner_rows(records, STABILITY)
+        peak_current = corner_rows(records, PEAK_CURRENT)
     except MeasureError as error:
         print(f"datasheet_tables: error: {error}", file=sys.stderr)
         return 1
@@ -148,6 +166,16 @@ def main():
     # power-down rows by corner for the datasheet
     out = ROOT / "doc" / "powerdown.rst"
     out.write_text(rst_table(["Corner"] + [title for title, _, _ in POWERDOWN], sleep, comment))
+    print(f"datasheet_tables: wrote {out.relative_to(ROOT)}")
+
+    # stability by corner for the datasheet
+    out = ROOT / "doc" / "stability.rst"
+    out.write_text(rst_table(["Corner"] + [title for title, _, _ in STABILITY], stability, comment))
+    print(f"datasheet_tables: wrote {out.relative_to(ROOT)}")
+
+    # supply current peaks by corner for the datasheet
+    out = ROOT / "doc" / "peak_current.rst"
+    out.write_text(rst_table(["Corner"] + [title for title, _, _ in PEAK_CURRENT], peak_current, comment))
     print(f"datasheet_tables: wrote {out.relative_to(ROOT)}")
 
     # model parameters for the datasheet

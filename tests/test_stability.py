@@ -41,6 +41,28 @@ def test_least_inside(cases):
     assert figures.mu_min_hz == pytest.approx(1e9, rel=1e-9)
 
 
+@pytest.mark.parametrize(
+    "name, hz", [("stability_above_1g_early.s2p", 10 ** 9.3), ("stability_above_1g_late.s2p", 10 ** 10.1)])
+def test_least_above_1g(cases, name, hz):
+    # the whole record's least stays at 10 MHz, and 1.05 at 977 MHz lies under the band
+    figures = figures_of(cases / name)
+    assert figures.mu_min == pytest.approx(1 / (1 - 1e-6), abs=1e-9)
+    assert figures.mu_min_hz == pytest.approx(1e7, rel=1e-9)
+    assert figures.mu_min_above_1g == pytest.approx(1.25, abs=1e-9)
+    assert figures.mu_min_above_1g_hz == pytest.approx(hz, rel=1e-9)
+
+
+def test_least_above_1g_takes_1g_itself(cases):
+    figures = figures_of(cases / "stability_dip.s2p")
+    assert figures.mu_min_above_1g == pytest.approx(1 / 0.9, abs=1e-9)
+    assert figures.mu_min_above_1g_hz == pytest.approx(1e9, rel=1e-9)
+
+
+def test_band_above_outside_sweep(cases):
+    with pytest.raises(MeasureError, match="band above 3e\\+10 Hz"):
+        stability.least_mu(sparams.load(cases / "stability_dip.s2p"), f_above=30e9)
+
+
 @pytest.mark.parametrize("name", ["stability_to_10g.s2p", "stability_from_100m.s2p"])
 def test_sweep_not_covered(cases, name):
     with pytest.raises(MeasureError, match="not the sweep"):
@@ -66,14 +88,25 @@ def test_cli(module, cases):
     result = module("stability", cases / "stability_dip.s2p")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["mu_min", "mu_min_hz"]
+    assert [line.split(" = ")[0] for line in lines] == ["mu_min", "mu_min_hz", "mu_min_above_1g", "mu_min_above_1g_hz"]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(1 / 0.9, abs=1e-8)
     assert float(lines[1].split(" = ")[1]) == pytest.approx(1e9, rel=1e-5)
 
 
-@pytest.mark.parametrize("name", ["stability_to_10g.s2p", "nothing.s2p"])
-def test_cli_failure(module, cases, name):
-    result = module("stability", cases / name)
+def test_cli_above_1g(module, cases):
+    result = module("stability", cases / "stability_above_1g_late.s2p")
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["mu_min"] == pytest.approx(1 + 1e-6, abs=1e-8)
+    assert figures["mu_min_above_1g"] == pytest.approx(1.25, abs=1e-8)
+    assert figures["mu_min_above_1g_hz"] == pytest.approx(10 ** 10.1, rel=1e-5)
+
+
+@pytest.mark.parametrize("name", ["stability_to_10g.s2p", "nothing.s2p", "garbled.s2p"])
+def test_cli_failure(module, cases, tmp_path, name):
+    text = (cases / "stability_above_1g_early.s2p").read_text()
+    (tmp_path / "garbled.s2p").write_text(text.replace("8.000000000000e-01", "8.0000x0000000e-01", 1))
+    result = module("stability", tmp_path / name if name == "garbled.s2p" else cases / name)
     assert result.returncode == 1
     assert result.stdout == ""
     assert "error" in result.stderr

@@ -73,10 +73,18 @@ def powerdown_figures(data):
     if not before > 0 or not after > 0:
         raise MeasureError(f"no core current awake ({before:g} A before sleep, {after:g} A after)")
 
-    # worst wake to 2 % of its own settled current
-    worst = -1.0
+    # check that the supply current reads as drawn from vdd
+    drawn = mean_between(time, data["supply"], sleep - SETTLED_WINDOW, sleep)
+    if not drawn > 0:
+        raise MeasureError(f"supply current awake reads {drawn:g} A, not one drawn from vdd")
+
+    # worst wake to 2 % of its own settled current, and the greatest supply current of any wake
+    worst, surge = -1.0, -np.inf
     for start, stop, final in ((first_wake, sleep, before), (second_wake, time[-1], after)):
         window = (time >= start) & (time < stop)
+        peak = float(np.max(data["supply"][window]))
+        print(f"powerdown: wake at {start * 1e6:g} us draws up to {peak * 1e3:.4g} mA", file=sys.stderr)
+        surge = max(surge, peak)
         try:
             wake = settling_time(time[window], data["core"][window], final, start, TOLERANCE)
         except NotSettledError as error:
@@ -104,6 +112,7 @@ def powerdown_figures(data):
         "wake_vbs_v": float(np.max(data["vbs"][time >= first_wake])),
         "iref_headroom_v": mean_between(time, data["headroom"], sleep - SETTLED_WINDOW, sleep),
         "awake_core_ua": before * 1e6,
+        "wake_supply_peak_ma": surge * 1e3,
     }
 
 

@@ -56,6 +56,9 @@ def startup_figures(runs, vdd, starts=None):
     final = settled(reference, "core")
     if not final > 0:
         raise MeasureError(f"reference run ends with a core current of {final:g} A")
+    drawn = settled(reference, "supply")
+    if not drawn > 0:
+        raise MeasureError(f"reference run ends with a supply current of {drawn:g} A, not one drawn from vdd")
 
     # worst settling over the timed runs, each from power-on at zero
     worst, worst_run = -1.0, None
@@ -75,6 +78,11 @@ def startup_figures(runs, vdd, starts=None):
     # peak body-source bias over every run
     peak = max(float(np.max(data["vbs"])) for data in runs.values())
 
+    # peak supply current over every run, for the user's regulator
+    surges = {run: float(np.max(data["supply"])) for run, data in runs.items()}
+    surge_run = max(surges, key=surges.get)
+    print(f"startup: supply peaks at {surges[surge_run] * 1e3:.4g} mA in run {surge_run}", file=sys.stderr)
+
     # settled junction current of the input device
     # A probe that names no device reads exactly zero, so an all-zero record is no reading.
     if "junction" not in reference:
@@ -86,8 +94,9 @@ def startup_figures(runs, vdd, starts=None):
         "vbs_peak_v": peak,
         "settle_us": worst * 1e6,
         "core_ua": final * 1e6,
-        "power_mw": vdd * settled(reference, "supply") * 1e3,
+        "power_mw": vdd * drawn * 1e3,
         "junction_na": settled(reference, "junction") * 1e9,
+        "supply_peak_ma": surges[surge_run] * 1e3,
     }
 
 

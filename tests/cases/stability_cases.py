@@ -31,6 +31,13 @@ def main():
     s22 = np.where(np.isclose(GRID, 1e9), 0.9, 0.5)
     write("stability_dip.s2p", GRID, 0.0, 4.0, 0.0, s22)
 
+    # mu near 1 at 10 MHz, 1.05 just under 1 GHz, and dips of 1.25 and 1.6 above it in either order
+    lossless = np.interp(np.log10(GRID), [7.0, 8.0], [1 - 1e-6, 0.5])
+    lossless = np.where(np.isclose(GRID, 10 ** 8.99), 1 / 1.05, lossless)
+    first, second = np.isclose(GRID, 10 ** 9.3), np.isclose(GRID, 10 ** 10.1)
+    write("stability_above_1g_early.s2p", GRID, 0.0, 4.0, 0.0, np.where(first, 0.8, np.where(second, 0.625, lossless)))
+    write("stability_above_1g_late.s2p", GRID, 0.0, 4.0, 0.0, np.where(first, 0.625, np.where(second, 0.8, lossless)))
+
     # records that stop at 10 GHz and start at 100 MHz
     write("stability_to_10g.s2p", GRID[GRID <= 1.0001e10], 0.0, 4.0, 0.0, 0.5)
     write("stability_from_100m.s2p", GRID[GRID >= 0.9999e8], 0.0, 4.0, 0.0, 0.5)
