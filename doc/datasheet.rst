@@ -9,11 +9,12 @@ body-source bias below junction turn-on during power-on. A Verilog-A model, fitt
 extracted transistors at each corner, carries gain, match, noise and the cubic term for
 system simulation.
 
-Every figure names its source. "Extraction" means every block (core, replica, OTA, bias and
-clamp) drawn by ``make layout`` and extracted by Magic (capacitance only), as simulated by
-``signoff run signoff/weilna.toml``; each table written from that run names in its heading
-which blocks it simulated extracted. "Model" means
-the Verilog-A model with the parameters that the same run fitted at that corner.
+Every figure names its source, read from the run that made it. "Macro extraction" means the
+drawn macro, the five blocks with all the wiring between them, extracted by Magic as one flat
+netlist (capacitance only), as simulated by ``signoff run signoff/weilna.toml``. A bench that
+places one block directly, such as the clamp's DC bench, simulates that block's own
+extraction ("lna_clamp extraction"). "Model" means the Verilog-A model with the parameters
+that the same run fitted at that corner.
 
 Ports
 -----
@@ -137,7 +138,7 @@ needs about 0.1 V of headroom, as a real one does.
 
 .. figure:: powerdown_tt.png
 
-   Core current and body-source bias at tt through the powerdown bench, extraction, from
+   Core current and body-source bias at tt through the powerdown bench, macro extraction, from
    ``signoff run signoff/weilna.toml``; the shaded spans are asleep.
 
 The sweep below holds the IP asleep under one tone for 1.5 us at each level. At -10 dBm it
@@ -161,7 +162,7 @@ match. If a transmitter shares the antenna, place it with this in mind.
 .. figure:: s11_asleep.png
 
    S11 awake (same run) and asleep (``make s11-asleep``, recorded in
-   ``runs/s11_asleep.csv``), extraction.
+   ``runs/s11_asleep.csv``), macro extraction.
 
 Using the IP in xschem
 ----------------------
@@ -246,16 +247,16 @@ Curves
 
 .. figure:: s_parameters.png
 
-   S21 and S11 at the five locked corners, extraction (solid) and model (dashed), from the
+   S21 and S11 at the five locked corners, macro extraction (solid) and model (dashed), from the
    model bench of ``signoff run signoff/weilna.toml``.
 
 .. figure:: noise_figure.png
 
-   Noise figure at 2.44 GHz for each corner of the same run, extraction.
+   Noise figure at 2.44 GHz for each corner of the same run, macro extraction.
 
 .. figure:: startup_tt.png
 
-   Core current and body-source bias at tt for the four power-on orders, extraction, same
+   Core current and body-source bias at tt for the four power-on orders, macro extraction, same
    run: supply and reference together in 1 us (reference), the reference 5 us late (late),
    a 20 ns supply edge (fast), and no reference (missing). The reference run draws up to
    2.3 mA for about 1 us while the cascode bias comes up, and the clamp holds the body near
@@ -264,7 +265,7 @@ Curves
 .. figure:: linearity.png
 
    Left, the transducer gain of one tone at 2.44 GHz against input level at tt and ff_cold,
-   extraction (points) and model (dashed). Right, the model's tones and third-order products
+   macro extraction (points) and model (dashed). Right, the model's tones and third-order products
    for two tones at 2.440 and 2.441 GHz, with the lines of slope 1 and 3 meeting at IIP3.
    Both come from ``make compression`` on the cards and netlists of the same run and are
    recorded in ``runs/compression_*.csv`` and ``runs/intermodulation_*.csv``.
@@ -279,11 +280,11 @@ Stability
 
 With 50 ohm ports the IP is unconditionally stable from 10 MHz to 20 GHz at every corner:
 the Edwards-Sinsky factor mu stays above 1 (row ``stability_mu``, from the ``stability``
-bench of the same run, extraction). So no passive source on ``rf_in`` and no passive load on
+bench of the same run, macro extraction). So no passive source on ``rf_in`` and no passive load on
 ``rf_out``, a high-Q reactive one included, can make it oscillate. The least mu over the
 sweep lies at 10 MHz, where both ports are nearly open through the coupling capacitors and
-mu tends to 1 from above; from 3 to 20 GHz, where an output with gain is most at risk, mu
-stays at least 1.012 (ss_cold_rlow, near 5.9 GHz). A 2 ohm met3 resistor under the output tap's shunt
+mu tends to 1 from above. From 1 to 20 GHz, where an output with gain is most at risk, mu
+stays clear of 1, as the table below gives. A 2 ohm met3 resistor under the output tap's shunt
 capacitor C2 provides the damping: without it, the drawn wiring capacitance at the tank node
 let the cascode show a negative conductance at ``rf_out`` from about 6 GHz up.
 
@@ -296,7 +297,7 @@ input's capacitive tap is lossless and mu lies within 1e-6 of 1 at every corner.
 
 .. figure:: stability.png
 
-   Stability factor mu at the nine corners, extraction, from the ``stability`` bench of
+   Stability factor mu at the nine corners, macro extraction, from the ``stability`` bench of
    ``signoff run signoff/weilna.toml``; the band is shaded.
 
 Intercept of the transistors
@@ -352,12 +353,12 @@ What the figures leave out
 
 - The coils are lumped models with Q = 10 at 2.44 GHz and no self-resonance. A coil of lower
   Q costs gain and, for Lg, noise figure.
-- A capacitance-only extraction does not see resistance. M1's gate poly and contacts (3.0
-  ohm), the source strap to Ls (0.8 ohm) and the tank strap (0.5 ohm) are reckoned by hand
-  from the drawn geometry and placed as resistors beside the coils in ``cells/weilna.spice``.
-  The choke's feed adds nothing, since the bias block's vg pin is the choke's own head.
-- The wiring between the five blocks is not drawn yet, so the benches join the blocks'
-  extractions by ideal wires, and the capacitance of those straps is left out.
+- A capacitance-only extraction does not see resistance. M1's gate poly and contacts with the
+  strap to the lg pin (3.1 ohm), the source strap to Ls (0.9 ohm) and the tank strap (0.7 ohm)
+  are reckoned by hand from the drawn geometry and placed as resistors beside the coils in
+  ``cells/weilna.spice``. The macro's straps to the pins carry 0.1, 0.1 and 0.2 ohm of these.
+  The 0.2 ohm of the rf_out strap is left out beside the 50 ohm port, and the 9 ohm of the gate
+  feed beside the choke's 42 kohm.
 - The deep n-well and p-well junctions are extracted as capacitance only. M1's body junction
   current is read at the core's body pin by the startup bench: 0.02 nA at tt and 6.2 nA at
   ff, 85 C, 1.14 V.
@@ -451,8 +452,61 @@ Layout
 
 Every block is drawn by a gdstk script in ``layout/`` (``make layout``). Each passes Magic's
 and the kit's KLayout DRC with no error and matches its schematic in LVS, in its own
-configuration ``signoff/CELL.toml``. The five blocks cover 17 968 um2 in all; the wiring
-between them is not drawn yet.
+configuration ``signoff/CELL.toml``. ``layout/weilna_core.py`` places the five blocks and
+draws every net between them as straight straps. It writes two cells: ``weilna_ip``, the
+part that you place, with its abstract ``build/lef/weilna_ip.lef``, and ``weilna_core``, the
+same with the body and v_rep straps each cut once at the probe points that the loop and
+junction benches open. Both pass DRC and LVS, and ``weilna_ip`` also its LEF check, in
+``signoff/weilna_ip.toml``.
+
+The macro is 129.7 x 176.7 um (22 920 um2), 1.28 times the 17 968 um2 of its blocks. The
+core sits at the bottom, the bias block above it across a 6 um channel, and the replica,
+clamp and OTA in a column beside the bias block. A met1 vss ring over substrate taps runs
+around the edge, with a met5 vdd ring over it. The body and v_rep straps stay in the upper
+part, over 90 um from the tank and rf_out straps. Origin at the lower left corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Centre x, y (um)
+     - Size (um)
+   * - ``lg``
+     - met3
+     - 27.115, 0.5
+     - 4.0 x 1.0
+   * - ``src``
+     - met3
+     - 52.830, 0.5
+     - 3.53 x 1.0
+   * - ``tank``
+     - met3
+     - 75.615, 0.5
+     - 2.0 x 1.0
+   * - ``rf_out``
+     - met4
+     - 102.665, 0.5
+     - 4.0 x 1.0
+   * - ``iref``
+     - met4
+     - 0.5, 146.495
+     - 1.0 x 1.0
+   * - ``pd``
+     - met3
+     - 79.680, 176.235
+     - 0.6 x 1.0
+   * - ``vdd``
+     - met5
+     - the ring, 3 um wide
+     -
+   * - ``vss``
+     - met1
+     - the ring, 2 um wide
+     -
+
+The three coil pins and ``rf_out`` lie on the lower edge, 22.8 to 27.1 um apart. Place the
+coils below that edge.
 
 .. list-table::
    :header-rows: 1
@@ -504,3 +558,7 @@ between them is not drawn yet.
 .. figure:: layout_lna_bias.png
 
    The bias block.
+
+.. figure:: layout_weilna_ip.png
+
+   The macro ``weilna_ip``, coil pins and ``rf_out`` on the lower edge.

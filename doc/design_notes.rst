@@ -514,3 +514,63 @@ The extracted netlist hands every device other draws, so the startup bench was r
 as a schematic and once drawn, with the wire loads gone in both. The sigma came out at 31.2
 and 34.1 uA, and the body's at 16.0 mV in both. The two sigmas differ by about the spread that
 60 samples give, so no added mismatch from the drawing was resolved.
+
+Gate feed over the core
+-----------------------
+The first drawing of the macro took the gate feed (vg, from the choke's head in the bias block
+to the core's gate bus) up on a 1.6 um met5 strap over the core's capacitors and along the
+channel, about 115 um in all. The macro's extraction put 25 fF more on vg than the five blocks
+alone, most of it coupled to the body capacitor's top plate, and at tt S21 fell from 11.34 to
+11.02 dB and S11 rose from -20.2 to -15.4 dB. vg is M1's gate, so every femtofarad there adds
+to its gate capacitance and detunes the input. The feed now leaves C_dc's top plate on a 0.6 um
+met4 strap, runs up the core's left edge, clear of the vdd ring and of the core's plates, and
+along the channel into the choke. It adds 11 fF to vg, and S21 at tt is 11.17 dB with the old
+estimated resistors.
+
+The macro stays inside its layout budget at the worst corners (at most 0.2 dB of S21 and of NF,
+2% of core current and 5 degrees of loop margin). From ``signoff sim signoff/weilna.toml BENCH
+--corner C`` (sp, noise, startup and loop), first with the five blocks extracted apart and
+joined by ideal wires, then on the macro's extraction with the estimated resistors reckoned
+again from its straps (3.1, 0.9 and 0.7 ohm):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21, least in band (dB)
+     - NF at 2.44 GHz (dB)
+     - Core current (uA)
+     - Loop margin (deg)
+     - Settled body (V)
+   * - tt
+     - 11.338 to 11.093
+     - 3.802 to 3.847
+     - 677.0 to 676.0
+     - 91.28 to 91.25
+     - 0.128 to 0.128
+   * - ss_cold
+     - 11.995 to 11.744
+     - 2.843 to 2.884
+     - 651.5 to 650.4
+     - 89.95 to 89.89
+     - 0.109 to 0.109
+   * - ss_hot_rlow
+     - 10.297 to 10.142
+     - 4.931 to 4.973
+     - 664.2 to 663.4
+     - 92.22 to 92.20
+     - 0.135 to 0.135
+   * - ff_hot_lowv
+     - 9.600 to 9.431
+     - 4.729 to 4.779
+     - 704.5 to 703.6
+     - 93.51 to 93.50
+     - 0.165 to 0.165
+
+At the worst corner for S21 (ff_hot_lowv) the macro costs 0.17 dB, and at the worst for NF
+(ss_hot_rlow) 0.04 dB. At tt and ss_cold S21 falls by 0.25 dB. Of that, the macro's wiring
+capacitance, mostly the 11 fF on vg, takes 0.17 dB, and the 0.4 ohm added to the estimated
+resistors 0.08 dB (the sp bench at tt with the old estimates gave 11.17 dB). The core
+current moves by 0.2% at most. The settled body under 20 mismatch samples at ff_hot_lowv lies
+from 0.134 to 0.206 V on the macro (0.130 to 0.191 V before); the flat netlist again hands the
+devices other draws.

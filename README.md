@@ -23,11 +23,12 @@ and it wakes in under 4 us.
 
 ## Results
 
-From `signoff run signoff/weilna.toml`, whose last line is SIGNOFF PASS. "Extraction" is every
-block (core, replica, OTA, bias and clamp) drawn and extracted by Magic (capacitance only), with
-the gate, source and tank resistance that the extraction leaves out as estimated resistors in
-the top netlist; the blocks are joined by ideal wires, since the wiring between them is not
-drawn yet. "Model" is the Verilog-A
+From `signoff run signoff/weilna.toml`, whose last line is SIGNOFF PASS. Each row's source is
+read from its run. "Macro extraction" is the drawn macro, the five blocks with all the wiring
+between them, extracted by Magic as one netlist (capacitance only), with the gate, source and
+tank resistance that the extraction leaves out as estimated resistors in the top netlist. The
+clamp's own benches place the clamp alone and simulate its extraction ("lna_clamp
+extraction"). "Model" is the Verilog-A
 model that the same run fits to the extracted transistors at each corner. The corners are the
 five of the locked limits (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40 and 85 C) and four
 crossings that the configuration adds (ss at -40 and 85 C with resistors and capacitors low, ff
@@ -74,7 +75,16 @@ own row in `signoff/CELL.toml`.
 | `lna_clamp` | 32 x 24 um (771 um2) |
 | `lna_ota` | 40 x 15 um (611 um2) |
 | `lna_replica` | 19 x 14 um (271 um2) |
-| all five | 17 968 um2, before the wiring between them |
+| all five | 17 968 um2 |
+| macro `weilna_ip` | 129.7 x 176.7 um (22 920 um2), 1.28 times its blocks |
+
+The macro `weilna_ip` is the part that you place. `make layout` writes it to
+`build/gds/weilna_ip.gds` with its abstract `build/lef/weilna_ip.lef`. Its coil pins `lg`,
+`src` and `tank` and the output `rf_out` lie on its lower edge, 22.8 to 27.1 um apart, and
+the datasheet gives every pin's place. It passes DRC, LVS and its LEF check, and meets S21,
+noise figure and mu with the coils in the bench on its own extraction at the five locked
+corners, in `signoff/weilna_ip.toml`. `weilna_core` is the same drawing with the body and
+v_rep straps cut at the probe points that the loop and junction benches open.
  The datasheet in `doc/datasheet.rst` gives the ports, how to
 connect the IP, the curves, the model's parameters at each corner, the layouts and the
 project's own rows.
@@ -132,10 +142,10 @@ runs.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written subcircuit per block and the top cell `weilna.spice`; `fingers.py` types out the one-finger rows |
+| `cells/` | one hand-written subcircuit per block, the macro's `weilna_core.spice` and `weilna_ip.spice`, and the top cell `weilna.spice`; `fingers.py` types out the one-finger rows |
 | `benches/` | ngspice decks: `sp`, `stability`, `noise`, `startup`, `powerdown`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, the asleep match `sp_asleep`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`); `ip_sp`, `ip_noise` and `ip_stability` place the drawn macro `weilna_ip` with the coils and estimated resistors of `weilna_probed` in the bench; `benches/model/` holds the decks of the model bench, whose command is `python -m weilna.model_bench` |
 | `model/` | the Verilog-A model |
-| `layout/` | one gdstk script per drawn block and their drawing helpers, `draw.py` |
+| `layout/` | one gdstk script per drawn block, `weilna_core.py`, which draws the macro over them, and their drawing helpers, `draw.py` |
 | `src/weilna/` | measurement code that reads the benches' output, and the model bench with its fit |
 | `scripts/` | gm/ID tables, compression sweep, plots, datasheet tables and model cards, layout pictures, mismatch record, results table, the xschem check |
 | `signoff/` | the whole-circuit configuration, the drawn macro's `weilna_ip.toml`, one configuration per drawn block, the locked limits and the pending list |
