@@ -574,3 +574,14 @@ resistors 0.08 dB (the sp bench at tt with the old estimates gave 11.17 dB). The
 current moves by 0.2% at most. The settled body under 20 mismatch samples at ff_hot_lowv lies
 from 0.134 to 0.206 V on the macro (0.130 to 0.191 V before); the flat netlist again hands the
 devices other draws.
+
+Leaf benches beside the macro
+-----------------------------
+With only the macro listed in ``signoff/weilna.toml``, the clamp's DC, start-up and loop
+benches, which place ``lna_clamp`` alone, would have simulated its schematic, whose threshold
+sits 3% below the drawn one. The configuration lists the macro and the five leaves, each with
+its layout. A ``signoff sim`` of the sp bench at tt then held one cell in its netlist, the
+macro's flat extraction with 365 devices, and the clamp's DC bench held only ``lna_clamp``'s
+own extraction, whose knee (8.1427 mV at tt) equals the figure of the run with the leaves
+alone. The datasheet reads each row's source from the netlist of its run, so a row that fell
+back to a schematic would say so.
