@@ -182,5 +182,8 @@ xdnnd nd pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2
 xdnvgb vgb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdnvcas vcas pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdnbody body pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The gate's own switch damps the input asleep: with M1 off nothing else loads Lg, and a
+* tone's rectified current through the cascode is most of the sleep current.
+xdnvg vg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 .ends lna_bias

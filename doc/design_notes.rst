@@ -531,7 +531,9 @@ The macro stays inside its layout budget at the worst corners (at most 0.2 dB of
 2% of core current and 5 degrees of loop margin). From ``signoff sim signoff/weilna.toml BENCH
 --corner C`` (sp, noise, startup and loop), first with the five blocks extracted apart and
 joined by ideal wires, then on the macro's extraction with the estimated resistors reckoned
-again from its straps (3.1, 0.9 and 0.7 ohm):
+again from its straps (3.1, 0.9 and 0.7 ohm) and with the gate's pull-down of the next note.
+Core current, loop margin and settled body were run before that switch went in; it is off
+while awake:
 
 .. list-table::
    :header-rows: 1
@@ -543,34 +545,35 @@ again from its straps (3.1, 0.9 and 0.7 ohm):
      - Loop margin (deg)
      - Settled body (V)
    * - tt
-     - 11.338 to 11.093
-     - 3.802 to 3.847
+     - 11.338 to 11.066
+     - 3.802 to 3.854
      - 677.0 to 676.0
      - 91.28 to 91.25
      - 0.128 to 0.128
    * - ss_cold
-     - 11.995 to 11.744
-     - 2.843 to 2.884
+     - 11.995 to 11.717
+     - 2.843 to 2.890
      - 651.5 to 650.4
      - 89.95 to 89.89
      - 0.109 to 0.109
    * - ss_hot_rlow
-     - 10.297 to 10.142
-     - 4.931 to 4.973
+     - 10.297 to 10.122
+     - 4.931 to 4.980
      - 664.2 to 663.4
      - 92.22 to 92.20
      - 0.135 to 0.135
    * - ff_hot_lowv
-     - 9.600 to 9.431
-     - 4.729 to 4.779
+     - 9.600 to 9.408
+     - 4.729 to 4.786
      - 704.5 to 703.6
      - 93.51 to 93.50
      - 0.165 to 0.165
 
-At the worst corner for S21 (ff_hot_lowv) the macro costs 0.17 dB, and at the worst for NF
-(ss_hot_rlow) 0.04 dB. At tt and ss_cold S21 falls by 0.25 dB. Of that, the macro's wiring
-capacitance, mostly the 11 fF on vg, takes 0.17 dB, and the 0.4 ohm added to the estimated
-resistors 0.08 dB (the sp bench at tt with the old estimates gave 11.17 dB). The core
+At the worst corner for S21 (ff_hot_lowv) the macro costs 0.19 dB, close to the budget, and at
+the worst for NF (ss_hot_rlow) 0.05 dB. At tt and ss_cold S21 falls by 0.27 dB. Of that, the
+macro's wiring capacitance, mostly the 11 fF on vg, takes 0.17 dB, the 0.4 ohm added to the
+estimated resistors 0.08 dB (the sp bench at tt with the old estimates gave 11.17 dB), and the
+gate's pull-down 0.03 dB. The core
 current moves by 0.2% at most. The settled body under 20 mismatch samples at ff_hot_lowv lies
 from 0.134 to 0.206 V on the macro (0.130 to 0.191 V before); the flat netlist again hands the
 devices other draws.
@@ -585,3 +588,15 @@ macro's flat extraction with 365 devices, and the clamp's DC bench held only ``l
 own extraction, whose knee (8.1427 mV at tt) equals the figure of the run with the leaves
 alone. The datasheet reads each row's source from the netlist of its run, so a row that fell
 back to a schematic would say so.
+
+Sleep current under a tone on the macro
+---------------------------------------
+On the macro's extraction the sleep current with -10 dBm at 2.44 GHz on ``rf_in`` reached
+1.006 uA at ff, 85 C, 1.26 V, against 1 uA. With the five blocks extracted apart it had been
+0.923 uA, and with no extraction at all it is 0.41 uA, so the wiring around the input sets
+most of it. Three attempts, each from ``signoff sim signoff/weilna.toml powerdown --corner
+ff_hot``: the estimated resistors of the blocks alone gave 1.005 uA, and a gate feed strap of
+half the width 1.008 uA, so neither the straps' resistance nor the feed's width was the cause.
+A pull-down on the gate itself, a 1/0.15 um nfet from vg to vss driven by pd beside the choke's
+head, loads the input while M1 is off and takes the sleep current to 0.722 uA. Awake it is
+off and adds its drain to the gate, which costs 0.03 dB of S21 at tt.

@@ -451,6 +451,25 @@ def main():
     # tie the body switch's gate to pd: this via is its only tie
     jumper(cell, "via2", pd_rail, body_gate)
 
+    # place the gate's own pull-down left of the gate bank, its node on the choke's head
+    # With M1 off nothing else loads the input, and a tone asleep drives the gate through Lg.
+    gate_row, gate_pad = switch(cell, "nfet_01v8", -3.4, 1.5)
+    draw.rect(cell, "met1", sub[0], 1.75, gate_row.columns[0] + 0.13, 2.25)
+    head = choke[0][0]["met1"]
+    node_x = gate_row.columns[1]
+    draw.cut_array(cell, "via1", node_x - 0.075, 2.1, node_x + 0.075, 2.5)
+    draw.cut_array(cell, "via1", head[0] + 0.07, 2.1, head[2] - 0.07, 2.5)
+    draw.rect(cell, "met2", node_x - 0.2, 2.05, head[2], 2.55)
+
+    # bring pd to the gate pull-down on met2 along the block's lower edge, under the vgb track
+    gate_x = gate_row.gates[0]
+    land(cell, gate_x, gate_pad[3] - 0.15, "met1", "met2")
+    draw.rect(cell, "met2", gate_x - 1.0, 0.3, pd_x + 0.2, 0.7)
+    draw.rect(cell, "met2", gate_x - 1.0, 0.3, gate_x - 0.6, gate_pad[3] + 0.05)
+    draw.rect(cell, "met2", gate_x - 1.0, gate_pad[3] - 0.35, gate_x, gate_pad[3] + 0.05)
+    draw.rect(cell, "met3", pd_rail[0], 0.25, pd_rail[2], pd_rail[1] + 0.5)
+    land(cell, pd_x, 0.5, "met2", "met3")
+
     # label the ports
     draw.label(cell, "iref", "met2", iref_track[0], iref_track[1], iref_track[0] + 1.0, iref_track[3])
     draw.label(cell, "pd", "met3", *pd_rail[:3], pd_rail[1] + 1.0)
