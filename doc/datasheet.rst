@@ -533,7 +533,8 @@ coils below that edge.
        filter and cascode resistors in one bank, set and sense resistors mirrored in a
        second, each bank between dummy segments; filter capacitor beside the banks; the
        power-down switches in one column at the right edge under the pd and pd_n rails, so
-       that no pd line crosses the matched rows
+       that no pd line crosses the matched rows, except the gate's own pull-down, which sits
+       beside the choke's head and takes pd along the lower edge
    * - ``lna_clamp``
      - 772 um2
      - interdigitated pair with dummies, V_T resistor in two segments with end dummies,
