@@ -13,15 +13,15 @@ iref vdd iref 10u
 riref vdd iref 20meg
 
 * coils, Q 10 at 2.44 GHz, with the resistance the extraction leaves out
-lg rf_in lg_q 9.9n
-rlg lg_q lg_r 15.18
-rgate_estimate lg_r lg 3.1
-rsource_estimate src src_r 0.9
+lg rf_in lg_q 9.7n
+rlg lg_q lg_r 14.87
+rgate_estimate lg_r lg 3.08
+rsource_estimate src src_r 0.84
 ls src_r ls_q 0.78n
 rls ls_q 0 1.196
-ld vdd ld_q 8.0n
-rld ld_q tank_r 12.26
-rtank_estimate tank_r mix_out 0.7
+ld vdd ld_q 7.97n
+rld ld_q tank_r 12.22
+rtank_estimate tank_r mix_out 0.64
 
 * noiseless source and load, so inoise is the amplifier's own
 .param rsource=50

@@ -79,14 +79,14 @@ which models each with Q = 10 at 2.44 GHz:
      - Value
      - Between
    * - Lg
-     - 9.9 nH, 15.2 ohm
-     - ``rf_in`` and the core's gate pin
+     - 9.7 nH, 14.9 ohm
+     - ``rf_in`` and the macro's ``lg`` pin
    * - Ls
      - 0.78 nH, 1.2 ohm
-     - the core's source pin and ``vss``
+     - the macro's ``src`` pin and ``vss``
    * - Ld
-     - 8.0 nH, 12.3 ohm
-     - ``vdd`` and the tank
+     - 7.97 nH, 12.2 ohm
+     - ``vdd`` and the macro's ``tank`` pin
 
 The tap capacitors C1 and C2 sit in the core, so ``rf_out`` drives a 50 ohm port directly.
 A mixer gate larger than 100 fF on ``mix_out`` pulls the tank below the band, so you must

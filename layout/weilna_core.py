@@ -46,6 +46,7 @@ VSS_RING = 2.0  # met1 over the substrate taps
 VDD_RING = 3.0  # met5
 WIRE = {"met3": 0.6, "met4": 1.0, "met5": 1.6}
 VG_WIRE = 0.6  # gate feed, kept narrow for its capacitance
+EDGE_STRAP = 6.0  # tank and source straps between the core and the edge
 CUT_GAP = {"met4": 1.0, "met5": 2.0}  # probe cuts
 PROBE_PIN = 1.0  # length of each pin beside a cut
 
@@ -466,8 +467,14 @@ def draw_macro(blocks, width, height, closed):
         centre = draw.snap((base[0] + base[2]) / 2)
         top = base[1] + min(1.0, (base[3] - base[1]) / 2)
         macro.rect(port, metal, centre - strap / 2, 0.0, centre + strap / 2, top)
-        macro.pin(port, metal, centre - strap / 2, 0.0, centre + strap / 2, 1.0)
         routes[port] = (metal, base[1], strap)
+
+        # widen the tank and source straps and pins outside the core
+        # Their resistance adds to the coils' loss: 0.1 ohm at the tank is about 0.05 dB of S21.
+        if port in ("tank", "src"):
+            strap = EDGE_STRAP
+            macro.rect(port, metal, centre - strap / 2, 0.0, centre + strap / 2, core.box[1] - 0.5)
+        macro.pin(port, metal, centre - strap / 2, 0.0, centre + strap / 2, 1.0)
 
     # feed vdd: the core from below, the bias block from above, the column from the right
     x, y = macro.land(core, "vdd", "met5")

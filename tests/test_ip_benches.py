@@ -75,9 +75,9 @@ def test_bench_coils_match_the_top(bench):
     "old, new, problem",
     [
         ("ls src_r ls_q 0.78n\n", "", "ls: missing"),
-        ("rtank_estimate tank_r mix_out 0.7", "rtank_estimate tank_r mix_out 0.5", "rtank_estimate: 0.5, not 0.7"),
+        ("rtank_estimate tank_r mix_out 0.64", "rtank_estimate tank_r mix_out 0.5", "rtank_estimate: 0.5, not 0.64"),
         ("rls ls_q 0 1.196", "rls ls_q vss 1.196", "rls: on ls_q vss, not ls_q 0"),
-        ("ld vdd ld_q 8.0n", "ld vdd ld_q 8.0n\nlextra vdd mix_out 1n", "lextra: not in weilna_probed"),
+        ("ld vdd ld_q 7.97n", "ld vdd ld_q 7.97n\nlextra vdd mix_out 1n", "lextra: not in weilna_probed"),
     ],
 )
 def test_bench_that_strays_fails(tmp_path, old, new, problem):
