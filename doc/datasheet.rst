@@ -124,7 +124,7 @@ A wake is a power-on with the supply already up: the core current comes within 2
 value in at most 3.8 us (ss_cold) and returns to within 0.01% of the value it had before the
 sleep. The body-source bias peaks as at power-on. Keep any input at ``rf_in`` at or below
 -10 dBm while asleep: with M1 off nothing damps the input, and at ff, 85 C, 1.26 V a -10 dBm
-tone at 2.44 GHz takes the sleep current to 0.923 uA, close to the 1 uA limit. Larger tones
+tone at 2.44 GHz takes the sleep current to 0.68 uA, and at 1.14 V to 0.82 uA, against the 1 uA limit. Larger tones
 draw more and forward bias the input device's junction (see the sweep below).
 
 The rows below are the project's own, at every corner, from the ``powerdown`` bench of the
@@ -156,7 +156,8 @@ its record: its current, 0.02 uA, still moved by 9% between the last two windows
    signoff/weilna.toml powerdown --corner tt,ff_rhigh``, recorded in
    ``runs/sleep_input_tt.csv`` and ``runs/sleep_input_ff_rhigh.csv``.
 
-While asleep the input is a reactive load near 0 dB of return loss, so the antenna sees no
+While asleep the input is mostly reactive: S11 is at most -3.5 to -3.9 dB over the band at
+tt, ss_cold and ff_hot, since the gate's pull-down absorbs a little, so the antenna sees no
 match. If a transmitter shares the antenna, place it with this in mind.
 
 .. figure:: s11_asleep.png
@@ -235,8 +236,8 @@ last line of the run is SIGNOFF PASS.
 
 .. include:: results.rst
 
-The core current over the corners lies between 651 and 730 uA, and with the mismatch
-samples at tt, ss_cold and ff_hot it stays within 0.81 to 1.14 times its typical value of
+The core current over the corners lies between 651 and 729 uA, and with the mismatch
+samples at tt, ss_cold and ff_hot it stays within 0.86 to 1.12 times its typical value of
 677 uA. The three planted faults of this configuration are caught: the OTA's inputs swapped
 (power 2.00 mW at tt), the gate-bias diode's feed units on the cascode bias (IIP3
 -21.7 dBm at tt, from the model fitted to that faulty circuit), and the body switch driven
@@ -354,9 +355,9 @@ What the figures leave out
 - The coils are lumped models with Q = 10 at 2.44 GHz and no self-resonance. A coil of lower
   Q costs gain and, for Lg, noise figure.
 - A capacitance-only extraction does not see resistance. M1's gate poly and contacts with the
-  strap to the lg pin (3.1 ohm), the source strap to Ls (0.9 ohm) and the tank strap (0.7 ohm)
+  strap to the lg pin (3.08 ohm), the source strap to Ls (0.84 ohm) and the tank strap (0.64 ohm)
   are reckoned by hand from the drawn geometry and placed as resistors beside the coils in
-  ``cells/weilna.spice``. The macro's straps to the pins carry 0.1, 0.1 and 0.2 ohm of these.
+  ``cells/weilna.spice``. The macro's straps to the pins carry 0.08, 0.04 and 0.14 ohm of these.
   The 0.2 ohm of the rf_out strap is left out beside the 50 ohm port, and the 9 ohm of the gate
   feed beside the choke's 42 kohm.
 - The deep n-well and p-well junctions are extracted as capacitance only. M1's body junction
@@ -364,7 +365,7 @@ What the figures leave out
   ff, 85 C, 1.14 V.
 - Mismatch is sampled at the corner where each mismatch row is worst, 20 samples each, and
   not at every corner. Twenty samples give a sigma only to about 16%. The body-source peak at
-  ff with resistors high lies about 3.5 sigma under 0.45 V, and the settled body at ff, 85 C,
+  ff with resistors high lies about 4.0 sigma under 0.45 V, and the settled body at ff, 85 C,
   1.14 V about 3.3 sigma under the window's top, so a rare part can exceed either.
 - The sleep current is read under a -10 dBm tone 500 ns long, which settles within about
   100 ns, and 12 us after the sleep entry. The node between M1 and M2 and the OTA's tail are
@@ -479,11 +480,11 @@ part, over 90 um from the tank and rf_out straps. Origin at the lower left corne
    * - ``src``
      - met3
      - 52.830, 0.5
-     - 3.53 x 1.0
+     - 6.0 x 1.0
    * - ``tank``
      - met3
      - 75.615, 0.5
-     - 2.0 x 1.0
+     - 6.0 x 1.0
    * - ``rf_out``
      - met4
      - 102.665, 0.5

@@ -569,7 +569,7 @@ while awake:
      - 93.51 to 93.50
      - 0.165 to 0.165
 
-At the worst corner for S21 (ff_hot_lowv) the macro costs 0.19 dB, close to the budget, and at
+In that table, at the worst corner for S21 (ff_hot_lowv) the macro costs 0.19 dB, and at
 the worst for NF (ss_hot_rlow) 0.05 dB. At tt and ss_cold S21 falls by 0.27 dB. Of that, the
 macro's wiring capacitance, mostly the 11 fF on vg, takes 0.17 dB, the 0.4 ohm added to the
 estimated resistors 0.08 dB (the sp bench at tt with the old estimates gave 11.17 dB), and the
@@ -580,7 +580,7 @@ devices other draws.
 
 Leaf benches beside the macro
 -----------------------------
-With only the macro listed in ``signoff/weilna.toml``, the clamp's DC, start-up and loop
+With only the macro listed in ``signoff/weilna.toml``, the clamp's DC, start-up and block-loop
 benches, which place ``lna_clamp`` alone, would have simulated its schematic, whose threshold
 sits 3% below the drawn one. The configuration lists the macro and the five leaves, each with
 its layout. A ``signoff sim`` of the sp bench at tt then held one cell in its netlist, the
@@ -599,4 +599,18 @@ ff_hot``: the estimated resistors of the blocks alone gave 1.005 uA, and a gate 
 half the width 1.008 uA, so neither the straps' resistance nor the feed's width was the cause.
 A pull-down on the gate itself, a 1/0.15 um nfet from vg to vss driven by pd beside the choke's
 head, loads the input while M1 is off and takes the sleep current to 0.722 uA. Awake it is
-off and adds its drain to the gate, which costs 0.03 dB of S21 at tt.
+off and adds its drain to the gate, which costs 0.03 dB of S21 at tt. After the retune of the next
+note, the whole run gives 0.68 uA at ff_hot and 0.82 uA at ff, 85 C, 1.14 V, the worst corner.
+
+Tank and input tuned for the macro
+----------------------------------
+The whole run on the macro put the least S21 at ss, 85 C, 1.14 V with resistors and capacitors
+high at 9.34 dB, against 9.61 dB with the five blocks extracted apart, 0.27 dB over the layout
+budget. The macro's wiring adds about 5 fF to the tank and output nodes and 11 fF to the gate,
+which pull both resonances low, and the high-capacitance corner sits lowest in the band. Lg went
+from 9.9 to 9.7 nH, which gained 0.04 dB there, and the tank and source straps were widened to
+6 um outside the core, which took 0.06 ohm off the tank (``signoff sim ... sp --corner C``).
+Ld then set the balance between the high- and low-capacitance corners: at 8.0 nH ss_hot gave
+9.38 dB and ff_hot_lowv 9.48 dB, at 7.95 nH 9.44 and 9.39 dB, and at 7.97 nH, now used, 9.42 and
+9.43 dB. The least S21 over the corners moves from 9.60 to 9.42 dB, inside the 0.2 dB budget. Both
+coils keep Q = 10, so their series resistors scale with them.

@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet_tables.py (make plots) from signoff run signoff/weilna.toml (every block extracted).
+.. Written by scripts/datasheet_tables.py (make plots) from signoff run signoff/weilna.toml (lna_clamp extracted: clamp_dc; macro weilna_core extracted: clamp_loop, loop, model, noise, powerdown, rf, sp, stability, startup).
 
 .. list-table::
    :header-rows: 1
@@ -17,119 +17,119 @@
      - S21 error (dB)
      - IIP3 (dBm)
    * - ``tt``
-     - 42.75
-     - 9.362
-     - 459.8
+     - 41.09
+     - 9.133
+     - 474.4
      - 10.51
-     - 8.399
-     - 1125
-     - 9.103
-     - 90
-     - 0.8685
-     - 12.11
+     - 8.595
+     - 1107
+     - 9.04
+     - 93.7
+     - 0.8652
+     - 12.49
      - 0.13
-     - -7.7
+     - -7.6
    * - ``ss_cold``
-     - 44.65
-     - 8.816
-     - 492.4
-     - 12.71
-     - 8.137
-     - 1248
-     - 9.714
-     - 87.24
-     - 0.7126
-     - 9.644
+     - 42.83
+     - 8.649
+     - 505.5
+     - 12.65
+     - 8.367
+     - 1224
+     - 9.625
+     - 91.79
+     - 0.7101
+     - 9.949
      - 0.14
      - -6.8
    * - ``ss_hot``
-     - 44.69
-     - 8.66
-     - 482
-     - 9.318
-     - 11.45
-     - 1304
-     - 9.683
-     - 89.57
-     - 1.041
-     - 15.05
+     - 42.79
+     - 8.516
+     - 494.6
+     - 9.259
+     - 11.71
+     - 1278
+     - 9.592
+     - 94.31
+     - 1.037
+     - 15.52
      - 0.13
-     - -8.4
+     - -8.5
    * - ``ff_cold``
-     - 38.67
-     - 11.1
-     - 395.3
-     - 11.43
-     - 2.257
-     - 809.5
-     - 7.729
-     - 141.7
-     - 0.6905
-     - 9.105
+     - 37.37
+     - 10.75
+     - 409.9
+     - 11.52
+     - 2.406
+     - 800.4
+     - 7.698
+     - 144.2
+     - 0.688
+     - 9.388
      - 0.15
      - -3.7
    * - ``ff_hot``
-     - 39.21
-     - 10.52
-     - 404
-     - 8.498
-     - 4.651
-     - 871.4
-     - 7.682
-     - 143.2
-     - 1.011
-     - 14.54
+     - 37.81
+     - 10.21
+     - 418.6
+     - 8.537
+     - 4.746
+     - 861.3
+     - 7.653
+     - 145.8
+     - 1.008
+     - 14.99
      - 0.14
-     - -6.6
+     - -6.5
    * - ``ss_cold_rlow``
-     - 41.33
-     - 10.68
-     - 402.5
-     - 11.36
-     - 3.553
-     - 970
-     - 7.635
-     - 153.3
-     - 0.7209
-     - 9.69
+     - 39.81
+     - 10.36
+     - 417.4
+     - 11.43
+     - 3.664
+     - 956.3
+     - 7.605
+     - 156.2
+     - 0.7181
+     - 9.994
      - 0.15
      - -5.2
    * - ``ff_hot_lowv``
-     - 39.37
-     - 10.44
-     - 407.8
-     - 8.479
-     - 4.38
-     - 868.1
-     - 7.696
-     - 143.9
-     - 1.018
-     - 14.73
-     - 0.14
-     - -6.2
+     - 37.97
+     - 10.13
+     - 422.4
+     - 8.516
+     - 4.467
+     - 858.1
+     - 7.666
+     - 146.6
+     - 1.014
+     - 15.18
+     - 0.15
+     - -6.1
    * - ``ff_rhigh``
-     - 42.85
-     - 8.749
-     - 498.4
-     - 11.03
-     - 6.717
-     - 1106
-     - 10.02
-     - 68.58
-     - 0.848
-     - 11.83
+     - 41.16
+     - 8.583
+     - 511.7
+     - 10.98
+     - 6.887
+     - 1089
+     - 9.928
+     - 72.63
+     - 0.8452
+     - 12.19
      - 0.11
      - -6.0
    * - ``ss_hot_rlow``
-     - 42.29
-     - 10.14
-     - 410.5
-     - 8.722
-     - 6.341
-     - 1022
-     - 7.62
-     - 155.3
-     - 1.058
-     - 15.13
+     - 40.65
+     - 9.852
+     - 425.4
+     - 8.753
+     - 6.397
+     - 1008
+     - 7.59
+     - 158.3
+     - 1.053
+     - 15.6
      - 0.15
-     - -7.5
+     - -7.4

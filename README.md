@@ -27,7 +27,7 @@ From `signoff run signoff/weilna.toml`, whose last line is SIGNOFF PASS. Each ro
 read from its run. "Macro extraction" is the drawn macro, the five blocks with all the wiring
 between them, extracted by Magic as one netlist (capacitance only), with the gate, source and
 tank resistance that the extraction leaves out as estimated resistors in the top netlist. The
-clamp's own benches place the clamp alone and simulate its extraction ("lna_clamp
+clamp's DC bench places the clamp alone and simulates its extraction ("lna_clamp
 extraction"). "Model" is the Verilog-A
 model that the same run fits to the extracted transistors at each corner. The corners are the
 five of the locked limits (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V, -40 and 85 C) and four
@@ -36,27 +36,28 @@ at 85 C and 1.14 V, ff with resistors and capacitors high); the mismatch rows us
 
 | Row | Limit | Typical | Worst | At | Source |
 |---|---|---|---|---|---|
-| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.34 dB | 9.60 dB | ff, 85 C, 1.14 V | extraction |
-| S11, greatest over the band | at most -8 dB | -20.2 dB | -15.8 dB | ff_cold | extraction |
-| Noise figure at 2.44 GHz | at most 5.5 dB | 3.80 dB | 4.93 dB | ss, 85 C, res low | extraction |
-| Body-source bias, power-on to steady state | at most 0.45 V | 0.341 V | 0.403 V | ff, res high | extraction |
-| Body-source bias, 20 samples | at most 0.45 V | | 0.424 V | ff, res high | extraction |
-| Total power, iref included | at most 1.1 mW | 1.063 mW | | tt only | extraction |
-| Core current settling to 2% | at most 20 us | 3.50 us | 4.55 us | ss_cold | extraction |
-| Body loop phase margin | at least 50 deg | 91.3 deg | 89.9 deg | ss_cold | extraction |
-| Clamp loop phase margin | at least 50 deg | 66.1 deg | 63.9 deg | ss, 85 C, res low | extraction |
-| Core current | within 20% of typical | 677 uA | 550 to 773 uA | ss_cold and ff_hot samples | extraction |
-| Settled body, 20 samples | 0.08 to 0.22 V | | 0.096 to 0.191 V | tt and ff, 85 C, 1.14 V, res low | extraction |
-| Stability factor mu, 10 MHz to 20 GHz | at least 1 | 1 + 8e-7 | 1 + 6e-7 | ff_cold, at 10 MHz | extraction |
-| Sleep current, pd high, -10 dBm at rf_in | at most 1 uA | 0.029 uA | 0.923 uA | ff_hot | extraction |
-| Wake time to 2% of the core current | at most 5 us | 2.87 us | 3.80 us | ss_cold | extraction |
-| Reference pin headroom to vdd | at least 0.3 V | 0.545 V | 0.429 V | ss_cold | extraction |
-| Tone gain, -40 dBm at 2.44 GHz, transient | at least 8 dB | 11.46 dB | 9.76 dB | ff, 85 C, 1.14 V | extraction |
-| IIP3 at 2.44 GHz | at least -20 dBm | -7.7 dBm | -8.4 dBm | ss_hot | model |
-| Model S21 against the transistors, greatest over the band | at most 1 dB | 0.13 dB | 0.15 dB | ss_cold_rlow | model and extraction |
+| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.15 dB | 9.41 dB | ss, 85 C, 1.14 V | macro extraction |
+| S11, greatest over the band | at most -8 dB | -18.7 dB | -15.0 dB | ff_cold | macro extraction |
+| Noise figure at 2.44 GHz | at most 5.5 dB | 3.84 dB | 4.98 dB | ss, 85 C, res low | macro extraction |
+| Body-source bias, power-on to steady state | at most 0.45 V | 0.341 V | 0.403 V | ff, res high | macro extraction |
+| Body-source bias, 20 samples | at most 0.45 V | | 0.424 V | ff, res high | macro extraction |
+| Total power, iref included | at most 1.1 mW | 1.062 mW | | tt only | macro extraction |
+| Core current settling to 2% | at most 20 us | 3.50 us | 4.56 us | ss_cold | macro extraction |
+| Body loop phase margin | at least 50 deg | 91.2 deg | 89.9 deg | ss_cold | macro extraction |
+| Clamp loop phase margin | at least 50 deg | 66.3 deg | 64.1 deg | ss, 85 C, res low | macro extraction |
+| Core current | within 20% of typical | 677 uA | 581 to 759 uA | ss_cold and ff_hot samples | macro extraction |
+| Settled body, 20 samples | 0.08 to 0.22 V | | 0.093 to 0.188 V | tt and ff, 85 C, 1.14 V, res low | macro extraction |
+| Stability factor mu, 10 MHz to 20 GHz | at least 1 | 1 + 8e-7 | 1 + 6e-7 | ff_cold, at 10 MHz | macro extraction |
+| Stability factor mu, 1 to 20 GHz | at least 1 | 1.010 | 1.007 | ss_cold_rlow | macro extraction |
+| Sleep current, pd high, -10 dBm at rf_in | at most 1 uA | 0.021 uA | 0.822 uA | ff, 85 C, 1.14 V | macro extraction |
+| Wake time to 2% of the core current | at most 5 us | 2.88 us | 3.81 us | ss_cold | macro extraction |
+| Reference pin headroom to vdd | at least 0.3 V | 0.545 V | 0.429 V | ss_cold | macro extraction |
+| Tone gain, -40 dBm at 2.44 GHz, transient | at least 8 dB | 11.27 dB | 9.57 dB | ff, 85 C, 1.14 V | macro extraction |
+| IIP3 at 2.44 GHz | at least -20 dBm | -7.6 dBm | -8.5 dBm | ss_hot | model fitted to the macro extraction |
+| Model S21 against the transistors, greatest over the band | at most 1 dB | 0.13 dB | 0.15 dB | ss_cold_rlow | model and macro extraction |
 
-The core current over the corners lies between 651 and 730 uA, and together with the
-mismatch samples at tt, ss_cold and ff_hot it stays within 0.81 to 1.14 times its typical value.
+The core current over the corners lies between 651 and 729 uA, and together with the
+mismatch samples at tt, ss_cold and ff_hot it stays within 0.86 to 1.12 times its typical value.
 
 The configuration adds rows of the project's own beyond the specification, all met in the same
 run: the settled body inside the loop window at every corner and under 20 mismatch samples at
@@ -99,7 +100,7 @@ make check    # pytest, the layouts, the model and its example, the xschem examp
 ```
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`; on a clean clone with 8
-cores the whole of it took 20 min 1 s.
+cores the whole of it took 22 min 50 s.
 
 `make layout` writes the drawn blocks to `build/gds/`, `make model` compiles
 `model/weilna.va` into `build/weilna.osdi`, and `make touchstone` (part of `make`) writes the
