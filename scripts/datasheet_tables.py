@@ -87,7 +87,7 @@ def source(name, bench, notes):
     return f"model fitted to the {text}" if name in MODEL_ROWS else text
 
 
-def results(records):
+def results(records, notes):
     """The run's table.md as rows of name, limit, typical, worst and where, stretch and source."""
     table = RUN / "spec" / "table.md"
     if not table.is_file():
@@ -101,7 +101,6 @@ def results(records):
         raise MeasureError(f"{table.relative_to(ROOT)} has {len(lines) - 1} rows, values.csv {len(names)}")
 
     benches = row_benches()
-    notes = run_report.bench_notes(RUN)
     rows = []
     for name, cells in zip(names, lines[1:]):
         about, limit, worst, unit, where, _, _, status = (cell.strip() for cell in cells)
@@ -164,7 +163,7 @@ def main():
         records = values()
         figures = by_corner(records, ["iip3", "model_agreement"])
         cards = {corner: card(corner) for corner in figures}
-        table = results(records)
+        table = results(records, notes)
         sleep = corner_rows(records, POWERDOWN)
         stability = corner_rows(records, STABILITY)
         peak_current = corner_rows(records, PEAK_CURRENT)

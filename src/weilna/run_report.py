@@ -1,27 +1,11 @@
-"""What a signoff run simulated, from its report."""
+"""What a signoff run simulated, from its netlists."""
 
-import json
 import re
 from pathlib import Path
 
 from weilna.errors import MeasureError
 
-SCHEMATIC_NOTE = ": simulated from the SPICE netlist, with no layout extracted"
 MACROS = ("weilna_core", "weilna_ip")
-
-
-def blocks_note(report):
-    """'schematic X, the rest extracted' or 'every block extracted', from report.json's spec notes."""
-    report = Path(report)
-    try:
-        notes = json.loads(report.read_text())["checks"]["spec"]["notes"]
-    except FileNotFoundError:
-        raise MeasureError(f"{report}: no such file, run signoff first") from None
-    except (ValueError, KeyError, TypeError) as error:
-        raise MeasureError(f"{report}: no spec notes ({error})") from None
-    schematic = sorted({name.strip() for note in notes if note.endswith(SCHEMATIC_NOTE)
-                        for name in note[:-len(SCHEMATIC_NOTE)].split(",")})
-    return f"schematic {', '.join(schematic)}, the rest extracted" if schematic else "every block extracted"
 
 
 def netlist_note(cells):
@@ -48,23 +32,20 @@ def netlist_note(cells):
     return "every block extracted"
 
 
-def bench_notes(run):
-    """The netlist note of each bench of a signoff run folder, read from its first corner's cells."""
-    run = Path(run)
-    notes = {}
-    for bench in sorted(path for path in (run / "spec").glob("*") if path.is_dir()):
-        cells = sorted(bench.glob("*/cells.spice"))
-        if not cells:
-            raise MeasureError(f"{bench}: no run holds a cells.spice")
-        notes[bench.name] = netlist_note(cells[0])
-    if not notes:
-        raise MeasureError(f"{run}: no bench folders under spec/")
-    return notes
-
-
 def bench_note(run, bench):
-    """The netlist note of one bench of a signoff run folder."""
-    notes = bench_notes(run)
-    if bench not in notes:
+    """The netlist note of one bench of a signoff run folder, read from its first corner's cells."""
+    folder = Path(run) / "spec" / bench
+    if not folder.is_dir():
         raise MeasureError(f"{run}: the run has no {bench} bench")
-    return notes[bench]
+    cells = sorted(folder.glob("*/cells.spice"))
+    if not cells:
+        raise MeasureError(f"{folder}: no run holds a cells.spice")
+    return netlist_note(cells[0])
+
+
+def bench_notes(run):
+    """The netlist note of each bench of a signoff run folder."""
+    benches = sorted(path.name for path in (Path(run) / "spec").glob("*") if path.is_dir())
+    if not benches:
+        raise MeasureError(f"{run}: no bench folders under spec/")
+    return {bench: bench_note(run, bench) for bench in benches}
