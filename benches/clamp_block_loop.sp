@@ -7,6 +7,11 @@ xbias1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0
 xbias2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 ibias pbias 0 5u
 
+* full-power units on pbias and the threshold's bypass on, or both off at half power; a row sets lp
+.param lp=0
+bfull pbias_full 0 v = {lp} * v(vdd) + (1 - {lp}) * v(pbias)
+blpn lp_n 0 v = (1 - {lp}) * v(vdd)
+
 * Load the body and force the OTA current in
 vload_meter body load 0
 xcap1 load 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
@@ -27,7 +32,7 @@ cload body drive_load 1
 vdrive_clamp drive_clamp 0 dc 0 ac 1
 vdrive_load drive_load 0 dc 0 ac 0
 vclamp_meter pin clamp_body 0
-xclamp clamp_body pbias vdd 0 lna_clamp
+xclamp clamp_body pbias pbias_full lp_n vdd 0 lna_clamp
 
 .control
 set num_threads=1

@@ -8,6 +8,11 @@ xbias1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0
 xbias2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 ibias pbias 0 5u
 
+* full-power units on pbias and the threshold's bypass on, or both off at half power; a row sets lp
+.param lp=0
+bfull pbias_full 0 v = {lp} * v(clamp_vdd) + (1 - {lp}) * v(pbias)
+blpn lp_n 0 v = (1 - {lp}) * v(clamp_vdd)
+
 * Load the body
 xcap1 body 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xcap2 body 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
@@ -17,7 +22,7 @@ xwell body vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=90
 * Force body and read the clamp current in its own wire
 vbody body 0 0
 vsense body clamp_body 0
-xclamp clamp_body pbias clamp_vdd 0 lna_clamp
+xclamp clamp_body pbias pbias_full lp_n clamp_vdd 0 lna_clamp
 
 .control
 set num_threads=1

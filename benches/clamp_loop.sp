@@ -17,8 +17,12 @@ vforced v_forced 0 0.05
 * awake
 vpd pd 0 0
 
+* mode at CMOS level, lp high for half power; a row sets lp
+.param lp=0
+blp lp 0 v = {lp} * v(vdd)
+
 * the circuit, probe in the clamp's body wire
-xdut rf_in rf_out mix_out iref pd vdd 0 body body v_forced v_rep probe_side body weilna_probed
+xdut rf_in rf_out mix_out iref pd lp vdd 0 body body v_forced v_rep probe_side body weilna_probed
 
 * Tian probe
 * x is the body side: the clamp senses and sinks at one port, so its loop gain is the ratio

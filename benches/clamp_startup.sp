@@ -8,6 +8,11 @@ xbias1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0
 xbias2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 ibias pbias 0 pwl(0 0 {ramp} 5u)
 
+* full-power units on pbias and the threshold's bypass on, or both off at half power; a row sets lp
+.param lp=0
+bfull pbias_full 0 v = {lp} * v(vdd) + (1 - {lp}) * v(pbias)
+blpn lp_n 0 v = (1 - {lp}) * v(vdd)
+
 * Push the OTA's full output current into body
 xota1 body pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xota2 body pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -21,7 +26,7 @@ xload 0 0 0 body sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=72 as=83.52 ad=83.52 ps
 * 2e-12 ohm at that area, so in transient it passes microamperes of rounding error at this bias.
 xwell body vdd sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-xclamp body pbias vdd 0 lna_clamp
+xclamp body pbias pbias_full lp_n vdd 0 lna_clamp
 
 .control
 set num_threads=1

@@ -31,7 +31,11 @@ cmix mix_out 0 100f
 * awake
 vpd pd 0 0
 
-xdut lg src mix_out rf_out iref pd vdd 0 weilna_ip
+* mode at CMOS level, lp high for half power; a row sets lp
+.param lp=0
+blp lp 0 v = {lp} * v(vdd)
+
+xdut lg src mix_out rf_out iref pd lp vdd 0 weilna_ip
 
 .csparam Rbase=50
 

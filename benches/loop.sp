@@ -14,8 +14,12 @@ cmix mix_out 0 100f
 * awake
 vpd pd 0 0
 
+* mode at CMOS level, lp high for half power; a row sets lp
+.param lp=0
+blp lp 0 v = {lp} * v(vdd)
+
 * the circuit, probe in the OTA output wire
-xdut rf_in rf_out mix_out iref pd vdd 0 probe_side body v_rep v_rep body body weilna_probed
+xdut rf_in rf_out mix_out iref pd lp vdd 0 probe_side body v_rep v_rep body body weilna_probed
 
 * Tian probe
 vprobe probe_side body dc 0 ac 1

@@ -16,6 +16,10 @@ biref vdd iref i = 10u * v(ref_on) * tanh(max(v(vdd, iref), 0) / 0.05)
 vpd_state pd_state 0 pwl(0 1 {t_wake1} 1 {t_wake1+edge} 0 {t_sleep} 0 {t_sleep+edge} 1 {t_wake2} 1 {t_wake2+edge} 0)
 bpd pd 0 v = v(vdd) * v(pd_state)
 
+* mode at CMOS level, lp high for half power; a row sets lp
+.param lp=0
+blp lp 0 v = {lp} * v(vdd)
+
 * -10 dBm available at 2.44 GHz for the last 500 ns of sleep
 vtone_on tone_on 0 pwl(0 0 {t_tone} 0 {t_tone+1n} 1 {t_wake2-1n} 1 {t_wake2} 0)
 btone rf_src 0 v = {tone_v} * v(tone_on) * sin(2 * pi * 2.44g * time)
@@ -23,7 +27,7 @@ rsrc rf_src rf_in 50
 rload rf_out 0 50
 cmix mix_out 0 100f
 
-xdut rf_in rf_out mix_out iref pd vdd 0 body body v_rep v_rep body body weilna_probed
+xdut rf_in rf_out mix_out iref pd lp vdd 0 body body v_rep v_rep body body weilna_probed
 
 .save v(body) v(xdut.src) v(iref) v(vdd) v(pd_state) v(tone_on) i(vdd) @r.xdut.rld[i]
 

@@ -7,6 +7,10 @@
 vdd vdd 0 {vdd}
 vpd pd 0 {vdd}
 
+* mode at CMOS level, lp high for half power; a row sets lp
+.param lp=0
+blp lp 0 v = {lp} * v(vdd)
+
 * reference source on vdd as in benches/powerdown.sp: the pin pulled to vdd asleep stops it
 biref vdd iref i = 10u * tanh(max(v(vdd, iref), 0) / 0.05)
 
@@ -18,7 +22,7 @@ rsrc emf rf_in 50
 rload rf_out 0 50
 cmix mix_out 0 100f
 
-xdut rf_in rf_out mix_out iref pd vdd 0 body body v_rep v_rep body body weilna_probed
+xdut rf_in rf_out mix_out iref pd lp vdd 0 body body v_rep v_rep body body weilna_probed
 
 .save v(emf) i(vdd) v(body) v(xdut.src)
 

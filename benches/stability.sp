@@ -14,7 +14,11 @@ cmix mix_out 0 100f
 * awake
 vpd pd 0 0
 
-xdut rf_in rf_out mix_out iref pd vdd 0 weilna
+* mode at CMOS level, lp high for half power; a row sets lp
+.param lp=0
+blp lp 0 v = {lp} * v(vdd)
+
+xdut rf_in rf_out mix_out iref pd lp vdd 0 weilna
 
 .csparam Rbase=50
 

@@ -15,8 +15,12 @@ cmix mix_out 0 100f
 * awake
 vpd pd 0 0
 
+* mode at CMOS level, lp high for half power; a row sets lp
+.param lp=0
+blp lp 0 v = {lp} * v(vdd)
+
 * M1's junction current, read where the core's body pin meets the body net
-xdut rf_in rf_out mix_out iref pd vdd 0 body body v_rep v_rep body core_body weilna_probed
+xdut rf_in rf_out mix_out iref pd lp vdd 0 body body v_rep v_rep body core_body weilna_probed
 vjunction body core_body 0
 
 * saved as a card, because reset drops a save command and a device probe left unsaved

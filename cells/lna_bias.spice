@@ -1,6 +1,6 @@
 * Weilna bias
 
-.subckt lna_bias iref pd vgb vg vcas pbias v_set i_rep v_rep body vdd vss
+.subckt lna_bias iref pd lp lp_n vgb vg vcas pbias pbias_full v_set i_rep v_rep body vdd vss
 
 * reference diode, long channel for matching
 * 4 x 4/2 um at 10 uA; each copy below has two of its fingers
@@ -13,24 +13,29 @@ xmr_4 iref iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=
 
 * pbias reference, one and a half times iref
 * six fingers a side: with two, the diode's draw, which every pbias copy shares,
-* was two thirds of the clamp threshold's spread
-* fingers mq 6: pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2
+* was two thirds of the clamp threshold's spread. At half power four a side are off, so
+* pbias keeps its voltage at a third of the current.
+* fingers mq 2: pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2
 * (typed out by cells/fingers.py)
 xmq_1 pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmq_2 pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmq_3 pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmq_4 pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmq_5 pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmq_6 pbias iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* fingers mqf 4: pbias iref_full iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2
+* (typed out by cells/fingers.py)
+xmqf_1 pbias iref_full iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmqf_2 pbias iref_full iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmqf_3 pbias iref_full iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmqf_4 pbias iref_full iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * six units of 2.5 uA; every PMOS unit below is w=2 l=1 at Vsg near 0.55 V
-* fingers mpd 6: pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+* fingers mpd 2: pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 * (typed out by cells/fingers.py)
 xmpd_1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmpd_2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmpd_3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmpd_4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmpd_5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmpd_6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* fingers mpdf 4: pbias pbias_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+* (typed out by cells/fingers.py)
+xmpdf_1 pbias pbias_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmpdf_2 pbias pbias_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmpdf_3 pbias pbias_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmpdf_4 pbias pbias_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * gate-bias diode, M1's fingers with the body at ground, fed 47.5 uA by 19 set-point units
 * Fed from the set-point diode, a set current that runs high raises the diode's current alike,
@@ -92,15 +97,19 @@ xrcas ncas vss vss sky130_fd_pr__res_high_po w=0.35 l=80.2
 
 * set point, four large units into 25 kohm
 * v_set 0.25 V; the long 1 um wide resistor is drawn like the sense resistor, for matching.
+* At half power two units are off and a second 25 kohm joins each of the set and sense
+* resistors, so v_set stays near 0.25 V and the OTA's offset keeps its share.
 * The set and sense copies use 4/2 um units from a diode of their own: with w=2 l=1 units
 * the core current's sigma over 20 samples at tt was 9%, with these 4.1%.
 * The diode side has four units a side, as many as the reference diode and the set copy.
-* fingers mqs 4: pset iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2
+* fingers mqs 2: pset iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2
 * (typed out by cells/fingers.py)
 xmqs_1 pset iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmqs_2 pset iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmqs_3 pset iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmqs_4 pset iref iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* fingers mqsf 2: pset iref_full iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2
+* (typed out by cells/fingers.py)
+xmqsf_1 pset iref_full iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmqsf_2 pset iref_full iref_return vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * fingers msd 4: pset pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 * (typed out by cells/fingers.py)
 xmsd_1 pset pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -113,7 +122,10 @@ xmps_1 v_set pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.
 xmps_2 v_set pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmps_3 v_set pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmps_4 v_set pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xrset v_set vss vss sky130_fd_pr__res_high_po w=1 l=76
+xrset v_set set_tail vss sky130_fd_pr__res_high_po w=1 l=76
+* second segment, shorted while lp is low; the switch's few ohms sit in both resistors alike
+xrsetlp set_tail vss vss sky130_fd_pr__res_high_po w=1 l=76
+xsset set_tail lp_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * replica current sense, 32 to 4 units
 * the replica's 80 uA folds into 10 uA, so v_rep meets v_set when the core carries 8 x 80 uA;
@@ -158,7 +170,9 @@ xmrs_1 v_rep i_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1
 xmrs_2 v_rep i_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmrs_3 v_rep i_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmrs_4 v_rep i_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xrrep v_rep vss vss sky130_fd_pr__res_high_po w=1 l=76
+xrrep v_rep rep_tail vss sky130_fd_pr__res_high_po w=1 l=76
+xrreplp rep_tail vss vss sky130_fd_pr__res_high_po w=1 l=76
+xsrep rep_tail lp_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * power-down inverter
 xinvp pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -185,5 +199,19 @@ xdnbody body pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 
 * The gate's own switch damps the input asleep: with M1 off nothing else loads Lg, and a
 * tone's rectified current through the cascode is most of the sleep current.
 xdnvg vg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* half-power inverter, its output also to the clamp
+xinvlpp lp_n lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xinvlpn lp_n lp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* full-power units' gates
+* passed from iref and pbias while lp is low, held off while it is high; they carry no current,
+* so the minimum transmission gates add no error
+xpassin iref_full lp_n iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpassip iref_full lp iref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoffin iref_full lp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpasspn pbias_full lp_n pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpasspp pbias_full lp pbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoffp pbias_full lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 .ends lna_bias

@@ -1,28 +1,36 @@
 * Weilna body clamp
 
-.subckt lna_clamp body pbias vdd vss
+.subckt lna_clamp body pbias pbias_full lp_n vdd vss
 
 * Set the threshold from four pbias units
 * With one unit, its own Vth draw made 6.8% of V_T in a sigma of 8.3% at ss_cold_rlow, and four
 * units bring the sigma to 5.9%. The rest is the pbias diode's draw, which every copy shares.
 * One longer unit of the same area carried 16% less current than the diode, so the units keep L 1.
-* fingers ref 4: vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+* At half power two units are off and the second resistor joins, so V_T holds at half the current.
+* fingers ref 2: vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 * (typed out by cells/fingers.py)
 xref_1 vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xref_2 vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xref_3 vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xref_4 vt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* fingers reff 2: vt pbias_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+* (typed out by cells/fingers.py)
+xreff_1 vt pbias_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xreff_2 vt pbias_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * 32 kohm: V_T is 0.329 V typical, 0.259 V at ss -40 C res low, 0.390 V at ff 27 C res high,
 * which sets the body-source peak at ff, 27 C, res high and the floor at ss, -40 C, res low
 * about three sigma of mismatch from the 0.45 V and 0.22 V limits
 * drawn as two 15.65 um segments, whose second head adds about 3% (0.339 V typical)
-xres vt vss vss sky130_fd_pr__res_high_po w=0.35 l=31.3
+xres vt vt_tail vss sky130_fd_pr__res_high_po w=0.35 l=31.3
+* second resistor, shorted while lp is low by a switch of about 80 ohm (under 1 mV of V_T)
+xreslp vt_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=31.3
+xsvt vt_tail lp_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * Bias the input pair
-* three units, 7.5 uA typical; 6.4 uA at ss_cold, where 0.16 V is left across them at the knee
+* three units, 7.5 uA typical; 6.4 uA at ss_cold, where 0.16 V is left across them at the knee.
+* At half power the third is off: 5 uA still sinks 10 uA within 25 mV of V_T, four times the
+* OTA's half-power output.
 xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtail3 tail pbias_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Compare body with the threshold
 * At the knee Vsg is 0.63 V at ss_cold, leaving 0.16 V across the tail, and 0.31 V at ff_hot, which

@@ -1,12 +1,11 @@
 * Weilna body-loop OTA
 
-.subckt lna_ota inp inn out pbias vdd vss
+.subckt lna_ota inp inn out pbias pbias_full vdd vss
 
 * tail, two PMOS units
-* fingers mt 2: tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-* (typed out by cells/fingers.py)
+* At half power the second is off; the loop's gain falls by half and its margin rises.
 xmt_1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmt_2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmt_2 tail pbias_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * input pair, n-well tied to the tail to keep Vsg low
 * 4 x 4/2 um each side: L 2 keeps the pair's output resistance up at 0.3 V of Vsd;

@@ -11,14 +11,14 @@
 .include weilna_core.spice
 
 * top cell, every probe point tied
-.subckt weilna rf_in rf_out mix_out iref pd vdd vss
-xlna rf_in rf_out mix_out iref pd vdd vss body body v_rep v_rep body body weilna_probed
+.subckt weilna rf_in rf_out mix_out iref pd lp vdd vss
+xlna rf_in rf_out mix_out iref pd lp vdd vss body body v_rep v_rep body body weilna_probed
 .ends weilna
 
 * Circuit with its probe points brought out
 * Benches open the body loop between ota_out and body, force the OTA's inverting input apart
 * from v_rep, and reach the clamp's and the core's body pins through ota_inn, clamp_body and core_body.
-.subckt weilna_probed rf_in rf_out mix_out iref pd vdd vss ota_out body ota_inn v_rep clamp_body core_body
+.subckt weilna_probed rf_in rf_out mix_out iref pd lp vdd vss ota_out body ota_inn v_rep clamp_body core_body
 
 * coils, Q 10 at 2.44 GHz, off the drawn blocks
 lg rf_in lg_q 9.7n
@@ -45,7 +45,7 @@ rtank_estimate tank_r mix_out 0.64
 * rf_out: the macro's 13 by 4 um met4 strap (0.2 ohm) is left out beside the 50 ohm port
 
 * blocks and their wiring
-xmacro lg src mix_out rf_out iref pd vdd vss ota_out body ota_inn v_rep clamp_body core_body weilna_core
+xmacro lg src mix_out rf_out iref pd lp vdd vss ota_out body ota_inn v_rep clamp_body core_body weilna_core
 
 .ends weilna_probed
 

@@ -20,7 +20,7 @@ def test_top_netlist_drops_leaf_includes(tmp_path):
                                ["weilna_core", "lna_core", "lna_replica", "lna_ota", "lna_bias", "LNA_CLAMP"]))
     top = model_bench.top_netlist(netlist, tmp_path).read_text()
     assert ".include" not in top
-    assert ".subckt weilna rf_in rf_out mix_out iref pd vdd vss" in top
+    assert ".subckt weilna rf_in rf_out mix_out iref pd lp vdd vss" in top
 
 
 def test_top_netlist_needs_every_leaf(tmp_path):
