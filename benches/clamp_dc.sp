@@ -34,16 +34,22 @@ dc vbody 0 0.6 0.5m
 
 * mark every figure failed until its measure succeeds
 let knee_v = -1
+let knee_half_v = -1
 let vt_v = -1
 let leak = -1
 let supply = -1
 meas dc knee_v when i(vsense)=10u rise=1
+meas dc knee_half_v when i(vsense)=5u rise=1
 meas dc vt_v find v(xclamp.vt) at=0.22
 meas dc leak find i(vsense) at=0.22
 meas dc supply find i(vclampdd) at=0.22
 let failed = 0
 if knee_v < 0
   echo "error: the sink never reaches 10 uA"
+  let failed = 1
+end
+if knee_half_v < 0
+  echo "error: the sink never reaches 5 uA"
   let failed = 1
 end
 if vt_v < 0
@@ -67,12 +73,14 @@ end
 * Print the figures
 if failed = 0
   let knee_above_vt_mv = (knee_v - vt_v) * 1e3
+  let knee_half_above_vt_mv = (knee_half_v - vt_v) * 1e3
   let leak_ua_0v22 = leak * 1e6
   let sink_ua_vt20 = sink_vt20 * 1e6
   let supply_ua = supply * 1e6
   echo "knee_v = $&knee_v"
   echo "vt_v = $&vt_v"
   echo "knee_above_vt_mv = $&knee_above_vt_mv"
+  echo "knee_half_above_vt_mv = $&knee_half_above_vt_mv"
   echo "leak_ua_0v22 = $&leak_ua_0v22"
   echo "sink_ua_vt20 = $&sink_ua_vt20"
   echo "supply_ua = $&supply_ua"
