@@ -40,15 +40,36 @@ def log(message):
 
 def environment():
     """The run folder, header and netlist that signoff hands to a command bench."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasureError(f"{', '.join(missing)} not set; run the bench through signoff")
-    folder, header, netlist = (Path(os.environ[name]) for name in names)
+    folder, header, netlist = (Path(os.environ[name]) for name in names[:3])
     for path in (header, netlist):
         if not path.is_file():
             raise MeasureError(f"{path}: no such file")
     return folder, header, netlist
+
+
+def low_power():
+    """True when the row sets lp high; signoff leaves SIGNOFF_LP unset for a row without lp."""
+    text = os.environ.get("SIGNOFF_LP", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_LP reads {text!r}, not 0 or 1") from None
+    if value not in (0, 1):
+        raise MeasureError(f"SIGNOFF_LP reads {text!r}, not 0 or 1")
+    return value == 1
+
+
+def mode_name(lp):
+    return "lp high (half power)" if lp else "lp low (full power)"
+
+
+def card_text(parameters, corner, lp):
+    """The run's card, named weilna as the model decks expect, with its corner and mode above it."""
+    return f"* Weilna model card for corner {corner}, {mode_name(lp)}\n{parameters.card('weilna')}\n"
 
 
 def top_netlist(netlist, folder):
@@ -67,9 +88,15 @@ def top_netlist(netlist, folder):
     return path
 
 
-def transistor_deck(template, include, header, netlist, top):
+def transistor_deck(template, include, header, netlist, top, lp=False):
     """A bench deck with the corner's models, the signoff netlist and the top in place of its include."""
     deck = template.read_text()
+
+    # set the deck's own lp, which comes after the header's and so overrides it
+    if lp:
+        if len(re.findall(r"^\.param\s+lp\s*=\s*0\s*$", deck, re.M | re.I)) != 1:
+            raise MeasureError(f"{template}: holds no single line '.param lp=0' to set lp high")
+        deck = ngspice.set_parameter(deck, "lp", "1")
     return ngspice.replace_include(deck, include, [f".include {header}", f".include {netlist}", f".include {top}"])
 
 
@@ -114,23 +141,23 @@ def band(network):
     return inside
 
 
-def transistors(folder, header, netlist, top):
+def transistors(folder, header, netlist, top, lp=False):
     """S-parameters, input noise at two source resistances and single-tone gains of the transistors."""
     include = "../cells/weilna.spice"
 
-    log("transistors: S-parameters")
-    ngspice.run(transistor_deck(BENCHES / "sp.sp", include, header, netlist, top), folder / "transistors_sp")
+    log(f"transistors: S-parameters, {mode_name(lp)}")
+    ngspice.run(transistor_deck(BENCHES / "sp.sp", include, header, netlist, top, lp), folder / "transistors_sp")
     network = sparams.load(folder / "transistors_sp" / "sp.s2p")
 
     input_noise = []
     for resistance in NOISE_SOURCES:
         log(f"transistors: noise with a {resistance:g} ohm source")
-        deck = transistor_deck(BENCHES / "noise.sp", include, header, netlist, top)
+        deck = transistor_deck(BENCHES / "noise.sp", include, header, netlist, top, lp)
         run_folder = folder / f"transistors_noise_{resistance:g}"
         ngspice.run(ngspice.set_parameter(deck, "rsource", f"{resistance:g}"), run_folder)
         input_noise.append(noise.input_noise_at(run_folder / "noise.txt", CENTRE))
 
-    deck = transistor_deck(MODEL_BENCHES / "tone.sp", "../../cells/weilna.spice", header, netlist, top)
+    deck = transistor_deck(MODEL_BENCHES / "tone.sp", "../../cells/weilna.spice", header, netlist, top, lp)
     levels = tone_levels(deck)
     log(f"transistors: single tone at {len(levels)} levels, {levels[0]} to {levels[-1]} dBm")
     ngspice.run(deck, folder / "transistors_tone")
@@ -192,10 +219,11 @@ def s21_error_db(transistor, behavioural):
 def main():
     try:
         folder, header, netlist = environment()
+        lp = low_power()
         top = top_netlist(netlist, folder)
-        network, input_noise, levels, gains = transistors(folder, header, netlist, top)
+        network, input_noise, levels, gains = transistors(folder, header, netlist, top, lp)
         parameters, curvature = fit(network, input_noise, levels, gains)
-        card = f"* Weilna model card, fitted at this corner\n{parameters.card('weilna')}\n"
+        card = card_text(parameters, os.environ["SIGNOFF_CORNER"], lp)
         (folder / "weilna_model.spice").write_text(card)
         behavioural, model_nf_db, two_tone = model(folder, card)
         error_db = s21_error_db(network, behavioural)
