@@ -390,17 +390,20 @@ equations are
   to ``rf_out`` and C2 from ``rf_out`` to ground (``c1`` and ``c2``, 325 fF and 450 fF);
 - an input-referred series noise voltage ``en`` and shunt noise current ``in``, uncorrelated.
 
-The model bench fits these at each corner from the extracted transistors: the input network
-from S11 and the tank from S22 over the band, gm from S21, en and in from .noise with 50
-and 100 ohm sources, and a3 from the single-tone gain at six levels from -50 to -28 dBm.
+The model bench fits these at each corner and in each mode from the extracted transistors:
+the input network from S11 and the tank from S22 over the band, gm from S21, en and in from
+.noise with 50 and 100 ohm sources, and a3 from the single-tone gain at six levels from -50
+to -28 dBm.
 ``c_tank`` leaves out the 100 fF mixer gate, which the benches load ``mix_out`` with, so
 you must place your own load. The model's noise figure equals the transistors' at 2.44 GHz
 by construction.
 
 .. include:: model_parameters.rst
 
-``doc/weilna_model.spice`` holds one card per corner (``weilna_tt``, ``weilna_ss_cold`` and
-so on), written from the same run. To use the model in your own deck, load the compiled
+``doc/weilna_model.spice`` holds two cards per corner, written from the same run:
+``weilna_CORNER`` with lp low (full power) and ``weilna_CORNER_lp`` with lp high (half power),
+such as ``weilna_tt`` and ``weilna_tt_lp``. Pick the card of the mode that you drive lp to,
+because the model has no lp pin of its own. To use the model in your own deck, load the compiled
 model in the control section, include the cards, and place an instance whose name starts
 with N. ``doc/model_example.sp``, which ``make check`` runs, prints S21 and S11 at tt:
 

@@ -11,9 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 from weilna import run_report  # noqa: E402
 from weilna.errors import MeasureError  # noqa: E402
+from weilna.model_bench import mode_name  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "weilna"
 CARD = re.compile(r"^\.model\s+weilna\s+weilna_model\s+(.*)$", re.M)
+WHERE = re.compile(r"^(\w+)(?: lp=([01](?:\.0*)?))?$")
 
 # column, card parameter, scale to the column's unit
 COLUMNS = [
@@ -54,18 +56,44 @@ def by_corner(records, names):
     return figures
 
 
-def card(corner):
-    path = RUN / "spec" / "model" / corner / "weilna_model.spice"
-    if not path.is_file():
-        raise MeasureError(f"{path.relative_to(ROOT)} missing")
-    match = CARD.search(path.read_text())
+def corner_mode(where):
+    """Corner and lp of a row's where, such as 'tt' or 'tt lp=1'; lp is low where the row leaves it."""
+    match = WHERE.match(where)
     if not match:
-        raise MeasureError(f"{path.relative_to(ROOT)} holds no .model weilna card")
+        raise MeasureError(f"values.csv: {where!r} is no corner with or without lp")
+    return match.group(1), match.group(2) is not None and float(match.group(2)) == 1
+
+
+def card(runs, where):
+    """The parameters of the card that the model bench left in its run for ``where``."""
+    corner, lp = corner_mode(where)
+    path = runs / re.sub(r"[ =]", "_", where) / "weilna_model.spice"
+    if not path.is_file():
+        raise MeasureError(f"{path} missing")
+    text = path.read_text()
+
+    # refuse a card of another corner or mode, so that a stale run cannot pass under the wrong name
+    heading = f"* Weilna model card for corner {corner}, {mode_name(lp)}"
+    if text.splitlines()[:1] != [heading]:
+        raise MeasureError(f"{path} does not begin with '{heading}'")
+    match = CARD.search(text)
+    if not match:
+        raise MeasureError(f"{path} holds no .model weilna card")
     return dict(field.split("=", 1) for field in match.group(1).split())
 
 
+def model_cards(runs, wheres):
+    """Card name and parameters for each where, each corner's lp low card before its lp high one."""
+    named = {}
+    for where in wheres:
+        corner, lp = corner_mode(where)
+        named[corner, lp] = (f"weilna_{corner}_lp" if lp else f"weilna_{corner}", where, card(runs, where))
+    corners = list(dict.fromkeys(corner for corner, _ in named))
+    return [named[corner, lp] for corner in corners for lp in (False, True) if (corner, lp) in named]
+
+
 CONFIGS = [ROOT / "signoff" / "weilna.limits.toml", ROOT / "signoff" / "weilna.toml"]
-MODEL_ROWS = ("iip3", "model_agreement")
+MODEL_ROWS = ("iip3", "model_agreement", "model_agreement_lp")
 
 
 def row_benches():
@@ -104,7 +132,8 @@ def results(records, notes):
     rows = []
     for name, cells in zip(names, lines[1:]):
         about, limit, worst, unit, where, _, _, status = (cell.strip() for cell in cells)
-        typical = [record["value"] for record in records if record["row"] == name and record["where"] == "tt"]
+        typical = [record["value"] for record in records if record["row"] == name
+                   and record["where"].split()[:1] == ["tt"] and "sample" not in record["where"]]
         if name not in benches:
             raise MeasureError(f"row {name} is in no configuration")
         text = source(name, benches[name], notes)
@@ -147,6 +176,22 @@ def corner_rows(records, columns):
             for corner, values in figures.items()]
 
 
+def parameter_table(cards, figures, lp, comment):
+    """The fitted parameters of one mode by corner, with the S21 error and, in lp low, the IIP3."""
+    header = ["Card"] + [title for title, _, _ in COLUMNS] + ["S21 error (dB)"] + ([] if lp else ["IIP3 (dBm)"])
+    rows = []
+    for name, where, parameters in cards:
+        if corner_mode(where)[1] != lp:
+            continue
+        row = [f"``{name}``"] + [f"{float(parameters[key]) * scale:.4g}" for _, key, scale in COLUMNS]
+        if lp:
+            row.append(f"{figures[where]['model_agreement_lp']:.2f}")
+        else:
+            row += [f"{figures[where]['model_agreement']:.2f}", f"{figures[where]['iip3']:.1f}"]
+        rows.append(row)
+    return rst_table(header, rows, comment)
+
+
 def rst_table(header, rows, comment):
     table = [f".. {comment}", "", ".. list-table::", "   :header-rows: 1", ""]
     for cells in [header] + rows:
@@ -162,7 +207,8 @@ def main():
                          for text in sorted(set(notes.values())))
         records = values()
         figures = by_corner(records, ["iip3", "model_agreement"])
-        cards = {corner: card(corner) for corner in figures}
+        figures.update(by_corner(records, ["model_agreement_lp"]))
+        cards = model_cards(RUN / "spec" / "model", figures)
         table = results(records, notes)
         sleep = corner_rows(records, POWERDOWN)
         stability = corner_rows(records, STABILITY)
@@ -173,12 +219,13 @@ def main():
 
     # cards for ngspice
     out = ROOT / "doc" / "weilna_model.spice"
-    lines = ["* Weilna model cards, one for each sign-off corner",
+    lines = ["* Weilna model cards, two for each sign-off corner: weilna_CORNER with lp low (full power)",
+             "* and weilna_CORNER_lp with lp high (half power)",
              "* written by scripts/datasheet_tables.py (make plots) from the model bench of",
              f"* signoff run signoff/weilna.toml ({note})"]
-    for corner, parameters in cards.items():
+    for name, _, parameters in cards:
         fields = " ".join(f"{key}={value}" for key, value in parameters.items())
-        lines.append(f".model weilna_{corner} weilna_model {fields}")
+        lines.append(f".model {name} weilna_model {fields}")
     out.write_text("\n".join(lines) + "\n")
     print(f"datasheet_tables: wrote {out.relative_to(ROOT)}")
 
@@ -209,11 +256,8 @@ def main():
 
     # model parameters for the datasheet
     out = ROOT / "doc" / "model_parameters.rst"
-    header = ["Corner"] + [title for title, _, _ in COLUMNS] + ["S21 error (dB)", "IIP3 (dBm)"]
-    rows = [[f"``{corner}``"] + [f"{float(parameters[key]) * scale:.4g}" for _, key, scale in COLUMNS]
-            + [f"{figures[corner]['model_agreement']:.2f}", f"{figures[corner]['iip3']:.1f}"]
-            for corner, parameters in cards.items()]
-    out.write_text(rst_table(header, rows, comment))
+    out.write_text("With lp low (full power):\n\n" + parameter_table(cards, figures, False, comment)
+                   + "\nWith lp high (half power):\n\n" + parameter_table(cards, figures, True, comment))
     print(f"datasheet_tables: wrote {out.relative_to(ROOT)}")
     return 0
 

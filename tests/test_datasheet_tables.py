@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from weilna import MeasureError
+from weilna import MeasureError, model_bench, model_fit
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "datasheet_tables.py"
 
@@ -61,3 +61,56 @@ def test_garbled_value_fails(tables, records):
     garbled = [dict(record, value="2.1x") if record["row"] == "supply_peak_wake" else record for record in records]
     with pytest.raises(MeasureError, match="supply_peak_wake at tt reads '2.1x'"):
         tables.corner_rows(garbled, tables.PEAK_CURRENT)
+
+
+FULL = model_fit.ModelParameters(54.4, 8.13e-9, 411e-15, 11.7e-3, 9.7, 891.0, 8.70e-9, 105e-15,
+                                 325e-15, 450e-15, 0.95e-9, 10.3e-12)
+HALF = FULL._replace(gm=5.54e-3, a3=34.9, en=1.36e-9, in_=15.9e-12)
+
+
+def model_run(runs, folder, parameters, corner, lp):
+    print(f"test_datasheet_tables: model run {folder}")
+    (runs / folder).mkdir()
+    (runs / folder / "weilna_model.spice").write_text(model_bench.card_text(parameters, corner, lp))
+
+
+def test_cards_of_both_modes(tables, tmp_path):
+    model_run(tmp_path, "tt", FULL, "tt", False)
+    model_run(tmp_path, "tt_lp_1", HALF, "tt", True)
+    model_run(tmp_path, "ss_cold", FULL._replace(gm=12.6e-3), "ss_cold", False)
+    cards = tables.model_cards(tmp_path, ["tt", "ss_cold", "tt lp=1"])
+    assert [(name, where) for name, where, _ in cards] == [
+        ("weilna_tt", "tt"), ("weilna_tt_lp", "tt lp=1"), ("weilna_ss_cold", "ss_cold")]
+    assert [float(parameters["gm"]) for _, _, parameters in cards] == [0.0117, 0.00554, 0.0126]
+
+
+def test_parameter_table_of_each_mode(tables, tmp_path):
+    model_run(tmp_path, "tt", FULL, "tt", False)
+    model_run(tmp_path, "tt_lp_1.0", HALF, "tt", True)
+    cards = tables.model_cards(tmp_path, ["tt", "tt lp=1.0"])
+    figures = {"tt": {"model_agreement": 0.125, "iip3": -7.8}, "tt lp=1.0": {"model_agreement_lp": 0.41}}
+    low = tables.parameter_table(cards, figures, False, "From the run.")
+    high = tables.parameter_table(cards, figures, True, "From the run.")
+    assert "   * - ``weilna_tt``\n     - 54.4\n" in low and "weilna_tt_lp" not in low
+    assert low.endswith("     - 0.12\n     - -7.8\n")
+    assert "   * - ``weilna_tt_lp``\n     - 54.4\n" in high and "``weilna_tt``" not in high
+    assert "     - 5.54\n     - 34.9\n" in high
+    assert high.endswith("     - 15.9\n     - 0.41\n") and "IIP3" not in high
+
+
+def test_card_of_the_other_mode_fails(tables, tmp_path):
+    model_run(tmp_path, "tt_lp_1", FULL, "tt", False)
+    with pytest.raises(MeasureError, match="does not begin with '\\* Weilna model card for corner tt, lp high"):
+        tables.model_cards(tmp_path, ["tt lp=1"])
+
+
+def test_missing_model_run_fails(tables, tmp_path):
+    model_run(tmp_path, "tt", FULL, "tt", False)
+    with pytest.raises(MeasureError, match="tt_lp_1/weilna_model.spice missing"):
+        tables.model_cards(tmp_path, ["tt", "tt lp=1"])
+
+
+def test_where_of_another_parameter_fails(tables):
+    assert tables.corner_mode("ff_hot lp=0") == ("ff_hot", False)
+    with pytest.raises(MeasureError, match="'tt vdd=1.1' is no corner"):
+        tables.corner_mode("tt vdd=1.1")
