@@ -93,7 +93,7 @@ def model_cards(runs, wheres):
 
 
 CONFIGS = [ROOT / "signoff" / "weilna.limits.toml", ROOT / "signoff" / "weilna.toml"]
-MODEL_ROWS = ("iip3", "model_agreement", "model_agreement_lp")
+MODEL_ROWS = ("iip3", "lp_iip3", "model_agreement", "model_agreement_lp")
 
 
 def row_benches():
@@ -169,6 +169,44 @@ PEAK_CURRENT = [
 ]
 
 
+# both modes side by side: quantity, unit, format, the worse direction, rows with lp low, rows with lp high
+MODES = [
+    ("Power at tt", "mW", "{:.3f}", "most", ["power"], ["lp_power"]),
+    ("Core current at tt", "uA", "{:.0f}", "most", ["core_current_typical"], ["lp_core_current_typical"]),
+    ("S21, least over the band", "dB", "{:.2f}", "least", ["s21_band"], ["lp_s21_band", "lp_s21_worst"]),
+    ("S11, greatest over the band", "dB", "{:.1f}", "most", ["s11_band"], ["lp_s11_band", "lp_s11_worst"]),
+    ("NF at 2.44 GHz", "dB", "{:.2f}", "most", ["nf_2g44"], ["lp_nf_2g44", "lp_nf_worst"]),
+    ("IIP3 from the model", "dBm", "{:.1f}", "least", ["iip3"], ["lp_iip3"]),
+    ("Settling from power-on", "us", "{:.2f}", "most", ["settling"], ["lp_settling"]),
+]
+
+
+def mode_cell(records, names, form, worse):
+    """Typical and worst of the named rows, with the worst's corner, for one mode's column pair."""
+    found = [(float(record["value"]), record["where"]) for record in records
+             if record["row"] in names and "sample" not in record["where"]]
+    if not found:
+        raise MeasureError(f"values.csv lacks {' and '.join(names)} values")
+    typical = [value for value, where in found if where.split()[0] == "tt"]
+    value, where = (min if worse == "least" else max)(found)
+    corner = where.split()[0]
+    return [form.format(typical[0]) if typical else "", f"{form.format(value)} ({corner})"]
+
+
+def mode_rows(records):
+    """Both modes side by side, typical and worst of each quantity."""
+    return [[f"{title} ({unit})"] + mode_cell(records, normal, form, worse) + mode_cell(records, half, form, worse)
+            for title, unit, form, worse, normal, half in MODES]
+
+
+# mode changes by corner
+MODE_CHANGES = [
+    ("Change time (us)", "mode_change_us", "{:.2f}"),
+    ("Current error (%)", "mode_current_error_pct", "{:.2g}"),
+    ("Body-source peak (V)", "mode_vbs_v", "{:.3f}"),
+]
+
+
 def corner_rows(records, columns):
     """The named rows at each corner, one column each, formatted for the datasheet."""
     figures = by_corner(records, [name for _, name, _ in columns])
@@ -177,15 +215,15 @@ def corner_rows(records, columns):
 
 
 def parameter_table(cards, figures, lp, comment):
-    """The fitted parameters of one mode by corner, with the S21 error and, in lp low, the IIP3."""
-    header = ["Card"] + [title for title, _, _ in COLUMNS] + ["S21 error (dB)"] + ([] if lp else ["IIP3 (dBm)"])
+    """The fitted parameters of one mode by corner, with the S21 error and the IIP3."""
+    header = ["Card"] + [title for title, _, _ in COLUMNS] + ["S21 error (dB)", "IIP3 (dBm)"]
     rows = []
     for name, where, parameters in cards:
         if corner_mode(where)[1] != lp:
             continue
         row = [f"``{name}``"] + [f"{float(parameters[key]) * scale:.4g}" for _, key, scale in COLUMNS]
         if lp:
-            row.append(f"{figures[where]['model_agreement_lp']:.2f}")
+            row += [f"{figures[where]['model_agreement_lp']:.2f}", f"{figures[where]['lp_iip3']:.1f}"]
         else:
             row += [f"{figures[where]['model_agreement']:.2f}", f"{figures[where]['iip3']:.1f}"]
         rows.append(row)
@@ -207,12 +245,14 @@ def main():
                          for text in sorted(set(notes.values())))
         records = values()
         figures = by_corner(records, ["iip3", "model_agreement"])
-        figures.update(by_corner(records, ["model_agreement_lp"]))
+        figures.update(by_corner(records, ["model_agreement_lp", "lp_iip3"]))
         cards = model_cards(RUN / "spec" / "model", figures)
         table = results(records, notes)
         sleep = corner_rows(records, POWERDOWN)
         stability = corner_rows(records, STABILITY)
         peak_current = corner_rows(records, PEAK_CURRENT)
+        modes = mode_rows(records)
+        mode_changes = corner_rows(records, MODE_CHANGES)
     except MeasureError as error:
         print(f"datasheet_tables: error: {error}", file=sys.stderr)
         return 1
@@ -252,6 +292,15 @@ def main():
     # supply current peaks by corner for the datasheet
     out = ROOT / "doc" / "peak_current.rst"
     out.write_text(rst_table(["Corner"] + [title for title, _, _ in PEAK_CURRENT], peak_current, comment))
+    print(f"datasheet_tables: wrote {out.relative_to(ROOT)}")
+
+    # both modes side by side, and the mode changes by corner, for the datasheet
+    out = ROOT / "doc" / "modes.rst"
+    header = ["Quantity", "lp low, tt", "lp low, worst", "lp high, tt", "lp high, worst"]
+    out.write_text(rst_table(header, modes, comment))
+    print(f"datasheet_tables: wrote {out.relative_to(ROOT)}")
+    out = ROOT / "doc" / "mode_changes.rst"
+    out.write_text(rst_table(["Corner"] + [title for title, _, _ in MODE_CHANGES], mode_changes, comment))
     print(f"datasheet_tables: wrote {out.relative_to(ROOT)}")
 
     # model parameters for the datasheet

@@ -88,14 +88,14 @@ def test_parameter_table_of_each_mode(tables, tmp_path):
     model_run(tmp_path, "tt", FULL, "tt", False)
     model_run(tmp_path, "tt_lp_1.0", HALF, "tt", True)
     cards = tables.model_cards(tmp_path, ["tt", "tt lp=1.0"])
-    figures = {"tt": {"model_agreement": 0.125, "iip3": -7.8}, "tt lp=1.0": {"model_agreement_lp": 0.41}}
+    figures = {"tt": {"model_agreement": 0.125, "iip3": -7.8}, "tt lp=1.0": {"model_agreement_lp": 0.41, "lp_iip3": -13.9}}
     low = tables.parameter_table(cards, figures, False, "From the run.")
     high = tables.parameter_table(cards, figures, True, "From the run.")
     assert "   * - ``weilna_tt``\n     - 54.4\n" in low and "weilna_tt_lp" not in low
     assert low.endswith("     - 0.12\n     - -7.8\n")
     assert "   * - ``weilna_tt_lp``\n     - 54.4\n" in high and "``weilna_tt``" not in high
     assert "     - 5.54\n     - 34.9\n" in high
-    assert high.endswith("     - 15.9\n     - 0.41\n") and "IIP3" not in high
+    assert high.endswith("     - 15.9\n     - 0.41\n     - -13.9\n")
 
 
 def test_card_of_the_other_mode_fails(tables, tmp_path):
@@ -114,3 +114,15 @@ def test_where_of_another_parameter_fails(tables):
     assert tables.corner_mode("ff_hot lp=0") == ("ff_hot", False)
     with pytest.raises(MeasureError, match="'tt vdd=1.1' is no corner"):
         tables.corner_mode("tt vdd=1.1")
+
+
+def test_modes_side_by_side_take_the_worse_of_each_mode(tables):
+    records = [{"row": row, "where": where, "value": value} for row, where, value in [
+        ("s21_band", "tt", "11.1"), ("s21_band", "ss_hot", "9.4"), ("s21_band", "ff_cold", "12.0"),
+        ("lp_s21_band", "tt lp=1", "6.1"), ("lp_s21_worst", "ss_hot lp=1", "3.5"),
+        ("lp_s21_worst", "ss_hot_rlow lp=1", "3.9"), ("s21_band", "tt sample 3", "1.0")]]
+    assert tables.mode_cell(records, ["s21_band"], "{:.2f}", "least") == ["11.10", "9.40 (ss_hot)"]
+    assert tables.mode_cell(records, ["lp_s21_band", "lp_s21_worst"], "{:.2f}", "least") == ["6.10", "3.50 (ss_hot)"]
+    assert tables.mode_cell(records, ["s21_band"], "{:.2f}", "most") == ["11.10", "12.00 (ff_cold)"]
+    with pytest.raises(MeasureError, match="lacks lp_power"):
+        tables.mode_cell(records, ["lp_power"], "{:.2f}", "most")
