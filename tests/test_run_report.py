@@ -32,6 +32,9 @@ def test_netlist_names_the_macro_and_a_lone_leaf(tmp_path):
     assert run_report.netlist_note(cells) == "lna_clamp extracted"
     cells.write_text("* weilna_core\n.subckt weilna_core a b\n.ends\n")
     assert run_report.netlist_note(cells) == "schematic weilna_core, the rest extracted"
+    cells.write_text("* The cells of bench touchstone\n* weilna_core\n.subckt lna_core a b\n.ends\n"
+                     "* coils\n.subckt weilna_core a b\nxcore a b lna_core\n.ends\n")
+    assert run_report.netlist_note(cells) == "schematic weilna_core, the rest extracted"
 
 
 def test_bench_notes_of_a_run(tmp_path):

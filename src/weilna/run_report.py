@@ -12,13 +12,16 @@ def netlist_note(cells):
     """The same note from the cells netlist that signoff hands a command bench.
 
     signoff heads each cell of that netlist with a comment line naming the cell, followed by
-    ', extracted by Magic' where the layout was extracted.
+    ', extracted by Magic' where the layout was extracted. A schematic's own subcircuit may come
+    after the leaves that its file includes.
     """
     cells = Path(cells)
     if not cells.is_file():
         raise MeasureError(f"{cells}: no such file")
-    heads = re.findall(r"^\* (\w+)(, extracted by Magic)?\s*\n\.subckt (\w+)", cells.read_text(), re.M | re.I)
-    named = [(name, extracted) for name, extracted, subcircuit in heads if name.lower() == subcircuit.lower()]
+    text = cells.read_text()
+    heads = re.finditer(r"^\* (\w+)(, extracted by Magic)?[ \t]*$", text, re.M | re.I)
+    named = [(head[1], head[2]) for head in heads
+             if re.search(rf"^\.subckt {re.escape(head[1])}\b", text[head.end():], re.M | re.I)]
     if not named:
         raise MeasureError(f"{cells}: no cell is headed by its name")
     schematic = sorted(name for name, extracted in named if not extracted)
