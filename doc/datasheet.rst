@@ -168,8 +168,8 @@ match. If a transmitter shares the antenna, place it with this in mind.
 Using the IP in xschem
 ----------------------
 
-``xschem/weilna.sym`` is the IP's symbol, with its seven pins: ``rf_in``, ``iref`` and
-``pd`` as inputs, ``rf_out`` and ``mix_out`` as outputs, ``vdd`` and ``vss`` as inout.
+``xschem/weilna.sym`` is the IP's symbol, with its eight pins: ``rf_in``, ``iref``, ``pd``
+and ``lp`` as inputs, ``rf_out`` and ``mix_out`` as outputs, ``vdd`` and ``vss`` as inout.
 
 .. figure:: ../xschem/weilna.png
 
@@ -183,9 +183,9 @@ of your copy of the repository::
 Then insert ``weilna.sym`` like any other symbol. It is named ``x1`` and so on. The symbol
 carries no schematic: xschem writes only the instance line, and the nets follow the pin
 order of the subcircuit in ``cells/weilna.spice``, ``.subckt weilna rf_in rf_out mix_out iref
-pd vdd vss``, whatever way you draw the wires::
+pd lp vdd vss``, whatever way you draw the wires::
 
-   x1 rf_in rf_out mix_out iref pd vdd vss weilna
+   x1 rf_in rf_out mix_out iref pd lp vdd vss weilna
 
 The pin order comes from the symbol's format string, which names each pin, so moving pins
 in the symbol editor does not change it. Your deck supplies the subcircuit and the models.
@@ -194,14 +194,15 @@ folder where ngspice runs the netlist, and the kit's library,
 ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`` (or ``ss`` or ``ff``).
 ngspice expands ``$PDK_ROOT`` itself. The kit's ngspice start-up file asks for
 ``set ngbehavior=hsa`` and ``set ng_nomodcheck``. Put them in a ``.spiceinit`` beside the
-netlist, as signoff does. ``pd`` is a CMOS input on ``vdd``, and high powers the IP down.
-You must drive it: tie it low to keep the IP awake.
+netlist, as signoff does. ``pd`` and ``lp`` are CMOS inputs on ``vdd``: ``pd`` high powers
+the IP down, and ``lp`` high halves its power. You must drive both: tie them low to keep the
+IP awake at full power.
 
 ``xschem/weilna_example.sch`` shows the connections that the IP needs:
 
 - a 1.2 V source on ``vdd``;
 - 10 uA from ``vdd`` into ``iref``;
-- ``pd`` held low by a 0 V source;
+- ``pd`` and ``lp`` held low by 0 V sources;
 - 50 ohm ports on ``rf_in`` and ``rf_out``;
 - 100 fF on ``mix_out``;
 - a 0 V source ``Vss`` that measures the current leaving ``vss``.

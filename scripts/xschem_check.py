@@ -23,8 +23,8 @@ PREFIX = "weilna_example:"
 # ngspice settings that the kit asks for (libs.tech/ngspice/spinit), as signoff writes them
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# what the IP gives at tt, 1.2 V: 0.885 mA with iref (1.065 mW, datasheet), S21 11.1 dB and
-# S11 -11.7 dB for the schematic cells; the limits are the datasheet's
+# what the IP gives at tt, 1.2 V, lp low: 0.884 mA with iref, S21 11.0 dB and S11 -10.1 dB
+# for the schematic cells; the limits are the datasheet's
 SUPPLY_MA = 0.89
 SUPPLY_TOLERANCE = 0.10
 S21_MIN_DB = 8.0

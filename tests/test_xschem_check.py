@@ -13,7 +13,7 @@ xschem_check = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(xschem_check)
 CheckError = xschem_check.CheckError
 
-PINS = ["rf_in", "rf_out", "mix_out", "iref", "pd", "vdd", "vss"]
+PINS = ["rf_in", "rf_out", "mix_out", "iref", "pd", "lp", "vdd", "vss"]
 
 
 def test_subcircuit_pins_of_the_top_cell():
@@ -21,7 +21,7 @@ def test_subcircuit_pins_of_the_top_cell():
 
 
 def test_subcircuit_pins_with_continuation_and_parameters():
-    text = "* top\n.SUBCKT Weilna rf_in rf_out\n+ mix_out iref pd vdd vss gain=2\nr1 a b 1\n.ends\n"
+    text = "* top\n.SUBCKT Weilna rf_in rf_out\n+ mix_out iref pd lp vdd vss gain=2\nr1 a b 1\n.ends\n"
     assert xschem_check.subckt_pins(text) == PINS
     with pytest.raises(CheckError):
         xschem_check.subckt_pins(".subckt other a b\n.ends\n")
@@ -34,7 +34,7 @@ def test_instance_line_of_the_example_matches():
 
 
 def test_swapped_pins_are_named():
-    tokens = ["x1", "rf_out", "rf_in", "mix_out", "iref", "pd", "vdd", "vss", "weilna"]
+    tokens = ["x1", "rf_out", "rf_in", "mix_out", "iref", "pd", "lp", "vdd", "vss", "weilna"]
     error = xschem_check.pin_order_error(tokens, PINS)
     assert "position 1: rf_out where the subcircuit has rf_in" in error
     assert "position 2: rf_in" in error
@@ -53,21 +53,21 @@ def test_missing_or_repeated_instance_fails():
 def test_figures_of_the_example_log():
     figures = xschem_check.parse_figures((CASES / "xschem_example.log").read_text())
     assert figures == pytest.approx(
-        {"supply_current_ma": 0.884841, "vss_current_ma": 0.884841, "s21_db": 11.1412, "s11_db": -11.6857})
+        {"supply_current_ma": 0.883618, "vss_current_ma": 0.883618, "s21_db": 11.0203, "s11_db": -10.0694})
     lines, met = xschem_check.judge(figures)
     assert met
-    assert lines[0] == "supply current: 0.8848 mA (0.801 to 0.979 mA) met"
+    assert lines[0] == "supply current: 0.8836 mA (0.801 to 0.979 mA) met"
 
 
 @pytest.mark.parametrize("line", [
-    "weilna_example: s21_db 11.1412dB",
+    "weilna_example: s21_db 11.0203dB",
     "weilna_example: s21_db",
     "weilna_example: s21_db 11.14 12.0",
     "weilna_example: s21_db nan",
     "weilna_example: s21_db inf",
 ])
 def test_garbled_figure_fails(line):
-    log = (CASES / "xschem_example.log").read_text().replace("weilna_example: s21_db 11.1412", line)
+    log = (CASES / "xschem_example.log").read_text().replace("weilna_example: s21_db 11.0203", line)
     with pytest.raises(CheckError):
         xschem_check.parse_figures(log)
 
@@ -75,7 +75,7 @@ def test_garbled_figure_fails(line):
 def test_missing_or_repeated_figure_fails():
     log = (CASES / "xschem_example.log").read_text()
     with pytest.raises(CheckError, match="no s21_db"):
-        xschem_check.parse_figures(log.replace("weilna_example: s21_db 11.1412\n", ""))
+        xschem_check.parse_figures(log.replace("weilna_example: s21_db 11.0203\n", ""))
     with pytest.raises(CheckError, match="twice"):
         xschem_check.parse_figures(log + "weilna_example: s11_db -11.7\n")
 

@@ -5,16 +5,17 @@ V {}
 S {}
 E {}
 T {Weilna in a 50 ohm test set at tt, 1.2 V: Vss measures the current that leaves the IP,} -700 -570 0 0 0.3 0.3 {}
-T {pd is held low (awake), Iref feeds 10 uA from vdd into iref.} -700 -540 0 0 0.3 0.3 {}
+T {pd and lp are held low (awake, full power), Iref feeds 10 uA from vdd into iref.} -700 -540 0 0 0.3 0.3 {}
 T {Add the folder of weilna.sym to XSCHEM_LIBRARY_PATH. The .include path holds where the netlist runs} -700 -500 0 0 0.3 0.3 {}
 T {in build/xschem/ of the repository, as make xschem-check runs it; elsewhere, change it.} -700 -470 0 0 0.3 0.3 {}
 N -200 -40 -150 -40 {lab=rf_in}
 N -200 0 -150 0 {lab=iref}
 N -200 40 -150 40 {lab=pd}
+N -200 80 -150 80 {lab=lp}
 N 150 -40 200 -40 {lab=rf_out}
 N 150 0 200 0 {lab=mix_out}
 N 0 -130 0 -90 {lab=vdd}
-N 0 90 0 130 {lab=vss}
+N 0 130 0 170 {lab=vss}
 N -700 -350 -700 -330 {lab=vdd}
 N -700 -270 -700 -250 {lab=GND}
 N -580 -350 -580 -330 {lab=vdd}
@@ -23,6 +24,8 @@ N -460 -350 -460 -330 {lab=pd}
 N -460 -270 -460 -250 {lab=GND}
 N -340 -350 -340 -330 {lab=vss}
 N -340 -270 -340 -250 {lab=GND}
+N -220 -350 -220 -330 {lab=lp}
+N -220 -270 -220 -250 {lab=GND}
 N 300 -350 300 -330 {lab=rf_in}
 N 300 -270 300 -250 {lab=GND}
 N 520 -350 520 -330 {lab=rf_out}
@@ -33,10 +36,11 @@ C {weilna.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -200 -40 0 0 {name=p1 sig_type=std_logic lab=rf_in}
 C {lab_pin.sym} -200 0 0 0 {name=p2 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -200 40 0 0 {name=p3 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -200 80 0 0 {name=p16 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 200 -40 0 1 {name=p4 sig_type=std_logic lab=rf_out}
 C {lab_pin.sym} 200 0 0 1 {name=p5 sig_type=std_logic lab=mix_out}
 C {lab_pin.sym} 0 -130 1 0 {name=p6 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 130 3 0 {name=p7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 170 3 0 {name=p7 sig_type=std_logic lab=vss}
 C {vsource.sym} -700 -300 0 0 {name=Vdd value=1.2 savecurrent=false}
 C {lab_pin.sym} -700 -350 1 0 {name=p8 sig_type=std_logic lab=vdd}
 C {gnd.sym} -700 -250 0 0 {name=l1 lab=GND}
@@ -49,6 +53,9 @@ C {gnd.sym} -460 -250 0 0 {name=l2 lab=GND}
 C {vsource.sym} -340 -300 0 0 {name=Vss value=0 savecurrent=false}
 C {lab_pin.sym} -340 -350 1 0 {name=p12 sig_type=std_logic lab=vss}
 C {gnd.sym} -340 -250 0 0 {name=l3 lab=GND}
+C {vsource.sym} -220 -300 0 0 {name=Vlp value=0 savecurrent=false}
+C {lab_pin.sym} -220 -350 1 0 {name=p17 sig_type=std_logic lab=lp}
+C {gnd.sym} -220 -250 0 0 {name=l7 lab=GND}
 C {vsource.sym} 300 -300 0 0 {name=Vp1 value="dc 0 ac 1 portnum 1 z0 50" savecurrent=false}
 C {lab_pin.sym} 300 -350 1 0 {name=p13 sig_type=std_logic lab=rf_in}
 C {gnd.sym} 300 -250 0 0 {name=l4 lab=GND}
