@@ -61,16 +61,16 @@ bench: venv cells
 	done
 	@$(VENV)/bin/python scripts/results.py $(BENCHES) | tee build/results_tt.md
 
-# S-parameters at every sign-off corner for users, build/touchstone/weilna_CORNER.s2p
+# S-parameters and noise parameters at every sign-off corner for users, build/touchstone/weilna_CORNER.s2p,
+# and weilna_CORNER_lp.s2p in the half-power mode; each run's post writes its file with the netlist note
 touchstone: venv layout model
-	signoff sim signoff/weilna.toml sp --out build/touchstone/runs
-	@for run in build/touchstone/runs/spec/sp/*/; do \
-		corner=$$(basename $$run); \
-		blocks=$$($(VENV)/bin/python -c "import sys; from weilna.run_report import netlist_note; print(netlist_note(sys.argv[1]))" $$run/cells.spice) || exit 1; \
-		{ echo "! Weilna S-parameters at corner $$corner, $$blocks"; \
-		  echo "! from signoff sim signoff/weilna.toml sp (make touchstone)"; \
-		  cat $$run/sp.s2p; } > build/touchstone/weilna_$$corner.s2p || exit 1; \
-		echo "touchstone: build/touchstone/weilna_$$corner.s2p"; \
+	signoff sim signoff/weilna.toml touchstone --at lp=0,1 -j 4 --out build/touchstone/runs
+	@for run in build/touchstone/runs/spec/touchstone/*_lp_*/; do \
+		name=$$(basename $$run); corner=$${name%_lp_*}; \
+		case $${name##*_lp_} in 0|0.0) file=weilna_$$corner.s2p ;; *) file=weilna_$${corner}_lp.s2p ;; esac; \
+		{ echo "! from signoff sim signoff/weilna.toml touchstone --at lp=0,1 (make touchstone)"; \
+		  cat $$run/weilna.s2p; } > build/touchstone/$$file || exit 1; \
+		echo "touchstone: build/touchstone/$$file"; \
 	done
 
 # the model example in doc/, run with the cards there

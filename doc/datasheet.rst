@@ -417,8 +417,13 @@ with N. ``doc/model_example.sp``, which ``make check`` runs, prints S21 and S11 
    sp lin 3 2.40g 2.48g
    .endc
 
-``make`` also writes the extracted S-parameters at every corner to
-``build/touchstone/weilna_CORNER.s2p`` for your own system simulation.
+``make`` also writes the extracted S-parameters and noise parameters at every corner to
+``build/touchstone/weilna_CORNER.s2p``, and those of the half-power mode to
+``weilna_CORNER_lp.s2p``, for your own system simulation. Each file holds the S-parameters
+from 10 MHz to 20 GHz and, after them, the Touchstone noise block: Fmin in dB, the magnitude
+and angle of Gamma_opt, and Rn/50, for a source at 290 K. The noise parameters are fitted to
+noise runs with five noiseless sources (25, 50 and 100 ohm, and 50 ohm with 1.3 pF or with
+0.2 pF in series), and give back the noise figure of the 50 ohm noise bench at 2.44 GHz.
 
 Bias and loop
 -------------

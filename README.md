@@ -104,9 +104,10 @@ cores the whole of it took 22 min 50 s.
 
 `make layout` writes the drawn blocks to `build/gds/`, `make model` compiles
 `model/weilna.va` into `build/weilna.osdi`, and `make touchstone` (part of `make`) writes the
-extracted S-parameters at every corner to `build/touchstone/`. `make plots` redraws the
-datasheet's curves, tables, model cards and layout pictures in `doc/` from the last sign-off
-run. `make compression` records, from the same run, a single-tone sweep of the transistors and
+extracted S-parameters and noise parameters at every corner, in both modes, to
+`build/touchstone/`. `make plots` redraws the datasheet's curves, tables, model cards and
+layout pictures in `doc/` from the last sign-off run. `make compression` records, from the same
+run, a single-tone sweep of the transistors and
 the model and a two-tone sweep of the model at tt and ff_cold in `runs/`. `make two-tone`
 records a two-tone sweep of the extracted transistors from -40 to -20 dBm a tone at tt and
 ss_hot in `runs/two_tone_*.csv`; it takes about 6 CPU minutes a level, so CI does not run it.
@@ -144,7 +145,7 @@ runs.
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit per block, the macro's `weilna_core.spice` and `weilna_ip.spice`, and the top cell `weilna.spice`; `fingers.py` types out the one-finger rows |
-| `benches/` | ngspice decks: `sp`, `stability`, `noise`, `startup`, `powerdown`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, the asleep match `sp_asleep`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`); `ip_sp`, `ip_noise` and `ip_stability` place the drawn macro `weilna_ip` with the coils and estimated resistors of `weilna_probed` in the bench; `benches/model/` holds the decks of the model bench, whose command is `python -m weilna.model_bench` |
+| `benches/` | ngspice decks: `sp`, `stability`, `noise`, `startup`, `powerdown`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, the asleep match `sp_asleep`, `touchstone` for `make touchstone`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`); `ip_sp`, `ip_noise` and `ip_stability` place the drawn macro `weilna_ip` with the coils and estimated resistors of `weilna_probed` in the bench; `benches/model/` holds the decks of the model bench, whose command is `python -m weilna.model_bench` |
 | `model/` | the Verilog-A model |
 | `layout/` | one gdstk script per drawn block, `weilna_core.py`, which draws the macro over them, and their drawing helpers, `draw.py` |
 | `src/weilna/` | measurement code that reads the benches' output, and the model bench with its fit |
