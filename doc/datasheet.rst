@@ -168,8 +168,8 @@ match. If a transmitter shares the antenna, place it with this in mind.
 Using the IP in xschem
 ----------------------
 
-``xschem/weilna.sym`` is the IP's symbol, with its seven pins: ``rf_in``, ``iref`` and
-``pd`` as inputs, ``rf_out`` and ``mix_out`` as outputs, ``vdd`` and ``vss`` as inout.
+``xschem/weilna.sym`` is the IP's symbol, with its eight pins: ``rf_in``, ``iref``, ``pd``
+and ``lp`` as inputs, ``rf_out`` and ``mix_out`` as outputs, ``vdd`` and ``vss`` as inout.
 
 .. figure:: ../xschem/weilna.png
 
@@ -183,9 +183,9 @@ of your copy of the repository::
 Then insert ``weilna.sym`` like any other symbol. It is named ``x1`` and so on. The symbol
 carries no schematic: xschem writes only the instance line, and the nets follow the pin
 order of the subcircuit in ``cells/weilna.spice``, ``.subckt weilna rf_in rf_out mix_out iref
-pd vdd vss``, whatever way you draw the wires::
+pd lp vdd vss``, whatever way you draw the wires::
 
-   x1 rf_in rf_out mix_out iref pd vdd vss weilna
+   x1 rf_in rf_out mix_out iref pd lp vdd vss weilna
 
 The pin order comes from the symbol's format string, which names each pin, so moving pins
 in the symbol editor does not change it. Your deck supplies the subcircuit and the models.
@@ -194,14 +194,15 @@ folder where ngspice runs the netlist, and the kit's library,
 ``.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`` (or ``ss`` or ``ff``).
 ngspice expands ``$PDK_ROOT`` itself. The kit's ngspice start-up file asks for
 ``set ngbehavior=hsa`` and ``set ng_nomodcheck``. Put them in a ``.spiceinit`` beside the
-netlist, as signoff does. ``pd`` is a CMOS input on ``vdd``, and high powers the IP down.
-You must drive it: tie it low to keep the IP awake.
+netlist, as signoff does. ``pd`` and ``lp`` are CMOS inputs on ``vdd``: ``pd`` high powers
+the IP down, and ``lp`` high halves its power. You must drive both: tie them low to keep the
+IP awake at full power.
 
 ``xschem/weilna_example.sch`` shows the connections that the IP needs:
 
 - a 1.2 V source on ``vdd``;
 - 10 uA from ``vdd`` into ``iref``;
-- ``pd`` held low by a 0 V source;
+- ``pd`` and ``lp`` held low by 0 V sources;
 - 50 ohm ports on ``rf_in`` and ``rf_out``;
 - 100 fF on ``mix_out``;
 - a 0 V source ``Vss`` that measures the current leaving ``vss``.
@@ -419,8 +420,13 @@ with N. ``doc/model_example.sp``, which ``make check`` runs, prints S21 and S11 
    sp lin 3 2.40g 2.48g
    .endc
 
-``make`` also writes the extracted S-parameters at every corner to
-``build/touchstone/weilna_CORNER.s2p`` for your own system simulation.
+``make`` also writes the extracted S-parameters and noise parameters at every corner to
+``build/touchstone/weilna_CORNER.s2p``, and those of the half-power mode to
+``weilna_CORNER_lp.s2p``, for your own system simulation. Each file holds the S-parameters
+from 10 MHz to 20 GHz and, after them, the Touchstone noise block: Fmin in dB, the magnitude
+and angle of Gamma_opt, and Rn/50, for a source at 290 K. The noise parameters are fitted to
+noise runs with five noiseless sources (25, 50 and 100 ohm, and 50 ohm with 1.3 pF or with
+0.2 pF in series), and give back the noise figure of the 50 ohm noise bench at 2.44 GHz.
 
 Bias and loop
 -------------
