@@ -69,6 +69,36 @@ def s_parameters(out, note):
     save(figure, out, "s_parameters.png")
 
 
+def modes(out, note):
+    figure, (gain, match, current) = plt.subplots(1, 3, figsize=(11, 3.4))
+    for colour, folder, label in (("C0", "tt", "lp low"), ("C3", "tt_lp_1", "lp high")):
+        transistors = sparams.load(RUN / "model" / folder / "transistors_sp" / "sp.s2p")
+        model = sparams.load(RUN / "model" / folder / "model_sp" / "sp.s2p")
+        for axis, row in ((gain, 1), (match, 0)):
+            axis.plot(transistors.f / 1e9, decibels(transistors, row, 0), color=colour, label=label)
+            axis.plot(model.f / 1e9, decibels(model, row, 0), color=colour, linestyle="--", linewidth=1)
+    for axis, title in ((gain, "S21 (dB)"), (match, "S11 (dB)")):
+        axis.axvspan(2.4, 2.4835, color="0.9")
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_title(f"{title} at tt, transistors solid, model dashed", fontsize=8)
+        axis.grid(True, linewidth=0.3)
+    gain.legend(fontsize=7)
+
+    # core current through the mode bench, asleep shaded, lp high marked
+    data = wrdata.read(RUN / "mode" / "tt" / "mode.txt", ["time", "core", "pd_level", "lp_level"])
+    time = data["time"] * 1e6
+    current.plot(time, data["core"] * 1e6, color="C0", linewidth=1)
+    current.fill_between(time, 0, 800, where=data["pd_level"] > 0.5, color="0.85", linewidth=0)
+    current.fill_between(time, 0, 800, where=data["lp_level"] > 0.5, color="C3", alpha=0.12, linewidth=0)
+    current.set_ylim(0, 800)
+    current.set_xlabel("time (us)")
+    current.set_ylabel("core current (uA)")
+    current.set_title("mode bench at tt: asleep grey, lp high red", fontsize=8)
+    current.grid(True, linewidth=0.3)
+    figure.suptitle(f"Both modes ({note})", fontsize=9)
+    save(figure, out, "modes.png")
+
+
 def noise_figure(out, note):
     with (RUN / "values.csv").open() as handle:
         rows = [row for row in csv.DictReader(handle) if row["row"] == "nf_2g44"]
@@ -262,6 +292,7 @@ def main():
         print(f"plots: {note('sp')}")
         s_parameters(out, note("sp"))
         noise_figure(out, note("noise"))
+        modes(out, note("mode"))
         startup(out, note("startup"))
         powerdown(out, note("powerdown"))
         s11_asleep(out, note("sp"))
