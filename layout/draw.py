@@ -380,6 +380,21 @@ def head_bar(cell, row, fingers, side):
     return rect(cell, "met1", row.gates[fingers[0]] - 0.31, y0 - 0.03, row.gates[fingers[-1]] + 0.31, y1 + 0.03)
 
 
+def side_gate(cell, row, side, outward, reach=0.75):
+    """Carry a one-finger row's gate head on li past its outer column to a met1 pad; outward is -1 or 1.
+
+    Both columns then stay free to leave on met1 across the head. The row is drawn with
+    gate_metal=False. Returns the pad.
+    """
+    y0, y1 = row.heads[side]
+    gate = row.gates[0]
+    x = gate + outward * reach
+    rect(cell, "li", min(gate, x - 0.125), y0, max(gate, x + 0.125), y1)
+    cut_array(cell, "mcon", x - 0.085, y0, x + 0.085, y1)
+    grow = (0.03, 0.1) if side == "top" else (0.1, 0.03)  # away from the row, to met1's least area
+    return rect(cell, "met1", x - 0.145, y0 - grow[0], x + 0.145, y1 + grow[1])
+
+
 def gate_ties(cell, row, reach=0.45):
     """Join the top and bottom gate bars with met1 at both row ends; returns the two ties."""
     top, bottom = row.heads["top"], row.heads["bottom"]

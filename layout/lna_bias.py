@@ -13,9 +13,12 @@ SENSE = "DDDDSDDDD"
 # set point, units of two fingers sharing a drain: G gate feed (mg), D diode (msd), C copy (mps);
 # the nineteenth gate-feed finger ends the row alone
 SET_POINT = "GGDGCGGGCGDGG"
-# reference, units of two fingers sharing a drain: Q pbias (mq), R diode (mr), S set point (mqs)
-REFERENCE = "QRSQSRQ"
-PBIAS_UNITS = 6  # diode fingers in pairs, then the cascode feed alone at the end
+# reference, fingers in pairs sharing a drain: P pbias on iref_full (mqf), Q pbias (mq), R diode (mr),
+# S set point (mqs), T set point on iref_full (mqsf); the fingers of each kind centre on the row
+REFERENCE = "PPRRSTQQTSRRPP"
+# pbias diode, fingers in pairs sharing a drain: F on pbias_full (mpdf), D on pbias (mpd), then the
+# cascode feed (mpc) alone at the end
+PBIAS = "FFDDFFC"
 
 # diode, as M1: 4/0.15 fingers with two gate contacts at each end
 DIODE_FINGERS = 8
@@ -25,12 +28,30 @@ FOOTER_FINGERS = 4  # of 2.5 um, 10 in all
 # resistor banks: segments in series, each bank between two dummies
 CHOKE_SEGMENTS = 2  # xrch, 37 um
 CASCODE_SEGMENTS = 4  # xrcas, 80.2 um
-SET_SEGMENTS = 4  # xrset and xrrep, 76 um each
+SET_SEGMENTS = 4  # xrset, xrsetlp, xrrep and xrreplp, 76 um each
 NARROW_PITCH = 1.2
 WIDE_PITCH = 1.45
 
-# substrate tap pads along the vss track, right of the ncas and gate lines that cross it
+# substrate tap pads along the vss track, clear of the lines that cross it
 TAP_PADS = (11.55, 16.0, 27.3, 33.0, 40.0, 47.0, 54.0, 62.0, 66.0)
+
+# half-power gates over the cap: lp_n and lp buses, then six node buses above the devices
+LP_N_BUS = (24.6, 24.92)
+LP_BUS = (25.06, 25.38)
+NODE_BUSES = ("iref_full", "iref", "pbias", "pbias_full", "vdd", "lp_n")
+LP_DEVICE_Y = 25.75
+LP_DEVICE_X = 50.0
+# one-finger devices of l 0.15, left to right: device, w, left column, right column, gate
+LP_SWITCHES = {
+    "xinvlpn": ("nfet_01v8", 0.5, "lp_n", "vss", "lp"),
+    "xoffin": ("nfet_01v8", 1.0, "iref_full", "vss", "lp"),
+    "xpassin": ("nfet_01v8", 1.0, "iref_full", "iref", "lp_n"),
+    "xpasspn": ("nfet_01v8", 1.0, "pbias_full", "pbias", "lp_n"),
+    "xpasspp": ("pfet_01v8", 1.0, "pbias_full", "pbias", "lp"),
+    "xoffp": ("pfet_01v8", 1.0, "pbias_full", "vdd", "lp_n"),
+    "xpassip": ("pfet_01v8", 1.0, "iref_full", "iref", "lp"),
+    "xinvlpp": ("pfet_01v8", 1.0, "lp_n", "vdd", "lp"),
+}
 
 # straps over a 4 um row, from the diffusion's lower edge
 LOW = (0.25, 1.15)
@@ -65,6 +86,25 @@ def switch(cell, device, x, y, w=1.0):
     gate = row.gates[0]
     pad = draw.rect(cell, "met1", gate - 0.145, y0, gate + 0.145, y0 + 0.5)
     return row, pad
+
+
+def bypass(cell, x, y, outward):
+    """A resistor segment's bypass switch of w 4 and l 0.15, its gate carried outward below it.
+
+    Returns the row and the gate's pad.
+    """
+    row = draw.finger_row(cell, "nfet_01v8", 1, 4.0, 0.15, x=x, y=y, gates="bottom", gate_metal=False)
+    return row, draw.side_gate(cell, row, "bottom", outward)
+
+
+def paired_drains(pattern, kinds):
+    """Drain columns of the finger pairs whose first finger is one of kinds."""
+    return [index + 1 for index in range(0, len(pattern) - 1, 2) if pattern[index] in kinds]
+
+
+def fingers(pattern, kinds):
+    """Indices of the fingers of the given kinds."""
+    return [index for index, name in enumerate(pattern) if name in kinds]
 
 
 def track(cell, x0, x1, y):
@@ -125,12 +165,12 @@ def main():
     serpentine(cell, choke, 1)
     join(cell, choke[-1], filter_segment, 0)
 
-    # draw the set and sense bank: dummy, xrset mirrored, xrrep, dummy
+    # draw the set and sense bank: dummy, xrsetlp and xrset mirrored, xrrep and xrreplp, dummy
     # Both run from the middle of the bank out to vss, so that their segments see the same surroundings.
     set_bank_x = gate_bank_x + (len(gate_bank) - 1) * NARROW_PITCH + 2.5
-    set_bank = bank(cell, set_bank_x, bank_y, 1.0, WIDE_PITCH, [76.0 / SET_SEGMENTS] * 2 * SET_SEGMENTS)
-    set_segments = set_bank[SET_SEGMENTS:0:-1]  # from v_set
-    sense_segments = set_bank[SET_SEGMENTS + 1:-1]  # from v_rep
+    set_bank = bank(cell, set_bank_x, bank_y, 1.0, WIDE_PITCH, [76.0 / SET_SEGMENTS] * 4 * SET_SEGMENTS)
+    set_segments = set_bank[2 * SET_SEGMENTS:0:-1]  # from v_set through set_tail
+    sense_segments = set_bank[2 * SET_SEGMENTS + 1:-1]  # from v_rep through rep_tail
     serpentine(cell, set_segments, 0)
     serpentine(cell, sense_segments, 0)
 
@@ -148,7 +188,7 @@ def main():
     cap_bottom, cap_top = draw.mim_cap(cell, cap_x, bank_y + 0.5, 22.4, 22.4)
 
     # place the diode row over the gate bank: xmcd over xrcas, md over xrf, then mdc, the footer and the reference
-    row_y = 28.0
+    row_y = 32.0
     cascode_diode = draw.finger_row(cell, "nfet_01v8_lvt", 1, 0.72, 0.15, x=cascode[0][1]["met1"][0], y=row_y,
                                     gates="top")
     diode = draw.finger_row(cell, "nfet_01v8", DIODE_FINGERS, W, 0.15, x=gate_bank_x + 7.0, y=row_y, gates="both",
@@ -159,19 +199,20 @@ def main():
     footer = draw.finger_row(cell, "nfet_01v8", FOOTER_FINGERS, 2.5, 0.15, x=cascode_row.diff[2] + 2.0, y=row_y,
                              gates="top")
     reference_x = footer.diff[2] + 1.5 + 2 * draw.SD + L + GAP
-    reference = draw.finger_row(cell, "nfet_01v8", 2 * len(REFERENCE), W, L, x=reference_x, y=row_y, gates="top")
+    reference = draw.finger_row(cell, "nfet_01v8", len(REFERENCE), W, L, x=reference_x, y=row_y, gates="both",
+                                join=False)
     reference_dummies = dummies(cell, "nfet_01v8", reference, W, L)
 
     # place the n-well rows: set point at the bottom, then the two sense rows with pbias beside the upper one
-    set_y, sense_y = 38.5, (50.2, 44.8)
+    set_y, sense_y = 42.5, (54.2, 48.8)
     set_row = draw.finger_row(cell, "pfet_01v8_lvt", 2 * len(SET_POINT) + 1, W, L, x=0.0, y=set_y, gates="both",
                               join=False)
     set_dummies = dummies(cell, "pfet_01v8_lvt", set_row, W, L)
     sense_rows = [draw.finger_row(cell, "pfet_01v8_lvt", 2 * len(SENSE), W, L, x=0.0, y=y, gates="top")
                   for y in sense_y]
     sense_dummies = [dummies(cell, "pfet_01v8_lvt", row, W, L) for row in sense_rows]
-    pbias_row = draw.finger_row(cell, "pfet_01v8_lvt", PBIAS_UNITS + 1, 2.0, 1.0, x=47.0, y=sense_y[0],
-                                gates="top")
+    pbias_row = draw.finger_row(cell, "pfet_01v8_lvt", len(PBIAS), 2.0, 1.0, x=47.0, y=sense_y[0], gates="both",
+                                join=False)
     pbias_dummies = dummies(cell, "pfet_01v8_lvt", pbias_row, 2.0, 1.0)
 
     # place the switch column right of the rows, pull-ups in the n-well and pull-downs below it
@@ -188,7 +229,7 @@ def main():
         up[name] = switch(cell, "pfet_01v8", up_x, y)
     down = {}
     for name, y, w in (("vgb", bank_y, 1.0), ("body", 5.0, 1.0), ("inverter", 9.0, 0.5), ("vcas", 13.0, 1.0),
-                       ("nd", 34.0, 1.0)):
+                       ("nd", 38.0, 1.0)):
         down[name] = switch(cell, "nfet_01v8", down_x, y, w)
 
     # ring the n-well with vdd taps
@@ -204,7 +245,7 @@ def main():
     draw.tap_ring(cell, "p", *sub, width=TAP)
 
     # run the vss track between the banks and the diode row
-    vss_y = 26.3
+    vss_y = 30.3
     vss = track(cell, sub[0], sub[2], vss_y)
     for x in (sub[0], sub[2] - TAP):
         draw.cut_array(cell, "via1", x + 0.095, vss[1] + 0.085, x + TAP - 0.095, vss[3] - 0.085)
@@ -220,7 +261,7 @@ def main():
         draw.via_stack(cell, x - 0.5, vss_y - 0.085, x + 0.5, vss_y + 0.085, "li", "met2")
 
     # set the channel tracks between the diode row and the n-well
-    iref_y, nd_y, vcas_y, pd_n_y = 33.55, 34.45, 35.35, 36.25
+    iref_y, nd_y, vcas_y, pd_n_y = 37.55, 38.45, 39.35, 40.25
 
     # tie bank ends, dummies and the footer's sources to the vss track
     for segments in (gate_bank, set_bank):
@@ -239,7 +280,7 @@ def main():
         jumper(cell, "via1", vss, tie)
 
     # tie the cap's bottom plate to the vss track
-    plate_tie = draw.rect(cell, "met3", cap_bottom[0] + 2.0, cap_bottom[3] - 1.0, cap_bottom[2] - 2.0, vss[3])
+    plate_tie = draw.rect(cell, "met3", cap_bottom[0] + 2.0, cap_bottom[3] - 1.0, cap_bottom[2] - 6.0, vss[3])
     jumper(cell, "via2", plate_tie, vss)
 
     # strap the diode: sources low down to the vss track, drains high with the cascode's sources
@@ -279,7 +320,7 @@ def main():
     rail(cell, x, sum(high) / 2 - 0.2, nd_y + 0.2)
 
     # strap the footer's drains on the reference's source band, and its gate bar up to the pd_n track
-    draw.strap(cell, reference, list(range(0, 2 * len(REFERENCE) + 1, 2)), row_y + LOW[0], row_y + LOW[1],
+    draw.strap(cell, reference, list(range(0, len(REFERENCE) + 1, 2)), row_y + LOW[0], row_y + LOW[1],
                x0=footer.columns[1] - 0.13)
     draw.strap(cell, footer, list(range(1, FOOTER_FINGERS + 1, 2)), row_y + LOW[0], row_y + LOW[1])
     pd_n_track = track(cell, footer.gates[1] - 0.3, pd_n_x + 0.3, pd_n_y)
@@ -288,15 +329,16 @@ def main():
     column = draw.rect(cell, "met1", x - 0.2, bar[0], x + 0.2, pd_n_track[3])
     jumper(cell, "via1", pd_n_track, column)
 
-    # strap the reference: pbias middle, pset high, iref on the gate bar and the diode drains
-    reference_bar = reference.heads["top"]
-    for index in draw.drains(REFERENCE, "R"):
-        draw.extend(cell, reference, index, reference_bar[0] + 0.05)
-    reference_pbias = draw.strap(cell, reference, draw.drains(REFERENCE, "Q"), row_y + MID[0], row_y + MID[1])
-    reference_pset = draw.strap(cell, reference, draw.drains(REFERENCE, "S"), row_y + HIGH[0], row_y + HIGH[1])
+    # strap the reference: pbias middle, pset high, iref on the top bar and the diode drains, iref_full below
+    reference_bar = draw.head_bar(cell, reference, fingers(REFERENCE, "QRS"), "top")
+    for index in paired_drains(REFERENCE, "R"):
+        draw.extend(cell, reference, index, reference_bar[1] + 0.05)
+    full_bar = draw.head_bar(cell, reference, fingers(REFERENCE, "PT"), "bottom")
+    reference_pbias = draw.strap(cell, reference, paired_drains(REFERENCE, "PQ"), row_y + MID[0], row_y + MID[1])
+    reference_pset = draw.strap(cell, reference, paired_drains(REFERENCE, "ST"), row_y + HIGH[0], row_y + HIGH[1])
     iref_track = track(cell, reference.columns[2] - 0.2, pset_x + 0.3, iref_y)
     x = reference.gates[2]
-    column = draw.rect(cell, "met1", x - 0.2, reference_bar[0], x + 0.2, iref_track[3])
+    column = draw.rect(cell, "met1", x - 0.2, reference_bar[1], x + 0.2, iref_track[3])
     jumper(cell, "via1", iref_track, column)
 
     # strap the set-point row: vdd, v_set, gate and pset bands, pset also on the bottom gate bar
@@ -306,7 +348,7 @@ def main():
     pset_fingers = sorted(draw.unit_fingers(SET_POINT, "D") + draw.unit_fingers(SET_POINT, "C"))
     draw.strap(cell, set_row, list(range(0, 2 * len(SET_POINT) + 1, 2)), *vdd_band, x0=well[0],
                x1=set_dummies[1][2])
-    v_set_band = draw.strap(cell, set_row, draw.drains(SET_POINT, "C"), *set_band, x0=set_segments[0][1]["met1"][0] - 0.5)
+    v_set_band = draw.strap(cell, set_row, draw.drains(SET_POINT, "C"), *set_band)
     gate_feed_band = draw.strap(cell, set_row, gate_columns, *gate_feed)
     set_pset = draw.strap(cell, set_row, draw.drains(SET_POINT, "D"), *pset_band, x1=up["pset"][0].columns[0] + 0.2)
     pset_bar = draw.head_bar(cell, set_row, pset_fingers, "bottom")
@@ -326,19 +368,20 @@ def main():
                               x1=up["i_rep"][0].columns[0] + 0.2 if row is lower else None)
                    for row in sense_rows]
     v_rep_bands = [draw.strap(cell, row, draw.drains(SENSE, "S"), row.diff[1] + HIGH[0], row.diff[1] + HIGH[1],
-                              x0=sense_segments[0][1]["met1"][0] - 0.5)
+                              x1=sense_segments[0][1]["met1"][2] + 0.5)
                    for row in sense_rows]
 
-    # strap the pbias row: vdd, pbias and vcas bands, diode drains to the gate bar
+    # strap the pbias row: vdd, pbias and vcas bands, the diode's drains to the top bar, pbias_full on the bottom bar
     pbias_vdd, pbias_mid, pbias_vcas = ((sense_y[0] + y0, sense_y[0] + y1) for y0, y1 in PBIAS_BANDS)
-    pbias_columns = list(range(1, PBIAS_UNITS, 2))
-    draw.strap(cell, pbias_row, list(range(0, PBIAS_UNITS + 1, 2)), *pbias_vdd, x0=pbias_dummies[0][0],
+    draw.strap(cell, pbias_row, list(range(0, len(PBIAS), 2)), *pbias_vdd, x0=pbias_dummies[0][0],
                x1=pbias_dummies[1][2])
-    pbias_band = draw.strap(cell, pbias_row, pbias_columns, *pbias_mid, x1=up["pbias"][0].columns[0] + 0.2)
-    vcas_band = draw.strap(cell, pbias_row, [PBIAS_UNITS + 1], *pbias_vcas, x1=vcas_x + 0.3)
-    pbias_bar = pbias_row.heads["top"]
-    for index in pbias_columns:
-        draw.extend(cell, pbias_row, index, pbias_bar[0] + 0.05)
+    pbias_band = draw.strap(cell, pbias_row, paired_drains(PBIAS, "DF"), *pbias_mid,
+                            x1=up["pbias"][0].columns[0] + 0.2)
+    vcas_band = draw.strap(cell, pbias_row, [len(PBIAS)], *pbias_vcas, x1=vcas_x + 0.3)
+    pbias_bar = draw.head_bar(cell, pbias_row, fingers(PBIAS, "DC"), "top")
+    for index in paired_drains(PBIAS, "D"):
+        draw.extend(cell, pbias_row, index, pbias_bar[1] + 0.05)
+    full_pbias_bar = draw.head_bar(cell, pbias_row, fingers(PBIAS, "F"), "bottom")
 
     # tie the dummies' plates to the vdd bands, and the bands to the ring
     for plates, band in ((set_dummies, vdd_band), (sense_dummies[0], (sense_y[0] + LOW[0], sense_y[0] + LOW[1])),
@@ -470,6 +513,123 @@ def main():
     draw.rect(cell, "met3", pd_rail[0], 0.25, pd_rail[2], pd_rail[1] + 0.5)
     land(cell, pd_x, 0.5, "met2", "met3")
 
+    # bypass the second set and sense segments, a switch over each tail joint, the two mirrored about the middle
+    # Each sits a little inward of its joint, so that the left one's source rises between the footer's.
+    gate_pads = {"lp": [], "lp_n": []}
+    for segments, outward in ((set_segments, -1), (sense_segments, 1)):
+        first, second = segments[SET_SEGMENTS - 1][1]["met1"], segments[SET_SEGMENTS][1]["met1"]
+        node_x = (first[0] + first[2] + second[0] + second[2]) / 4 - outward * 0.14
+        node, source = (1, 0) if outward < 0 else (0, 1)
+        row, pad = bypass(cell, node_x - draw.SD / 2 - node * (draw.SD + 0.15), LP_DEVICE_Y - 0.05, outward)
+        draw.extend(cell, row, node, first[3] - 0.2)
+        tie = draw.extend(cell, row, source, vss[3])
+        jumper(cell, "via1", vss, tie)
+        gate_pads["lp_n"].append(draw.rect(cell, "met1", pad[0], LP_N_BUS[0], pad[2], pad[3]))
+
+    # place the half-power gates over the cap: four nfets, then four pfets 0.4 on in an n-well of their own
+    node_buses = {name: (LP_DEVICE_Y + 1.2 + 0.5 * index, LP_DEVICE_Y + 1.56 + 0.5 * index)
+                  for index, name in enumerate(NODE_BUSES)}
+    node_reach = {name: [] for name in NODE_BUSES}
+    lp_rows = []
+    for index, (device, w, left, right, gate) in enumerate(LP_SWITCHES.values()):
+        x = LP_DEVICE_X + index + (0.4 if device.startswith("pfet") else 0.0)
+        row = draw.finger_row(cell, device, 1, w, 0.15, x=x, y=LP_DEVICE_Y, gates="bottom")
+        lp_rows.append(row)
+        for column, net in ((0, left), (1, right)):
+            x = row.columns[column]
+            if net == "vss":
+                tie = draw.extend(cell, row, column, vss[3])
+                jumper(cell, "via1", vss, tie)
+                continue
+            bus = node_buses[net]
+            draw.extend(cell, row, column, bus[1])
+            draw.cut_array(cell, "via1", x - 0.075, bus[0] + 0.085, x + 0.075, bus[1] - 0.085)
+            node_reach[net].append(x)
+        x = row.gates[0]
+        bus = LP_BUS if gate == "lp" else LP_N_BUS
+        gate_pads[gate].append(draw.rect(cell, "met1", x - 0.145, bus[0], x + 0.145, row.heads["bottom"][1]))
+
+    # cover each kind with one implant, and tie the pfets' n-well to vdd with a tap beside them
+    nfets, pfets = lp_rows[:4], lp_rows[4:]
+    draw.rect(cell, "nsdm", nfets[0].diff[0] - 0.125, LP_DEVICE_Y - 0.125, nfets[-1].diff[2] + 0.125,
+              LP_DEVICE_Y + 1.125)
+    tap_x = pfets[-1].diff[2] + 0.3
+    draw.rect(cell, "psdm", pfets[0].diff[0] - 0.125, LP_DEVICE_Y - 0.125, tap_x - 0.15, LP_DEVICE_Y + 1.125)
+    draw.rect(cell, "nsdm", tap_x - 0.15, LP_DEVICE_Y - 0.125, tap_x + TAP + 0.125, LP_DEVICE_Y + 1.125)
+    draw.rect(cell, "tap", tap_x, LP_DEVICE_Y, tap_x + TAP, LP_DEVICE_Y + 1.0)
+    draw.cut_array(cell, "licon", tap_x, LP_DEVICE_Y + 0.12, tap_x + TAP, LP_DEVICE_Y + 0.88,
+                   size=draw.LICON, space=draw.LICON_SPACE)
+    draw.rect(cell, "li", tap_x, LP_DEVICE_Y, tap_x + TAP, LP_DEVICE_Y + 1.0)
+    draw.cut_array(cell, "mcon", tap_x + 0.085, LP_DEVICE_Y + 0.06, tap_x + TAP - 0.085, LP_DEVICE_Y + 0.94)
+    x = tap_x + TAP / 2
+    bus = node_buses["vdd"]
+    draw.rect(cell, "met1", x - 0.13, LP_DEVICE_Y, x + 0.13, bus[1])
+    draw.cut_array(cell, "via1", x - 0.075, bus[0] + 0.085, x + 0.075, bus[1] - 0.085)
+    node_reach["vdd"].append(x)
+    draw.rect(cell, "nwell", nfets[-1].diff[2] + 0.37, LP_DEVICE_Y - 0.55, tap_x + TAP + 0.23, LP_DEVICE_Y + 4.0)
+
+    # feed iref_full down from the reference's bottom bar, and join the inverter's output to the lp_n bus
+    x = reference.gates[10]
+    bus = node_buses["iref_full"]
+    draw.rect(cell, "met1", x - 0.13, bus[0], x + 0.13, full_bar[3])
+    draw.cut_array(cell, "via1", x - 0.075, bus[0] + 0.085, x + 0.075, bus[1] - 0.085)
+    node_reach["iref_full"].append(x)
+    x = LP_DEVICE_X - 0.7
+    bus = node_buses["lp_n"]
+    drop = draw.rect(cell, "met1", x - 0.13, LP_N_BUS[0], x + 0.13, bus[1])
+    draw.cut_array(cell, "via1", x - 0.075, bus[0] + 0.085, x + 0.075, bus[1] - 0.085)
+    node_reach["lp_n"].append(x)
+    gate_pads["lp_n"].append(drop)
+
+    # feed iref down from its track and pbias from the reference's band, right of the reference's dummy
+    iref_x = reference_dummies[1][2] + 0.45
+    bus = node_buses["iref"]
+    draw.rect(cell, "met1", iref_x - 0.13, bus[0], iref_x + 0.13, iref_track[3])
+    draw.cut_array(cell, "via1", iref_x - 0.075, bus[0] + 0.085, iref_x + 0.075, bus[1] - 0.085)
+    draw.cut_array(cell, "via1", iref_x - 0.075, iref_track[1] + 0.085, iref_x + 0.075, iref_track[3] - 0.085)
+    node_reach["iref"].append(iref_x)
+    pbias_x = iref_x + 0.6
+    band = draw.rect(cell, "met2", reference_pbias[2], reference_pbias[1], pbias_x + 0.2, reference_pbias[3])
+    bus = node_buses["pbias"]
+    draw.rect(cell, "met1", pbias_x - 0.13, bus[0], pbias_x + 0.13, band[3])
+    draw.cut_array(cell, "via1", pbias_x - 0.075, bus[0] + 0.085, pbias_x + 0.075, bus[1] - 0.085)
+    draw.cut_array(cell, "via1", pbias_x - 0.075, band[1] + 0.085, pbias_x + 0.075, band[3] - 0.085)
+    node_reach["pbias"].append(pbias_x)
+
+    # feed vdd down from the ring's lower edge
+    vdd_x = pbias_x + 3.2
+    bus = node_buses["vdd"]
+    draw.rect(cell, "met1", vdd_x - 0.13, bus[0], vdd_x + 0.13, well[1] + TAP)
+    draw.cut_array(cell, "via1", vdd_x - 0.075, bus[0] + 0.085, vdd_x + 0.075, bus[1] - 0.085)
+    node_reach["vdd"].append(vdd_x)
+
+    # carry pbias_full from the pbias row's bottom bar down a rail to its bus
+    x = pbias_row.gates[fingers(PBIAS, "F")[-1]]
+    pad = draw.rect(cell, "met1", x - 0.2, full_pbias_bar[1] - 0.6, x + 0.2, full_pbias_bar[3])
+    full_line = track(cell, x - 0.2, pbias_x + 1.7, full_pbias_bar[1] - 0.35)
+    jumper(cell, "via1", full_line, pad)
+    bus = node_buses["pbias_full"]
+    full_rail = rail(cell, pbias_x + 1.1, bus[0], full_line[3])
+    jumper(cell, "via2", full_rail, full_line)
+    node_reach["pbias_full"].append(full_rail[2])
+
+    # run the lp rail from its bus up to the block's upper edge, clear of the cap
+    lp_rail = rail(cell, pbias_x + 3.6, LP_BUS[0] - 0.1, top)
+
+    # draw the buses over everything they reach, and tie the rails and gate pads to theirs
+    # The lp_n bus runs on past the lp rail, where the macro can land on it clear of the cap.
+    buses = {}
+    for name, (y0, y1) in node_buses.items():
+        buses[name] = draw.rect(cell, "met2", min(node_reach[name]) - 0.15, y0, max(node_reach[name]) + 0.15, y1)
+    jumper(cell, "via2", full_rail, buses["pbias_full"])
+    lp_bus = draw.rect(cell, "met2", min(pad[0] for pad in gate_pads["lp"]), LP_BUS[0], lp_rail[2], LP_BUS[1])
+    jumper(cell, "via2", lp_rail, lp_bus)
+    lp_n_x0 = min(pad[0] for pad in gate_pads["lp_n"])
+    lp_n_bus = draw.rect(cell, "met2", lp_n_x0, LP_N_BUS[0], vcas_x - 1.2, LP_N_BUS[1])
+    for bus, pads in ((lp_bus, gate_pads["lp"]), (lp_n_bus, gate_pads["lp_n"])):
+        for pad in pads:
+            jumper(cell, "via1", bus, pad)
+
     # label the ports
     draw.label(cell, "iref", "met2", iref_track[0], iref_track[1], iref_track[0] + 1.0, iref_track[3])
     draw.label(cell, "pd", "met3", *pd_rail[:3], pd_rail[1] + 1.0)
@@ -477,6 +637,9 @@ def main():
     draw.label(cell, "vg", "met1", *choke[0][0]["met1"])
     draw.label(cell, "vcas", "met2", vcas_track[0], vcas_track[1], vcas_track[0] + 1.0, vcas_track[3])
     draw.label(cell, "pbias", "met2", *pbias_band)
+    draw.label(cell, "pbias_full", "met2", *full_line)
+    draw.label(cell, "lp", "met3", lp_rail[0], lp_rail[3] - 1.0, lp_rail[2], lp_rail[3])
+    draw.label(cell, "lp_n", "met2", lp_n_bus[2] - 1.0, lp_n_bus[1], lp_n_bus[2], lp_n_bus[3])
     draw.label(cell, "v_set", "met2", *v_set_band)
     draw.label(cell, "i_rep", "met2", *i_rep_bands[1])
     draw.label(cell, "v_rep", "met2", *v_rep_bands[0])

@@ -10,13 +10,24 @@ CLEAR = 0.5  # row to tap ring
 MIRROR = "DMDMDMDMD"
 # pair units of two fingers sharing a drain: B on body, T on the threshold
 PAIR = "BTTB"
-# pbias units of two fingers sharing a drain, the last one alone: T tail, R threshold reference
-UNITS = "TRRT"
+# pbias units, fingers in pairs sharing a drain and the last one alone: T tail on pbias, U tail on
+# pbias_full, R threshold reference on pbias, S threshold reference on pbias_full
+UNITS = "TUSRRST"
 SINK_FINGERS = 16  # the master is one more finger at the end of the row
 
-# threshold resistor: two segments in series between two dummies
+# threshold resistors xres and xreslp, two segments each, in series between two dummies
 SEGMENT = 15.65
 SEGMENT_PITCH = 1.2
+
+
+def unit_drains(kinds):
+    """Drain columns of the units row's fingers of the given kinds, a pair's shared drain once."""
+    return sorted({index + 1 - index % 2 for index, name in enumerate(UNITS) if name in kinds})
+
+
+def unit_fingers(kinds):
+    """Indices of the units row's fingers of the given kinds."""
+    return [index for index, name in enumerate(UNITS) if name in kinds]
 
 
 def riser(cell, x, y_from, y_to, bottom_from, bottom_to):
@@ -44,10 +55,15 @@ def main():
         dummies.append(draw.finger_row(cell, "pfet_01v8_lvt", 1, 10.0, 0.5, x=x, y=pair_y, gates="top"))
     draw.rect(cell, "psdm", dummies[0].diff[0] - 0.125, pair_y - 0.125, dummies[1].diff[2] + 0.125, pair_y + 10.125)
 
-    # pbias units beside the pair
-    units = draw.finger_row(cell, "pfet_01v8_lvt", 2 * len(UNITS) - 1, 2.0, 1.0, x=pair_x + 9.0, y=pair_y + 0.2,
-                            gates="top")
-    unit_sources = list(range(0, 2 * len(UNITS), 2))
+    # pbias units beside the pair, pbias on the top bar and pbias_full on the bottom one
+    units = draw.finger_row(cell, "pfet_01v8_lvt", len(UNITS), 2.0, 1.0, x=pair_x + 9.0, y=pair_y + 0.5,
+                            gates="both", join=False)
+    unit_sources = list(range(0, len(UNITS) + 1, 2))
+    pbias_bar = draw.head_bar(cell, units, unit_fingers("TR"), "top")
+    full_bar = draw.head_bar(cell, units, unit_fingers("US"), "bottom")
+
+    # run the pbias_full bar on to the row's end, where the macro's strap lands clear of the pbias one
+    full_bar = draw.rect(cell, "met1", full_bar[0], full_bar[1], units.diff[2] - 0.3, full_bar[3])
 
     # n-well and its vdd ring
     boxes = [pair.box, units.box] + [dummy.box for dummy in dummies]
@@ -65,15 +81,18 @@ def main():
     draw.extend(cell, sink, master_drain, sink_bar[1] - 0.05)
     draw.rect(cell, "met1", sink.gates[-1], sink_bar[0], sink.columns[master_drain] + 0.13, sink_bar[1])
 
-    # threshold resistor right of the diode row and the n-well
+    # threshold resistors right of the diode row and the n-well, and xreslp's bypass right of them
     resistor_x = max(mirror_row.diff[2], well[2]) + 1.7
-    segments = [draw.resistor(cell, resistor_x + index * SEGMENT_PITCH, 0.3, 0.35, SEGMENT) for index in range(4)]
-    dummy_left, first_segment, second_segment, dummy_right = segments
+    segments = [draw.resistor(cell, resistor_x + index * SEGMENT_PITCH, 0.3, 0.35, SEGMENT) for index in range(6)]
+    dummy_left, first_segment, second_segment, third_segment, fourth_segment, dummy_right = segments
+    bypass_x = resistor_x + 5 * SEGMENT_PITCH + 1.235  # 0.6 past the right dummy's resistor marker
+    bypass = draw.finger_row(cell, "nfet_01v8", 1, 10.0, 0.15, x=bypass_x, y=1.0, gates="bottom", gate_metal=False)
+    bypass_gate = draw.side_gate(cell, bypass, "bottom", -1)
 
     # substrate ring on vss
     top = max(sink.box[3] + CLEAR, dummy_left[1]["met1"][3] + 1.5)
     substrate = (min(mirror_row.box[0], well[0] - 0.25) - 1.0, mirror_row.box[1] - CLEAR - TAP,
-                 resistor_x + 3 * SEGMENT_PITCH + 0.64 + 1.5, top + TAP)
+                 bypass.diff[2] + 0.18 + CLEAR + TAP, top + TAP)
     draw.tap_ring(cell, "p", *substrate, width=TAP)
 
     # sources to the substrate ring
@@ -96,9 +115,8 @@ def main():
     draw.head_bar(cell, pair, threshold, "bottom")
     y0, y1 = pair.heads["bottom"]
     threshold_y = (y0 + y1) / 2
-    threshold_bar = draw.rect(cell, "met1", pair.gates[threshold[0]] - 0.31, y0 - 0.03, well[2] - TAP - 0.5, y1 + 0.03)
-    for column in draw.drains(UNITS, "R"):
-        draw.extend(cell, units, column, threshold_bar[1] + 0.05)
+    threshold_bar = draw.rect(cell, "met1", pair.gates[threshold[0]] - 0.31, y0 - 0.03, well[2] - TAP - 0.24,
+                              y1 + 0.03)
     draw.via_stack(cell, threshold_bar[2] - 0.4, y0, threshold_bar[2] - 0.1, y1, "met1", "met2")
     pad = first_segment[0]["met1"]
     drop_x = resistor_x - 1.1
@@ -108,20 +126,25 @@ def main():
     draw.rect(cell, "met2", drop_x - 0.25, entry_y - 0.25, pad[2] + 0.05, entry_y + 0.25)
     draw.cut_array(cell, "via1", pad[0] + 0.07, entry_y - 0.1, pad[2] - 0.07, entry_y + 0.1)
 
-    # pair bands: tail, mirror, sense
-    tail_band = (pair_y + 0.35, pair_y + 0.95)
+    # pair and unit bands: tail across both, mirror and sense on the pair, vdd and threshold on the units
+    tail_band, vdd_band, vt_band = ((units.diff[1] + y0, units.diff[1] + y1)
+                                    for y0, y1 in ((0.1, 0.55), (0.78, 1.23), (1.46, 1.91)))
     mirror_band = (pair_y + 2.0, pair_y + 4.0)
     sense_band = (pair_y + 5.0, pair_y + 7.0)
-    tail_units = draw.drains(UNITS, "T")
+    tail_units = unit_drains("TU")
     draw.strap(cell, pair, list(range(0, 2 * len(PAIR) + 1, 2)), *tail_band, x1=units.columns[tail_units[-1]] + 0.13)
     draw.strap(cell, units, tail_units, *tail_band)
     draw.strap(cell, pair, draw.drains(PAIR, "B"), *mirror_band)
     draw.strap(cell, pair, draw.drains(PAIR, "T"), *sense_band)
 
     # unit sources to vdd on the right ring
-    vdd_band = (pair_y + 1.35, pair_y + 2.05)
     draw.strap(cell, units, unit_sources, *vdd_band, x1=well[2])
     draw.cut_array(cell, "via1", well[2] - TAP + 0.095, vdd_band[0] + 0.085, well[2] - 0.095, vdd_band[1] - 0.085)
+
+    # reference drains on their band, then down past the row's end to the threshold bar
+    draw.strap(cell, units, unit_drains("RS"), *vt_band, x1=threshold_bar[2])
+    drop = draw.rect(cell, "met1", threshold_bar[2] - 0.26, threshold_bar[1], threshold_bar[2], vt_band[1])
+    draw.cut_array(cell, "via1", drop[0] + 0.055, vt_band[0] + 0.085, drop[2] - 0.055, vt_band[1] - 0.085)
 
     # dummies: every terminal on one met1 plate up to the top of the ring
     for dummy in dummies:
@@ -140,12 +163,21 @@ def main():
     middle = sum(sense_band) / 2
     draw.via_stack(cell, sense_x - 0.1, middle - 0.1, sense_x + 0.1, middle + 0.1, "met2", "met3")
 
-    # resistor: segments joined at the top, the far end and the dummies on vss
-    first = first_segment[1]["met1"]
-    second = second_segment[1]["met1"]
-    draw.rect(cell, "met1", first[0], first[1], second[2], first[1] + 0.4)
-    low = second_segment[0]["met1"]
-    draw.rect(cell, "met1", low[0], low[1] + 1.2, substrate[2] - TAP / 2, low[1] + 1.6)
+    # resistors: each one's segments joined at the top, the two at the bottom, the far end and dummies on vss
+    for left, right in ((first_segment, second_segment), (third_segment, fourth_segment)):
+        first, second = left[1]["met1"], right[1]["met1"]
+        draw.rect(cell, "met1", first[0], first[1], second[2], first[1] + 0.4)
+    first, second = second_segment[0]["met1"], third_segment[0]["met1"]
+    tail_joint = draw.rect(cell, "met1", first[0], first[3] - 0.4, second[2], first[3])
+    low = fourth_segment[0]["met1"]
+    draw.rect(cell, "met1", low[0], low[1] + 1.2, bypass.columns[0] + 0.13, low[1] + 1.6)
+
+    # bypass: source to the substrate ring, drain back over the segments' heads to the joint
+    draw.extend(cell, bypass, 0, substrate[1] + TAP / 2)
+    x = bypass.columns[1]
+    draw.cut_array(cell, "via1", x - 0.075, tail_joint[1] + 0.085, x + 0.075, tail_joint[3] - 0.085)
+    drain = draw.rect(cell, "met2", tail_joint[0], tail_joint[1], x + 0.13, tail_joint[3])
+    draw.cut_array(cell, "via1", tail_joint[0] + 0.07, drain[1] + 0.085, tail_joint[2] - 0.07, drain[3] - 0.085)
     for pads in (dummy_left, dummy_right):
         high = pads[1]["met1"]
         draw.rect(cell, "met1", high[0], high[1], high[2], substrate[3] - TAP / 2)
@@ -155,8 +187,9 @@ def main():
     # labels
     draw.label(cell, "body", "met2", sink.columns[body_drains[0]] - 0.13, body_band[0],
                sink.columns[body_drains[-1]] + 0.13, body_band[1])
-    y0, y1 = units.heads["top"]
-    draw.label(cell, "pbias", "met1", units.gates[0], y0, units.gates[-1], y1)
+    draw.label(cell, "pbias", "met1", *pbias_bar)
+    draw.label(cell, "pbias_full", "met1", *full_bar)
+    draw.label(cell, "lp_n", "met1", *bypass_gate)
     draw.label(cell, "vdd", "met1", well[0], well[3] - TAP, well[2], well[3])
     draw.label(cell, "vss", "met1", substrate[0], substrate[1], substrate[2], substrate[1] + TAP)
 

@@ -64,9 +64,11 @@ def main():
     b_drains = [index for index in range(2, len(PAIR), 2) if PAIR[index - 1] == PAIR[index] == "B"]
     tail_cols = [index for index in range(len(PAIR) + 1) if index not in a_drains + b_drains]
 
-    # tail, two units in an n-well on vdd, apart from the pair
+    # tail, two units in an n-well on vdd, apart from the pair: mt_1 on pbias below, mt_2 on pbias_full above
     tail_x = pair_ring[2] + 0.25 + 1.4 + 0.25 + TAP + CLEAR + 0.18
-    tail = draw.finger_row(cell, "pfet_01v8_lvt", 2, 2.0, 1.0, x=tail_x, y=pair_y, gates="top")
+    tail = draw.finger_row(cell, "pfet_01v8_lvt", 2, 2.0, 1.0, x=tail_x, y=pair_y, gates="both", join=False)
+    tail_pbias = head_metal(cell, tail, 0, "bottom", 1.0)
+    tail_full = head_metal(cell, tail, 1, "top", 1.0)
     tail_ring = well_ring(cell, tail)
 
     # substrate ring on vss
@@ -129,8 +131,8 @@ def main():
     draw.label(cell, "inn", "met1", *inn_bar)
     draw.label(cell, "out", "met2", mirror.columns[out_cols[0]] - 0.13, m_high[0],
                mirror.columns[out_cols[0]] + 0.13, m_high[1])
-    y0, y1 = tail.heads["top"]
-    draw.label(cell, "pbias", "met1", tail.gates[0], y0, tail.gates[1], y1)
+    draw.label(cell, "pbias", "met1", *tail_pbias)
+    draw.label(cell, "pbias_full", "met1", *tail_full)
     draw.label(cell, "vdd", "met1", tail_ring[0], tail_ring[3] - TAP, tail_ring[2], tail_ring[3])
     draw.label(cell, "vss", "met1", sub[0], sub[1], sub[2], sub[1] + TAP)
 

@@ -16,16 +16,18 @@ NETS = {
     "lna_core": {"lg": "lg", "vg": "vg", "src": "src", "tank": "tank", "rf_out": "rf_out", "body": "core_body",
                  "vcas": "vcas", "vdd": "vdd", "vss": "vss"},
     "lna_replica": {"vgb": "vgb", "body": "body", "vcas": "vcas", "drain": "i_rep", "vdd": "vdd", "vss": "vss"},
-    "lna_ota": {"inp": "v_set", "inn": "ota_inn", "out": "ota_out", "pbias": "pbias", "vdd": "vdd", "vss": "vss"},
-    "lna_bias": {name: name for name in ("iref", "pd", "vgb", "vg", "vcas", "pbias", "v_set", "i_rep", "v_rep",
-                                         "body", "vdd", "vss")},
-    "lna_clamp": {"body": "clamp_body", "pbias": "pbias", "vdd": "vdd", "vss": "vss"},
+    "lna_ota": {"inp": "v_set", "inn": "ota_inn", "out": "ota_out", "pbias": "pbias", "pbias_full": "pbias_full",
+                "vdd": "vdd", "vss": "vss"},
+    "lna_bias": {name: name for name in ("iref", "pd", "lp", "lp_n", "vgb", "vg", "vcas", "pbias", "pbias_full",
+                                         "v_set", "i_rep", "v_rep", "body", "vdd", "vss")},
+    "lna_clamp": {"body": "clamp_body", "pbias": "pbias", "pbias_full": "pbias_full", "lp_n": "lp_n", "vdd": "vdd",
+                  "vss": "vss"},
 }
 
 # probe side of each cut and the net that the whole IP ties it to
 TIES = {"ota_out": "body", "clamp_body": "body", "core_body": "body", "ota_inn": "v_rep"}
 
-PINS = ["lg", "src", "tank", "rf_out", "iref", "pd", "vdd", "vss"]
+PINS = ["lg", "src", "tank", "rf_out", "iref", "pd", "lp", "vdd", "vss"]
 RF_PINS = ["lg", "src", "tank", "rf_out"]
 
 # spacing of each metal, and the clearance kept when choosing where to land
@@ -41,6 +43,7 @@ LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4
 # floorplan in um
 GAP = 3.0  # between blocks of the upper row
 CHANNEL = 6.0  # between the core and the upper row
+COLUMN_RISE = 4.0  # column over the bias block's lower edge, level with its rows above the half-power band
 EDGE = 5.0  # macro edge to the blocks
 VSS_RING = 2.0  # met1 over the substrate taps
 VDD_RING = 3.0  # met5
@@ -367,7 +370,7 @@ def floorplan(blocks):
     core.place(0.0, 0.0)
     bias.place(core.box[0], core.box[3] + CHANNEL)
     x = bias.box[2] + GAP
-    y = bias.box[1]
+    y = bias.box[1] + COLUMN_RISE
     for name in ("lna_replica", "lna_clamp", "lna_ota"):
         blocks[name].place(x, y)
         y = blocks[name].box[3] + GAP
@@ -537,8 +540,10 @@ def draw_macro(blocks, width, height, closed):
     boxes = core.boxes("vcas")
     _, (px0, _, px1, _) = core.pin("vcas")
     cascode = macro.land(core, "vcas", "met5", near=((px0 + px1) / 2, boxes[:, 3].max()))
+    # Land on the bias block's right end: the filter cap's top plate lies under the replica's strap further left.
+    boxes = bias.boxes("vcas")
     _, (_, ty0, _, ty1) = bias.pin("vcas")
-    feed = macro.land(bias, "vcas", "met5", near=(cascode[0], (ty0 + ty1) / 2))
+    feed = macro.land(bias, "vcas", "met5", near=(boxes[:, 2].max(), (ty0 + ty1) / 2))
     boxes = replica.boxes("vcas")
     _, (px0, _, px1, _) = replica.pin("vcas")
     replica_gate = macro.land(replica, "vcas", "met4", near=((px0 + px1) / 2, boxes[:, 3].max()))
@@ -575,6 +580,26 @@ def draw_macro(blocks, width, height, closed):
     macro.stack("pbias", clamp_pbias[0], pbias_y, "met4", "met5")
     macro.wire("pbias", "met5", [clamp_pbias, (clamp_pbias[0], pbias_y)])
 
+    # run pbias_full in met5 from the clamp up and over to the OTA's tail, fed from the bias block's rail in met4
+    # through the gap between the clamp and the OTA
+    boxes = clamp.boxes("pbias_full")
+    clamp_full = macro.land(clamp, "pbias_full", "met5", near=(boxes[:, 2].max(), boxes[:, 1].min()))
+    ota_full = macro.land(ota, "pbias_full", "met4")
+    full_y = height - VDD_RING - 2.8  # the turn's 2 um met5 pad 1.8 um under the vdd ring
+    feed_y = (clamp.box[3] + ota.box[1]) / 2
+    rail = max(bias.region("pbias_full")["met3"][0], key=lambda box: box[3] - box[1])
+    bias_full = macro.land(bias, "pbias_full", "met4", near=((rail[0] + rail[2]) / 2, feed_y))
+    macro.wire("pbias_full", "met5", [clamp_full, (clamp_full[0], full_y), (ota_full[0], full_y)])
+    macro.stack("pbias_full", ota_full[0], full_y, "met4", "met5")
+    macro.wire("pbias_full", "met4", [(ota_full[0], full_y), ota_full])
+    macro.wire("pbias_full", "met4", [bias_full, (bias_full[0], feed_y), (clamp_full[0], feed_y)])
+    macro.stack("pbias_full", clamp_full[0], feed_y, "met4", "met5")
+
+    # run lp_n from the bias block's half-power band across the column's foot to the clamp's bypass
+    bias_lp_n = macro.land(bias, "lp_n", "met4")
+    clamp_lp_n = macro.land(clamp, "lp_n", "met4")
+    macro.wire("lp_n", "met4", [bias_lp_n, (clamp_lp_n[0], bias_lp_n[1]), clamp_lp_n])
+
     # run v_rep over the bias block's top to the OTA's inverting input
     sense = macro.land(bias, "v_rep", "met4")
     boxes = ota.boxes("inn")
@@ -592,16 +617,17 @@ def draw_macro(blocks, width, height, closed):
     macro.stack("v_set", set_point[0], plus[1], "met4", "met5")
     macro.wire("v_set", "met4", [(set_point[0], plus[1]), plus])
 
-    # bring iref out to the left edge and pd up to the top edge
+    # bring iref out to the left edge, and pd and lp up to the top edge
     boxes = bias.boxes("iref")
     reference = macro.land(bias, "iref", "met4", near=(boxes[:, 0].min(), (boxes[:, 1].min() + boxes[:, 3].max()) / 2))
     macro.wire("iref", "met4", [reference, (WIRE["met4"] / 2, reference[1])])
     macro.pin("iref", "met4", 0.0, reference[1] - WIRE["met4"] / 2, 1.0, reference[1] + WIRE["met4"] / 2)
-    boxes = bias.boxes("pd")
-    rail = max(boxes, key=lambda box: box[3])
-    pd_x = (rail[0] + rail[2]) / 2
-    macro.wire("pd", "met3", [(pd_x, rail[3] - 0.5), (pd_x, height - WIRE["met3"] / 2)])
-    macro.pin("pd", "met3", pd_x - WIRE["met3"] / 2, height - 1.0, pd_x + WIRE["met3"] / 2, height)
+    for port in ("pd", "lp"):
+        boxes = bias.boxes(port)
+        rail = max(boxes, key=lambda box: box[3])
+        x = (rail[0] + rail[2]) / 2
+        macro.wire(port, "met3", [(x, rail[3] - 0.5), (x, height - WIRE["met3"] / 2)])
+        macro.pin(port, "met3", x - WIRE["met3"] / 2, height - 1.0, x + WIRE["met3"] / 2, height)
 
     # label the supplies on the upper edge
     macro.pin("vdd", "met5", width / 2 - 5.0, height - VDD_RING, width / 2 + 5.0, height)
@@ -626,7 +652,7 @@ def body_lengths(body_x, body_y, channel_y, spine_x, spine_top, *stubs):
 def write_lef(macro, width, height, path):
     """An abstract of the macro: its pins on their own metal and every other metal as obstruction."""
     directions = {"lg": "INPUT", "src": "INOUT", "tank": "INOUT", "rf_out": "OUTPUT", "iref": "INPUT",
-                  "pd": "INPUT", "vdd": "INOUT", "vss": "INOUT"}
+                  "pd": "INPUT", "lp": "INPUT", "vdd": "INOUT", "vss": "INOUT"}
     uses = {"vdd": "POWER", "vss": "GROUND"}
     pins = {name: [] for name in PINS}
     for net, metal, box in macro.labels:
