@@ -40,7 +40,9 @@ xmpdf_4 pbias pbias_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.5
 * gate-bias diode, M1's fingers with the body at ground, fed 47.5 uA by 19 set-point units
 * Fed from the set-point diode, a set current that runs high raises the diode's current alike,
 * so the body holds; fed from pbias, the two diodes' draws added 13 mV to the body's sigma.
-* fingers mg 19: gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+* At half power nine units and half the diode are off: the diode keeps M1's density on a
+* quarter of the feed, which leaves 12 uA more for the core.
+* fingers mg 10: gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 * (typed out by cells/fingers.py)
 xmg_1 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmg_2 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -52,27 +54,31 @@ xmg_7 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16
 xmg_8 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmg_9 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmg_10 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmg_11 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmg_12 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmg_13 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmg_14 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmg_15 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmg_16 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmg_17 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmg_18 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmg_19 gate pset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* fingers mgf 9: gate pset_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+* (typed out by cells/fingers.py)
+xmgf_1 gate pset_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmgf_2 gate pset_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmgf_3 gate pset_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmgf_4 gate pset_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmgf_5 gate pset_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmgf_6 gate pset_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmgf_7 gate pset_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmgf_8 gate pset_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmgf_9 gate pset_full vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * 8 x 4 um at 5.9 uA a finger puts the body near 0.17 V at ff, 85 C, 1.14 V, and 0.11 V at ss, -40 C;
 * eight fingers keep its Vth sigma near 2.2 mV, about 13 mV of body
-* fingers md 8: nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+* fingers md 4: nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 * (typed out by cells/fingers.py)
 xmd_1 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmd_2 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmd_3 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmd_4 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmd_5 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmd_6 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmd_7 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmd_8 nd gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* fingers mdf 4: nd gate_full vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+* (typed out by cells/fingers.py)
+xmdf_1 nd gate_full vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmdf_2 nd gate_full vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmdf_3 nd gate_full vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmdf_4 nd gate_full vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * diode cascode, holds the diode's drain at M1's Vds
 * 14.4 um carries 3.3 uA/um, the density of M2, so its Vgs is M2's
@@ -171,7 +177,7 @@ xmrs_2 v_rep i_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1
 xmrs_3 v_rep i_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmrs_4 v_rep i_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrrep v_rep rep_tail vss sky130_fd_pr__res_high_po w=1 l=76
-xrreplp rep_tail vss vss sky130_fd_pr__res_high_po w=1 l=76
+xrreplp rep_tail vss vss sky130_fd_pr__res_high_po w=1 l=70.8
 xsrep rep_tail lp_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * power-down inverter
@@ -205,13 +211,21 @@ xinvlpp lp_n lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 
 xinvlpn lp_n lp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * full-power units' gates
-* passed from iref and pbias while lp is low, held off while it is high; they carry no current,
-* so the minimum transmission gates add no error
-xpassin iref_full lp_n iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpassip iref_full lp iref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* passed from iref, pbias, pset and the gate diode while lp is low, held off while it is high.
+* The gates carry no current, but minimum regular-Vt pass devices left iref_full 0.1 V above iref
+* for microseconds after power-on at ss, -40 C, which drove the core to 8 mA; 4 um lvt devices
+* follow within nanoseconds.
+xpassin iref_full lp_n iref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpassip iref_full lp iref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xoffin iref_full lp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpasspn pbias_full lp_n pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpasspp pbias_full lp pbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpasspn pbias_full lp_n pbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpasspp pbias_full lp pbias vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xoffp pbias_full lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpasssn pset_full lp_n pset vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpasssp pset_full lp pset vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xoffs pset_full lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpassgn gate_full lp_n gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpassgp gate_full lp gate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xoffg gate_full lp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 .ends lna_bias

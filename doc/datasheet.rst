@@ -40,6 +40,9 @@ Ports
    * - ``pd``
      - input
      - power-down, CMOS level on ``vdd``; high puts the IP to sleep. You must drive it.
+   * - ``lp``
+     - input
+     - half-power mode, CMOS level on ``vdd``; high halves the core current. You must drive it.
    * - ``vdd``
      - supply
      - 1.14 to 1.26 V; also ties the deep n-wells
@@ -164,6 +167,43 @@ match. If a transmitter shares the antenna, place it with this in mind.
 
    S11 awake (same run) and asleep (``make s11-asleep``, recorded in
    ``runs/s11_asleep.csv``), macro extraction.
+
+Half-power mode
+---------------
+
+Raise ``lp`` to run the IP at half its core current, about 0.55 mW in all, where your link
+budget allows less gain and more noise. Lower it for the specification's amplifier, which
+``lp`` low leaves as it was. You may change ``lp`` at any time, awake or asleep, and together
+with ``pd``.
+
+In the half-power mode two of the four set-point units are off and a second 25 kohm joins
+each of the set and sense resistors, so the set point stays at 0.25 V while the loop holds the
+core at half its current. The gate-bias feed comes from the same set-point diode and halves
+with it, so the body sits where it does at full power. The bias block also turns off four of
+the six units on each side of the PMOS bias diode, one of the OTA's two tail units, one of the
+clamp's three tail units and two of its four threshold units, whose resistor doubles like the
+set resistor's, so the clamp's threshold does not move. The switches sit in the bias block and
+the clamp, driven by one inverter in the bias block, and none is in the RF path.
+
+The two modes side by side, from the same run (the rows of the half-power mode are the
+project's own; its RF rows run at tt and at the normal mode's worst corners, its safety rows at
+every corner):
+
+.. include:: modes.rst
+
+The ``mode`` bench powers up with ``lp`` low, raises ``lp`` at 8 us and lowers it at 16 us
+while awake, sleeps at 24 us, raises ``lp`` asleep at 27 us and wakes at 30 us, sleeps and
+lowers ``lp`` together at 38 us, wakes at 42 us, sleeps at 50 us and wakes with ``lp`` rising
+at 53 us. After each change the core current comes within 2% of its final value in the time
+below, and settles within the error below of the first current of the same mode in the run.
+The body-source peak is the greatest over the whole bench.
+
+.. include:: mode_changes.rst
+
+.. figure:: modes.png
+
+   S21 and S11 at tt in both modes (transistors from the macro extraction, model dashed), and
+   the core current through the ``mode`` bench at tt, from ``signoff run signoff/weilna.toml``.
 
 Using the IP in xschem
 ----------------------
