@@ -177,6 +177,7 @@ xmrs_2 v_rep i_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1
 xmrs_3 v_rep i_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmrs_4 v_rep i_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrrep v_rep rep_tail vss sky130_fd_pr__res_high_po w=1 l=76
+* 70.8 um, 7% under its partner: at half power the core runs at 0.52 of full, which S21 at tt needs
 xrreplp rep_tail vss vss sky130_fd_pr__res_high_po w=1 l=70.8
 xsrep rep_tail lp_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
