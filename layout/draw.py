@@ -162,7 +162,7 @@ class Row:
 
 
 def finger_row(cell, device, fingers, w, l, x=0.0, y=0.0, gates="both", join=True, gate_metal=True,
-               gate_contacts=1):
+               gate_contacts=1, split=None):
     """A row of one-finger devices with shared diffusion.
 
     Column k is between gates k-1 and k, so even columns are one terminal and
@@ -174,6 +174,9 @@ def finger_row(cell, device, fingers, w, l, x=0.0, y=0.0, gates="both", join=Tru
     gate_contacts is the number of licons (and mcons, with gate_metal) stacked
     along the gate at each contacted end; each one more makes the head
     HEAD_STEP taller, away from the diffusion. The default, 1, is one row.
+    split, with gates "both" and join, lists the gates joined at the top; the
+    rest join at the bottom, and each gate stops an end cap past the diffusion
+    at its open end, with both bars moved out to clear it.
     """
     rules = DEVICES[device]
     pitch = SD + l
@@ -205,12 +208,18 @@ def finger_row(cell, device, fingers, w, l, x=0.0, y=0.0, gates="both", join=Tru
         raise ValueError(f"gate heads of l={l} are too close for separate contacts")
     if gate_contacts < 1:
         raise ValueError("a contacted gate end needs at least one licon")
+    if split is not None and (gates != "both" or not join):
+        raise ValueError("a split row needs joined gates at both ends")
     head = HEAD + (gate_contacts - 1) * HEAD_STEP
+    head_gap = rules["head_gap"] if split is None else max(rules["head_gap"], ENDCAP + POLY_SPACE)
+    contacted = {1: list(range(fingers)), -1: list(range(fingers))}
+    if split is not None:
+        contacted = {1: sorted(split), -1: [index for index in range(fingers) if index not in split]}
     heads = {}
     poly_y0 = y0 - ENDCAP
     poly_y1 = y1 + ENDCAP
     for side in ends:
-        base = y1 + rules["head_gap"] if side > 0 else y0 - rules["head_gap"] - head
+        base = y1 + head_gap if side > 0 else y0 - head_gap - head
         poly_y1 = max(poly_y1, base + head) if side > 0 else poly_y1
         poly_y0 = min(poly_y0, base) if side < 0 else poly_y0
         # contact centres, the first HEAD / 2 from the head's edge nearest the diffusion
@@ -218,20 +227,21 @@ def finger_row(cell, device, fingers, w, l, x=0.0, y=0.0, gates="both", join=Tru
         contact_y = sorted(near + side * index * HEAD_STEP for index in range(gate_contacts))
         li_y = (contact_y[0] - 0.085, contact_y[-1] + 0.085)
         if join:
-            bar_x0 = min(gate_x[0] - l / 2, gate_x[0] - 0.085 - 0.05)
-            bar_x1 = max(gate_x[-1] + l / 2, gate_x[-1] + 0.085 + 0.05)
+            bar_gates = [gate_x[index] for index in contacted[side]]
+            bar_x0 = min(bar_gates[0] - l / 2, bar_gates[0] - 0.085 - 0.05)
+            bar_x1 = max(bar_gates[-1] + l / 2, bar_gates[-1] + 0.085 + 0.05)
             rect(cell, "poly", bar_x0, base, bar_x1, base + head)
-            for gx in gate_x:
+            for gx in bar_gates:
                 for cy in contact_y:
                     rect(cell, "licon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
-            rect(cell, "li", gate_x[0] - 0.085 - 0.08, li_y[0], gate_x[-1] + 0.085 + 0.08, li_y[1])
+            rect(cell, "li", bar_gates[0] - 0.085 - 0.08, li_y[0], bar_gates[-1] + 0.085 + 0.08, li_y[1])
             npc_x = (bar_x0 - 0.1, bar_x1 + 0.1)
             if gate_metal:
-                for gx in gate_x:
+                for gx in bar_gates:
                     for cy in contact_y:
                         rect(cell, "mcon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
-                rect(cell, "met1", gate_x[0] - 0.085 - 0.06, li_y[0] - 0.03,
-                     gate_x[-1] + 0.085 + 0.06, li_y[1] + 0.03)
+                rect(cell, "met1", bar_gates[0] - 0.085 - 0.06, li_y[0] - 0.03,
+                     bar_gates[-1] + 0.085 + 0.06, li_y[1] + 0.03)
                 heads[("top" if side > 0 else "bottom")] = (li_y[0] - 0.03, li_y[1] + 0.03)
             else:
                 heads[("top" if side > 0 else "bottom")] = li_y
@@ -247,8 +257,10 @@ def finger_row(cell, device, fingers, w, l, x=0.0, y=0.0, gates="both", join=Tru
             heads[("top" if side > 0 else "bottom")] = li_y
         npc_y = (li_y[0] - 0.1, li_y[1] + 0.1)
         rect(cell, "npc", npc_x[0], npc_y[0], npc_x[1], npc_y[1])
-    for gx in gate_x:
-        rect(cell, "poly", gx - l / 2, poly_y0, gx + l / 2, poly_y1)
+    for index, gx in enumerate(gate_x):
+        low = poly_y0 if index in contacted[-1] else y0 - ENDCAP
+        high = poly_y1 if index in contacted[1] else y1 + ENDCAP
+        rect(cell, "poly", gx - l / 2, low, gx + l / 2, high)
 
     # implants, threshold marker and well
     box = [x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125]

@@ -10,9 +10,10 @@ GAP = 0.27  # row end to its dummy
 
 # replica sense, two rows of units of two fingers sharing a drain: D diode (mrd), S sense (mrs)
 SENSE = "DDDDSDDDD"
-# set point, units of two fingers sharing a drain: G gate feed (mg), D diode (msd), C copy (mps);
-# the nineteenth gate-feed finger ends the row alone
-SET_POINT = "GGDGCGGGCGDGG"
+# set point, fingers in pairs sharing a drain: G gate feed on pset (mg), F gate feed on pset_full (mgf),
+# D diode (msd), C copy (mps); the last F finger ends the row alone. The ten G fingers mirror about
+# the centre of the diode and copy fingers, so the feed left on at half power keeps their centroid.
+SET_POINT = "GFGFDDGFCCGFGGFGCCFGDDFGFGF"
 # reference, fingers in pairs sharing a drain: P pbias on iref_full (mqf), Q pbias (mq), R diode (mr),
 # S set point (mqs), T set point on iref_full (mqsf); the fingers of each kind centre on the row
 REFERENCE = "PPRRSTQQTSRRPP"
@@ -20,15 +21,18 @@ REFERENCE = "PPRRSTQQTSRRPP"
 # cascode feed (mpc) alone at the end
 PBIAS = "FFDDFFC"
 
-# diode, as M1: 4/0.15 fingers with two gate contacts at each end
-DIODE_FINGERS = 8
+# diode, as M1: 4/0.15 fingers with two gate contacts, G on gate (md) joined at the bottom and
+# F on gate_full (mdf) at the top
+DIODE = "GFFGGFFG"
 CASCODE_FINGERS = 4  # of 3.6 um, 14.4 in all
 FOOTER_FINGERS = 4  # of 2.5 um, 10 in all
 
 # resistor banks: segments in series, each bank between two dummies
 CHOKE_SEGMENTS = 2  # xrch, 37 um
 CASCODE_SEGMENTS = 4  # xrcas, 80.2 um
-SET_SEGMENTS = 4  # xrset, xrsetlp, xrrep and xrreplp, 76 um each
+SET_SEGMENTS = 4  # xrset, xrsetlp, xrrep and xrreplp
+SET_LENGTH = 76.0  # xrset, xrsetlp and xrrep
+SENSE_LP_LENGTH = 70.8  # xrreplp, its segments shorter than their neighbours
 NARROW_PITCH = 1.2
 WIDE_PITCH = 1.45
 
@@ -40,18 +44,38 @@ LP_N_BUS = (24.6, 24.92)
 LP_BUS = (25.06, 25.38)
 NODE_BUSES = ("iref_full", "iref", "pbias", "pbias_full", "vdd", "lp_n")
 LP_DEVICE_Y = 25.75
-LP_DEVICE_X = 50.0
-# one-finger devices of l 0.15, left to right: device, w, left column, right column, gate
+LP_DEVICE_X = 43.0
+# switches of 1 um fingers, left to right: device, fingers, w, l, even columns, odd columns, gate
+# Each 4 um pass device is four fingers, as tall as the switches beside it.
 LP_SWITCHES = {
-    "xinvlpn": ("nfet_01v8", 0.5, "lp_n", "vss", "lp"),
-    "xoffin": ("nfet_01v8", 1.0, "iref_full", "vss", "lp"),
-    "xpassin": ("nfet_01v8", 1.0, "iref_full", "iref", "lp_n"),
-    "xpasspn": ("nfet_01v8", 1.0, "pbias_full", "pbias", "lp_n"),
-    "xpasspp": ("pfet_01v8", 1.0, "pbias_full", "pbias", "lp"),
-    "xoffp": ("pfet_01v8", 1.0, "pbias_full", "vdd", "lp_n"),
-    "xpassip": ("pfet_01v8", 1.0, "iref_full", "iref", "lp"),
-    "xinvlpp": ("pfet_01v8", 1.0, "lp_n", "vdd", "lp"),
+    "xinvlpn": ("nfet_01v8", 1, 0.5, 0.15, "lp_n", "vss", "lp"),
+    "xoffin": ("nfet_01v8", 1, 1.0, 0.15, "iref_full", "vss", "lp"),
+    "xpassin": ("nfet_01v8_lvt", 4, 1.0, 0.15, "iref_full", "iref", "lp_n"),
+    "xpasspn": ("nfet_01v8_lvt", 4, 1.0, 0.15, "pbias_full", "pbias", "lp_n"),
+    "xpasspp": ("pfet_01v8_lvt", 4, 1.0, 0.35, "pbias_full", "pbias", "lp"),
+    "xoffp": ("pfet_01v8", 1, 1.0, 0.15, "pbias_full", "vdd", "lp_n"),
+    "xpassip": ("pfet_01v8_lvt", 4, 1.0, 0.35, "iref_full", "iref", "lp"),
+    "xinvlpp": ("pfet_01v8", 1, 1.0, 0.15, "lp_n", "vdd", "lp"),
 }
+
+# gate and pset switches left of the diode, in two rows over the vss track, the pfets in a spur of the n-well
+SIDE_X = -3.4
+GATE_SWITCHES = {
+    "xoffg": ("nfet_01v8", 1, 1.0, 0.15, "vss", "gate_full", "lp"),
+    "xpassgn": ("nfet_01v8_lvt", 4, 1.0, 0.15, "gate", "gate_full", "lp_n"),
+    "xpassgp": ("pfet_01v8_lvt", 4, 1.0, 0.35, "gate", "gate_full", "lp"),
+}
+PSET_SWITCHES = {
+    "xpasssn": ("nfet_01v8_lvt", 4, 1.0, 0.15, "pset", "pset_full", "lp_n"),
+    "xpasssp": ("pfet_01v8_lvt", 4, 1.0, 0.35, "pset", "pset_full", "lp"),
+    "xoffs": ("pfet_01v8", 1, 1.0, 0.15, "pset_full", "vdd", "lp_n"),
+}
+GATE_SWITCH_Y = 32.0
+PSET_SWITCH_Y = 35.6
+# an lp_n and an lp bus under each row, and the node buses over the row that uses them
+SIDE_BUSES = {"lp_n": ((30.7, 31.02), (34.25, 34.57)), "lp": ((31.16, 31.48), (34.71, 35.03)),
+              "gate": ((33.2, 33.56),), "gate_full": ((33.7, 34.06),), "pset": ((36.8, 37.16),),
+              "pset_full": ((37.3, 37.66),)}
 
 # straps over a 4 um row, from the diffusion's lower edge
 LOW = (0.25, 1.15)
@@ -97,6 +121,43 @@ def bypass(cell, x, y, outward):
     return row, draw.side_gate(cell, row, "bottom", outward)
 
 
+def runs(kinds, test):
+    """Runs of neighbouring rows whose device passes a test, from (device, row) pairs."""
+    group = []
+    for device, row in kinds:
+        if test(device):
+            group.append(row)
+        elif group:
+            yield group
+            group = []
+    if group:
+        yield group
+
+
+def place_switches(cell, switches, x, y):
+    """A row of switches from x, gates joined below, 0.27 apart and 0.4 more where the pfets begin.
+
+    Each kind shares one implant and each run of lvt devices one lvtn. Returns each switch's row, the
+    nets of its columns and the net of its gate.
+    """
+    placed = {}
+    previous = None
+    for name, (device, count, w, l, even, odd, gate) in switches.items():
+        if previous is not None:
+            x = previous[1].diff[2] + 0.27 + (0.4 if device[0] != previous[0][0] else 0.0)
+        row = draw.finger_row(cell, device, count, w, l, x=x, y=y, gates="bottom")
+        placed[name] = (row, [odd if index % 2 else even for index in range(count + 1)], gate)
+        previous = (device, row)
+    kinds = [(switches[name][0], row) for name, (row, _, _) in placed.items()]
+    for layer, test, margin in (("nsdm", lambda device: device.startswith("nfet"), 0.125),
+                                ("psdm", lambda device: device.startswith("pfet"), 0.125),
+                                ("lvtn", lambda device: device.endswith("lvt"), 0.18)):
+        for group in runs(kinds, test):
+            top = max(row.diff[3] for row in group)
+            draw.rect(cell, layer, group[0].diff[0] - margin, y - margin, group[-1].diff[2] + margin, top + margin)
+    return placed
+
+
 def paired_drains(pattern, kinds):
     """Drain columns of the finger pairs whose first finger is one of kinds."""
     return [index + 1 for index in range(0, len(pattern) - 1, 2) if pattern[index] in kinds]
@@ -136,10 +197,16 @@ def bank(cell, x, y, w, pitch, lengths):
 
 
 def join(cell, first, second, end):
-    """Join two segments' heads with met1, at the outer edge of the bottom (0) or top (1) heads."""
+    """Join two segments' heads with met1, at the outer edge of the bottom (0) or top (1) heads.
+
+    A shorter segment's top head is raised to the bar.
+    """
     a, b = first[end]["met1"], second[end]["met1"]
-    y = a[1] if end == 0 else a[3] - 0.4
+    y = min(a[1], b[1]) if end == 0 else max(a[3], b[3]) - 0.4
     draw.rect(cell, "met1", a[0], y, b[2], y + 0.4)
+    for pad in (a, b):
+        if end == 1 and pad[3] < y + 0.4:
+            draw.rect(cell, "met1", pad[0], pad[1], pad[2], y + 0.4)
 
 
 def serpentine(cell, segments, first_end):
@@ -168,7 +235,8 @@ def main():
     # draw the set and sense bank: dummy, xrsetlp and xrset mirrored, xrrep and xrreplp, dummy
     # Both run from the middle of the bank out to vss, so that their segments see the same surroundings.
     set_bank_x = gate_bank_x + (len(gate_bank) - 1) * NARROW_PITCH + 2.5
-    set_bank = bank(cell, set_bank_x, bank_y, 1.0, WIDE_PITCH, [76.0 / SET_SEGMENTS] * 4 * SET_SEGMENTS)
+    set_lengths = [SET_LENGTH / SET_SEGMENTS] * 3 * SET_SEGMENTS + [SENSE_LP_LENGTH / SET_SEGMENTS] * SET_SEGMENTS
+    set_bank = bank(cell, set_bank_x, bank_y, 1.0, WIDE_PITCH, set_lengths)
     set_segments = set_bank[2 * SET_SEGMENTS:0:-1]  # from v_set through set_tail
     sense_segments = set_bank[2 * SET_SEGMENTS + 1:-1]  # from v_rep through rep_tail
     serpentine(cell, set_segments, 0)
@@ -176,7 +244,7 @@ def main():
 
     # cover the bank with one implant, npc and resistor marker
     # Each 1 um segment's own would leave slivers under the spacing rules at this pitch.
-    top = set_bank[-1][1]["li"][3] + 0.08
+    top = max(pads[1]["li"][3] for pads in set_bank) + 0.08
     left = set_bank_x - 0.75
     right = set_bank_x + (len(set_bank) - 1) * WIDE_PITCH + 0.75
     draw.rect(cell, "rpm", left, bank_y - 0.2, right, top + 0.2)
@@ -191,9 +259,8 @@ def main():
     row_y = 32.0
     cascode_diode = draw.finger_row(cell, "nfet_01v8_lvt", 1, 0.72, 0.15, x=cascode[0][1]["met1"][0], y=row_y,
                                     gates="top")
-    diode = draw.finger_row(cell, "nfet_01v8", DIODE_FINGERS, W, 0.15, x=gate_bank_x + 7.0, y=row_y, gates="both",
-                            gate_contacts=2)
-    left_tie, right_tie = draw.gate_ties(cell, diode)
+    diode = draw.finger_row(cell, "nfet_01v8", len(DIODE), W, 0.15, x=gate_bank_x + 7.0, y=row_y, gates="both",
+                            gate_contacts=2, split=fingers(DIODE, "F"))
     cascode_row = draw.finger_row(cell, "nfet_01v8_lvt", CASCODE_FINGERS, 3.6, 0.15, x=diode.diff[2] + 2.0, y=row_y,
                                   gates="top")
     footer = draw.finger_row(cell, "nfet_01v8", FOOTER_FINGERS, 2.5, 0.15, x=cascode_row.diff[2] + 2.0, y=row_y,
@@ -205,7 +272,7 @@ def main():
 
     # place the n-well rows: set point at the bottom, then the two sense rows with pbias beside the upper one
     set_y, sense_y = 42.5, (54.2, 48.8)
-    set_row = draw.finger_row(cell, "pfet_01v8_lvt", 2 * len(SET_POINT) + 1, W, L, x=0.0, y=set_y, gates="both",
+    set_row = draw.finger_row(cell, "pfet_01v8_lvt", len(SET_POINT), W, L, x=0.0, y=set_y, gates="both",
                               join=False)
     set_dummies = dummies(cell, "pfet_01v8_lvt", set_row, W, L)
     sense_rows = [draw.finger_row(cell, "pfet_01v8_lvt", 2 * len(SENSE), W, L, x=0.0, y=y, gates="top")
@@ -221,7 +288,7 @@ def main():
     pd_n_x = up_x + 0.365
     pd_x = pd_n_x + 1.135
     down_x = pd_x - 0.365
-    pset_x = pd_n_x - 2.465  # and the iref rail below it
+    iref_rail_x = pd_n_x - 2.465
     vcas_x = pd_n_x - 1.465
     up = {}
     for name, y in (("iref", set_y + 0.3), ("pset", set_y + 2.8), ("i_rep", sense_y[1] + 1.5),
@@ -286,12 +353,22 @@ def main():
     # strap the diode: sources low down to the vss track, drains high with the cascode's sources
     low = (row_y + 0.3, row_y + 1.5)
     high = (row_y + 2.4, row_y + 3.4)
-    diode_vss = draw.strap(cell, diode, list(range(0, DIODE_FINGERS + 1, 2)), *low, x0=left_tie[0] - 0.9)
-    draw.rect(cell, "met2", diode_vss[0], vss[1], diode_vss[0] + 0.4, diode_vss[3])
-    draw.strap(cell, diode, list(range(1, DIODE_FINGERS + 1, 2)), *high, x1=cascode_row.columns[-1] + 0.13)
+    diode_vss = draw.strap(cell, diode, list(range(0, len(DIODE) + 1, 2)), *low)
+    x = diode.columns[2]
+    draw.rect(cell, "met2", x - 0.2, vss[1], x + 0.2, diode_vss[3])
+    draw.strap(cell, diode, list(range(1, len(DIODE) + 1, 2)), *high, x1=cascode_row.columns[-1] + 0.13)
     draw.strap(cell, cascode_row, list(range(0, CASCODE_FINGERS + 1, 2)), *high)
 
+    # carry the diode's bars out on met1: gate at the bottom to both ends, gate_full at the top to the left
+    bottom_bar, top_bar = diode.heads["bottom"], diode.heads["top"]
+    left, right = diode.diff[0] - 0.45, diode.diff[2] + 0.45
+    draw.rect(cell, "met1", left, bottom_bar[0], right, bottom_bar[1])
+    draw.rect(cell, "met1", left, top_bar[0], diode.gates[fingers(DIODE, "F")[0]], top_bar[1])
+    gate_tie = draw.rect(cell, "met1", left, bottom_bar[0], left + 0.28, SIDE_BUSES["gate"][0][1])
+    full_tie = draw.rect(cell, "met1", left, SIDE_BUSES["gate_full"][0][0], left + 0.28, top_bar[1])
+
     # strap the gate: cascode drains low to the diode's right tie, bottom bar down to xrf
+    right_tie = draw.rect(cell, "met1", right - 0.28, bottom_bar[0], right, low[1])
     gate_band = draw.strap(cell, cascode_row, list(range(1, CASCODE_FINGERS + 1, 2)), *low, x0=right_tie[0])
     jumper(cell, "via1", gate_band, right_tie)
     filter_top = filter_segment[1]["met1"]
@@ -336,25 +413,21 @@ def main():
     full_bar = draw.head_bar(cell, reference, fingers(REFERENCE, "PT"), "bottom")
     reference_pbias = draw.strap(cell, reference, paired_drains(REFERENCE, "PQ"), row_y + MID[0], row_y + MID[1])
     reference_pset = draw.strap(cell, reference, paired_drains(REFERENCE, "ST"), row_y + HIGH[0], row_y + HIGH[1])
-    iref_track = track(cell, reference.columns[2] - 0.2, pset_x + 0.3, iref_y)
+    iref_track = track(cell, reference.columns[2] - 0.2, iref_rail_x + 0.3, iref_y)
     x = reference.gates[2]
     column = draw.rect(cell, "met1", x - 0.2, reference_bar[1], x + 0.2, iref_track[3])
     jumper(cell, "via1", iref_track, column)
 
-    # strap the set-point row: vdd, v_set, gate and pset bands, pset also on the bottom gate bar
+    # strap the set-point row: vdd, v_set, gate and pset bands, pset on the bottom gate bar and pset_full on the top
     vdd_band, set_band, gate_feed, pset_band = ((set_y + y0, set_y + y1) for y0, y1 in SET_BANDS)
-    gate_columns = draw.drains(SET_POINT, "G") + [2 * len(SET_POINT) + 1]
-    feed_fingers = draw.unit_fingers(SET_POINT, "G") + [2 * len(SET_POINT)]
-    pset_fingers = sorted(draw.unit_fingers(SET_POINT, "D") + draw.unit_fingers(SET_POINT, "C"))
-    draw.strap(cell, set_row, list(range(0, 2 * len(SET_POINT) + 1, 2)), *vdd_band, x0=well[0],
-               x1=set_dummies[1][2])
-    v_set_band = draw.strap(cell, set_row, draw.drains(SET_POINT, "C"), *set_band)
-    gate_feed_band = draw.strap(cell, set_row, gate_columns, *gate_feed)
-    set_pset = draw.strap(cell, set_row, draw.drains(SET_POINT, "D"), *pset_band, x1=up["pset"][0].columns[0] + 0.2)
-    pset_bar = draw.head_bar(cell, set_row, pset_fingers, "bottom")
-    for index in draw.drains(SET_POINT, "D"):
+    draw.strap(cell, set_row, list(range(0, len(SET_POINT) + 1, 2)), *vdd_band, x0=well[0], x1=set_dummies[1][2])
+    v_set_band = draw.strap(cell, set_row, paired_drains(SET_POINT, "C"), *set_band)
+    gate_feed_band = draw.strap(cell, set_row, paired_drains(SET_POINT, "GF") + [len(SET_POINT)], *gate_feed)
+    set_pset = draw.strap(cell, set_row, paired_drains(SET_POINT, "D"), *pset_band, x1=up["pset"][0].columns[0] + 0.2)
+    pset_bar = draw.head_bar(cell, set_row, fingers(SET_POINT, "GDC"), "bottom")
+    for index in paired_drains(SET_POINT, "D"):
         draw.extend(cell, set_row, index, pset_bar[3] - 0.05)
-    feed_bar = draw.head_bar(cell, set_row, feed_fingers, "top")
+    feed_bar = draw.head_bar(cell, set_row, fingers(SET_POINT, "F"), "top")
 
     # strap the sense rows: vdd low, i_rep middle, v_rep high, diode drains to the gate bars
     for row, reach in zip(sense_rows, (pbias_dummies[0][2], sense_dummies[1][1][2])):
@@ -406,11 +479,10 @@ def main():
             land(cell, x, (band[1] + band[3]) / 2, "met2")
         land(cell, x, pad[3] - 0.8, "met1")
 
-    # bring the gate feed down to the diode's top bar, and pset and pbias down to the reference
-    top_bar = diode.heads["top"]
+    # bring the gate feed down to the diode's bottom bar, and pset and pbias down to the reference
     x = diode.columns[4]
-    rail(cell, x, top_bar[0], gate_feed_band[3])
-    land(cell, x, (top_bar[0] + top_bar[1]) / 2, "met1")
+    rail(cell, x, bottom_bar[0], gate_feed_band[3])
+    land(cell, x, (bottom_bar[0] + bottom_bar[1]) / 2, "met1")
     land(cell, x, (gate_feed_band[1] + gate_feed_band[3]) / 2, "met2")
     for upper_band, lower_band, x in ((set_pset, reference_pset, reference.columns[7]),
                                       (pbias_band, reference_pbias, pbias_row.columns[3])):
@@ -426,21 +498,11 @@ def main():
     link = track(cell, vcas_x - 0.3, vcas_row.columns[0] + 0.2, vcas_row.diff[1] + 0.5)
     jumper(cell, "via2", vcas_rail, link)
 
-    # run the gate-feed bar's stub across a pset rail and the vcas rail
-    feed_pad = draw.rect(cell, "met1", feed_bar[2] - 0.5, feed_bar[1], feed_bar[2], feed_bar[3] + 0.9)
-    feed_stub = track(cell, feed_pad[0], vcas_x + 0.45, feed_bar[3] + 0.65)
-    jumper(cell, "via1", feed_stub, feed_pad)
-    pset_rail = rail(cell, pset_x, set_pset[1], feed_stub[3])
-    jumper(cell, "via2", pset_rail, set_pset)
-
-    # tie the 19 gate-feed gates to pset: this via is their only tie
-    jumper(cell, "via2", pset_rail, feed_stub)
-
     # run the iref rail up to its pull-up
     iref_row = up["iref"][0]
-    iref_rail = rail(cell, pset_x, iref_track[1], iref_row.diff[1] + 0.75)
+    iref_rail = rail(cell, iref_rail_x, iref_track[1], iref_row.diff[1] + 0.75)
     jumper(cell, "via2", iref_rail, iref_track)
-    link = track(cell, pset_x - 0.3, iref_row.columns[0] + 0.2, iref_row.diff[1] + 0.5)
+    link = track(cell, iref_rail_x - 0.3, iref_row.columns[0] + 0.2, iref_row.diff[1] + 0.5)
     jumper(cell, "via2", iref_rail, link)
 
     # run the pd and pd_n rails over the switch column
@@ -526,16 +588,13 @@ def main():
         jumper(cell, "via1", vss, tie)
         gate_pads["lp_n"].append(draw.rect(cell, "met1", pad[0], LP_N_BUS[0], pad[2], pad[3]))
 
-    # place the half-power gates over the cap: four nfets, then four pfets 0.4 on in an n-well of their own
+    # place the half-power gates over the cap: four nfets, then four pfets in an n-well of their own
     node_buses = {name: (LP_DEVICE_Y + 1.2 + 0.5 * index, LP_DEVICE_Y + 1.56 + 0.5 * index)
                   for index, name in enumerate(NODE_BUSES)}
     node_reach = {name: [] for name in NODE_BUSES}
-    lp_rows = []
-    for index, (device, w, left, right, gate) in enumerate(LP_SWITCHES.values()):
-        x = LP_DEVICE_X + index + (0.4 if device.startswith("pfet") else 0.0)
-        row = draw.finger_row(cell, device, 1, w, 0.15, x=x, y=LP_DEVICE_Y, gates="bottom")
-        lp_rows.append(row)
-        for column, net in ((0, left), (1, right)):
+    lp_switches = place_switches(cell, LP_SWITCHES, LP_DEVICE_X, LP_DEVICE_Y)
+    for row, nets, gate in lp_switches.values():
+        for column, net in enumerate(nets):
             x = row.columns[column]
             if net == "vss":
                 tie = draw.extend(cell, row, column, vss[3])
@@ -545,14 +604,13 @@ def main():
             draw.extend(cell, row, column, bus[1])
             draw.cut_array(cell, "via1", x - 0.075, bus[0] + 0.085, x + 0.075, bus[1] - 0.085)
             node_reach[net].append(x)
-        x = row.gates[0]
+        x = (row.gates[0] + row.gates[-1]) / 2
         bus = LP_BUS if gate == "lp" else LP_N_BUS
         gate_pads[gate].append(draw.rect(cell, "met1", x - 0.145, bus[0], x + 0.145, row.heads["bottom"][1]))
 
-    # cover each kind with one implant, and tie the pfets' n-well to vdd with a tap beside them
-    nfets, pfets = lp_rows[:4], lp_rows[4:]
-    draw.rect(cell, "nsdm", nfets[0].diff[0] - 0.125, LP_DEVICE_Y - 0.125, nfets[-1].diff[2] + 0.125,
-              LP_DEVICE_Y + 1.125)
+    # tie the pfets' n-well to vdd with a tap beside them
+    nfets = [lp_switches[name][0] for name, spec in LP_SWITCHES.items() if spec[0].startswith("nfet")]
+    pfets = [lp_switches[name][0] for name, spec in LP_SWITCHES.items() if spec[0].startswith("pfet")]
     tap_x = pfets[-1].diff[2] + 0.3
     draw.rect(cell, "psdm", pfets[0].diff[0] - 0.125, LP_DEVICE_Y - 0.125, tap_x - 0.15, LP_DEVICE_Y + 1.125)
     draw.rect(cell, "nsdm", tap_x - 0.15, LP_DEVICE_Y - 0.125, tap_x + TAP + 0.125, LP_DEVICE_Y + 1.125)
@@ -568,8 +626,9 @@ def main():
     node_reach["vdd"].append(x)
     draw.rect(cell, "nwell", nfets[-1].diff[2] + 0.37, LP_DEVICE_Y - 0.55, tap_x + TAP + 0.23, LP_DEVICE_Y + 4.0)
 
-    # feed iref_full down from the reference's bottom bar, and join the inverter's output to the lp_n bus
-    x = reference.gates[10]
+    # feed iref_full down from the reference's bottom bar onto xpassin's first column, and join the
+    # inverter's output to the lp_n bus
+    x = lp_switches["xpassin"][0].columns[0]
     bus = node_buses["iref_full"]
     draw.rect(cell, "met1", x - 0.13, bus[0], x + 0.13, full_bar[3])
     draw.cut_array(cell, "via1", x - 0.075, bus[0] + 0.085, x + 0.075, bus[1] - 0.085)
@@ -616,18 +675,81 @@ def main():
     # run the lp rail from its bus up to the block's upper edge, clear of the cap
     lp_rail = rail(cell, pbias_x + 3.6, LP_BUS[0] - 0.1, top)
 
+    # place the gate and pset switches left of the diode, xpasssn over xpassgn
+    side = place_switches(cell, GATE_SWITCHES, SIDE_X, GATE_SWITCH_Y)
+    side.update(place_switches(cell, PSET_SWITCHES, side["xpassgn"][0].diff[0], PSET_SWITCH_Y))
+
+    # grow the block's n-well down over their pfets, so that its ring ties them to vdd
+    spur_x1 = max(row.diff[2] for row, _, _ in side.values()) + 0.3
+    draw.rect(cell, "nwell", side["xpassgn"][0].diff[2] + 0.37, GATE_SWITCH_Y - 0.55, spur_x1, well[1])
+
+    # wire them: columns up to their buses, vss out to the substrate ring, vdd up to the n-well's,
+    # gates down to their row's lp_n and lp buses
+    side_reach = {name: [] for name in SIDE_BUSES}
+    side_pads = {"lp_n": ([], []), "lp": ([], [])}
+    for level, switches in enumerate((GATE_SWITCHES, PSET_SWITCHES)):
+        for name in switches:
+            row, nets, gate = side[name]
+            for column, net in enumerate(nets):
+                x = row.columns[column]
+                y = (row.diff[1] + row.diff[3]) / 2
+                if net == "vss":
+                    draw.rect(cell, "met1", sub[0] + TAP / 2, y - 0.2, x + 0.13, y + 0.2)
+                elif net == "vdd":
+                    draw.extend(cell, row, column, well[1] + TAP / 2)
+                else:
+                    bus = SIDE_BUSES[net][0]
+                    draw.extend(cell, row, column, bus[1])
+                    draw.cut_array(cell, "via1", x - 0.075, bus[0] + 0.085, x + 0.075, bus[1] - 0.085)
+                    side_reach[net].append(x)
+            x = (row.gates[0] + row.gates[-1]) / 2
+            bus = SIDE_BUSES[gate][level]
+            pad = draw.rect(cell, "met1", x - 0.145, bus[0], x + 0.145, row.heads["bottom"][1])
+            side_pads[gate][level].append(pad)
+
+    # bring pset and pset_full down on rails from the set-point row's bars
+    side_rails = {}
+    for name, bar, kind in (("pset", pset_bar, "G"), ("pset_full", feed_bar, "F")):
+        x = set_row.gates[fingers(SET_POINT, kind)[0]]
+        y = (bar[1] + bar[3]) / 2
+        land(cell, x, y, "met1")
+        side_rails[name] = rail(cell, x, SIDE_BUSES[name][0][0] - 0.1, y + 0.3)
+        side_reach[name].append(x)
+
+    # run the lp_n and lp rails up the block's left side, from the buses under the cap to the side rows'
+    for index, (name, bus) in enumerate((("lp_n", LP_N_BUS), ("lp", LP_BUS))):
+        x = sub[0] + TAP + 0.75 + 0.9 * index
+        side_rails[name] = rail(cell, x, bus[0] - 0.1, SIDE_BUSES[name][1][1] + 0.1)
+        for (y0, y1), pads in zip(SIDE_BUSES[name], side_pads[name]):
+            line = draw.rect(cell, "met2", side_rails[name][0], y0, max(pad[2] for pad in pads), y1)
+            jumper(cell, "via2", side_rails[name], line)
+            for pad in pads:
+                jumper(cell, "via1", line, pad)
+
+    # draw the side node buses, gate and gate_full on to the diode's ties
+    side_reach["gate"].append((gate_tie[0] + gate_tie[2]) / 2)
+    side_reach["gate_full"].append((full_tie[0] + full_tie[2]) / 2)
+    side_buses = {}
+    for name in ("gate", "gate_full", "pset", "pset_full"):
+        y0, y1 = SIDE_BUSES[name][0]
+        side_buses[name] = draw.rect(cell, "met2", min(side_reach[name]) - 0.15, y0, max(side_reach[name]) + 0.15, y1)
+    jumper(cell, "via1", side_buses["gate"], gate_tie)
+    jumper(cell, "via1", side_buses["gate_full"], full_tie)
+    for name in ("pset", "pset_full"):
+        jumper(cell, "via2", side_rails[name], side_buses[name])
+
     # draw the buses over everything they reach, and tie the rails and gate pads to theirs
     # The lp_n bus runs on past the lp rail, where the macro can land on it clear of the cap.
     buses = {}
     for name, (y0, y1) in node_buses.items():
         buses[name] = draw.rect(cell, "met2", min(node_reach[name]) - 0.15, y0, max(node_reach[name]) + 0.15, y1)
     jumper(cell, "via2", full_rail, buses["pbias_full"])
-    lp_bus = draw.rect(cell, "met2", min(pad[0] for pad in gate_pads["lp"]), LP_BUS[0], lp_rail[2], LP_BUS[1])
+    lp_bus = draw.rect(cell, "met2", side_rails["lp"][0], LP_BUS[0], lp_rail[2], LP_BUS[1])
     jumper(cell, "via2", lp_rail, lp_bus)
-    lp_n_x0 = min(pad[0] for pad in gate_pads["lp_n"])
-    lp_n_bus = draw.rect(cell, "met2", lp_n_x0, LP_N_BUS[0], vcas_x - 1.2, LP_N_BUS[1])
-    for bus, pads in ((lp_bus, gate_pads["lp"]), (lp_n_bus, gate_pads["lp_n"])):
-        for pad in pads:
+    lp_n_bus = draw.rect(cell, "met2", side_rails["lp_n"][0], LP_N_BUS[0], vcas_x - 1.2, LP_N_BUS[1])
+    for name, bus in (("lp", lp_bus), ("lp_n", lp_n_bus)):
+        jumper(cell, "via2", side_rails[name], bus)
+        for pad in gate_pads[name]:
             jumper(cell, "via1", bus, pad)
 
     # label the ports
