@@ -614,3 +614,40 @@ Ld then set the balance between the high- and low-capacitance corners: at 8.0 nH
 9.38 dB and ff_hot_lowv 9.48 dB, at 7.95 nH 9.44 and 9.39 dB, and at 7.97 nH, now used, 9.42 and
 9.43 dB. The least S21 over the corners moves from 9.60 to 9.42 dB, inside the 0.2 dB budget. Both
 coils keep Q = 10, so their series resistors scale with them.
+
+Half-power gain short of its row
+--------------------------------
+The first half-power mode switched off two of the four set units and doubled the set and sense
+resistors, so that the loop held the core at half its current with v_set at 0.25 V, and took
+the full-power units of the PMOS bias diode, the OTA tail and the clamp out of the fixed share.
+On the macro's extraction at tt (``signoff sim signoff/weilna.toml sp --corner tt --at lp=1``
+and the same for ``startup``) it drew 0.5439 mW with 343.3 uA in the core, and S21 was
+5.86 dB, 0.14 dB under the half-power row, while NF (5.90 dB) and S11 (-15.4 dB) held. Over
+the band S21 gains about 0.073 dB for each percent of core current, so the 6.03 dB that a
+halved reference gives on the same extraction comes from its core current of 364 uA. There the
+OTA's offset counts twice against the halved set point, and the gate feed, the replica and the
+set and sense copies also halve. The power row leaves no room for that current as long as the
+fixed share stays.
+
+The gate-bias feed was the largest share left: at half power it still carried 23.75 uA, a
+quarter of the overhead. Nine of its nineteen units now switch off with ``lp``, and four of the
+gate diode's eight fingers with them, so the diode keeps M1's current density on a quarter of
+the full feed and the body stays where it was (0.115 V at tt, schematic). That saved 11 uA
+(0.5313 mW at tt, schematic). The second sense segment was then shortened from 76 to 70.8 um,
+so that the half-power core runs at 0.52 of full instead of 0.51: 355.1 uA and 0.5466 mW at tt
+on the schematic. The figures on the extracted macro are in the datasheet's table of both modes.
+
+Full-power gates held high after power-on
+-----------------------------------------
+With the first half-power switches, a power-on with ``lp`` low at ss, -40 C, 1.14 V drove the
+core to 8.4 mA for about a microsecond and the body-source junction to 0.71 V, and the core
+took longer than 30 us to settle, where the circuit without the switches gave 0.336 V and
+4.3 us. The bench's reference source lifts ``iref`` above the ramping supply for the first
+half microsecond, and the transmission gate from ``iref`` to the full-power units' gates,
+minimum regular-Vt devices, conducts only weakly at 0.7 V on a 1.14 V supply when cold. The
+gates stayed 0.1 V above ``iref`` for microseconds, so the full-power set and bias units ran
+far above their share: the set point rose to 0.68 V and the clamp's threshold with the PMOS
+bias. Shorting the gates to ``iref`` in a trial restored 0.336 V, while bypassing the set,
+sense and threshold switches did not. The four transmission gates now use 4 um lvt devices
+(L 0.35 um for the PMOS), which follow within nanoseconds; the power-on figures at every
+corner return to those of the circuit without the switches (ss_cold 651.65 uA, 0.336 V).

@@ -6,7 +6,8 @@ sits in its own p-well inside a deep n-well. A replica loop forward biases that 
 so that the core current holds still over process, supply and temperature, and an active clamp
 keeps the body-source bias below junction turn-on. It runs from 1.14 to 1.26 V over -40 to 85 C
 with a 10 uA reference current. A CMOS input `pd` puts it to sleep, where it draws under 1 uA,
-and it wakes in under 4 us.
+and it wakes in under 4 us. A second CMOS input `lp` halves its core current, for about 0.55 mW
+in all, where the link allows less gain.
 
 ```
  50 ohm                                   vdd                vdd
@@ -145,7 +146,7 @@ runs.
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit per block, the macro's `weilna_core.spice` and `weilna_ip.spice`, and the top cell `weilna.spice`; `fingers.py` types out the one-finger rows |
-| `benches/` | ngspice decks: `sp`, `stability`, `noise`, `startup`, `powerdown`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, the asleep match `sp_asleep`, `touchstone` for `make touchstone`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`); `ip_sp`, `ip_noise` and `ip_stability` place the drawn macro `weilna_ip` with the coils and estimated resistors of `weilna_probed` in the bench; `benches/model/` holds the decks of the model bench, whose command is `python -m weilna.model_bench` |
+| `benches/` | ngspice decks: `sp`, `stability`, `noise`, `startup`, `powerdown`, the mode changes `mode`, `loop`, `clamp_loop`, `rf`, `clamp_dc`, the asleep match `sp_asleep`, `touchstone` for `make touchstone`, and the clamp block benches `clamp_startup` and `clamp_block_loop`, which carry no row (run them with `signoff sim signoff/weilna.toml BENCH --corner CORNER`); `ip_sp`, `ip_noise` and `ip_stability` place the drawn macro `weilna_ip` with the coils and estimated resistors of `weilna_probed` in the bench; `benches/model/` holds the decks of the model bench, whose command is `python -m weilna.model_bench` |
 | `model/` | the Verilog-A model |
 | `layout/` | one gdstk script per drawn block, `weilna_core.py`, which draws the macro over them, and their drawing helpers, `draw.py` |
 | `src/weilna/` | measurement code that reads the benches' output, and the model bench with its fit |
