@@ -96,7 +96,8 @@ A mixer gate larger than 100 fF on ``mix_out`` pulls the tank below the band, so
 then retune Ld. Feed ``iref`` with 10 uA from a current source
 on ``vdd``; the pin is the gate of a diode-connected nfet and sits at least 0.3 V below
 ``vdd`` at every corner (row ``iref_headroom_v``), so your source needs no more headroom than
-that. Drive ``pd`` low to run the IP. The IP powers up in any order of supply and reference,
+that. Drive ``pd`` low to run the IP, and ``lp`` low for the specification's amplifier or
+high for half power. The IP powers up in any order of supply and reference,
 and with the reference missing its core current stays below 1.1 uA (see the power-on plot).
 
 Supply current at power-on and wake
@@ -278,11 +279,13 @@ last line of the run is SIGNOFF PASS.
 .. include:: results.rst
 
 The core current over the corners lies between 651 and 729 uA, and with the mismatch
-samples at tt, ss_cold and ff_hot it stays within 0.86 to 1.12 times its typical value of
-677 uA. The three planted faults of this configuration are caught: the OTA's inputs swapped
-(power 2.00 mW at tt), the gate-bias diode's feed units on the cascode bias (IIP3
--21.7 dBm at tt, from the model fitted to that faulty circuit), and the body switch driven
-by the inverted ``pd`` (body after a wake 0.003 V at ff_cold, below the window).
+samples at tt, ss_cold and ff_hot it stays within 0.91 to 1.11 times its typical value of
+676 uA. The four planted faults of this configuration are caught: the OTA's inputs swapped
+(power 2.01 mW at tt), the gate-bias diode's feed units on the cascode bias (IIP3
+-21.6 dBm at tt, from the model fitted to that faulty circuit), the body switch driven
+by the inverted ``pd`` (body after a wake 0.003 V at ff_cold, below the window), and the set
+point's full-power units left on with ``lp`` high (half-power power 1.02 mW at tt). The rows
+whose names begin with ``lp_`` and ``mode_`` are those of the half-power mode (see that section).
 
 Curves
 ------
@@ -475,24 +478,31 @@ Bias and loop
    :header-rows: 1
 
    * - Block
-     - Current at tt
+     - Current at tt, lp low
+     - Current at tt, lp high
      - Role
    * - core
-     - 678 uA
+     - 676 uA
+     - 354 uA
      - input device (72 fingers of 4 um) and lvt cascode (48 fingers)
    * - replica
      - 85 uA
+     - 44 uA
      - one-eighth copy on the shared body
    * - bias
      - 100 uA
+     - 46 uA
      - reference current, PMOS shares, gate-bias diode, cascode bias, set and sense, and the
-       power-down inverter and switches
+       power-down and half-power inverters and switches
    * - OTA
      - 5 uA
+     - 2.5 uA
      - drives the body, compensated by the 6 pF body capacitor
    * - clamp
      - 17.5 uA
-     - sinks from the body above V_T = 4 x 2.5 uA x 32 kohm (0.34 V at tt)
+     - 10 uA
+     - sinks from the body above V_T = 4 x 2.5 uA x 32 kohm (0.34 V at tt), or 2 x 2.5 uA x
+       64 kohm with lp high
 
 The body loop crosses unity near 600 kHz with about 90 degrees of margin. The clamp loop,
 while it conducts, has 66 degrees of margin at tt.
@@ -509,7 +519,7 @@ same with the body and v_rep straps each cut once at the probe points that the l
 junction benches open. Both pass DRC and LVS, and ``weilna_ip`` also its LEF check, in
 ``signoff/weilna_ip.toml``.
 
-The macro is 129.7 x 176.7 um (22 920 um2), 1.28 times the 17 968 um2 of its blocks. The
+The macro is 129.7 x 180.7 um (23 439 um2), 1.28 times the 18 354 um2 of its blocks. The
 core sits at the bottom, the bias block above it across a 6 um channel, and the replica,
 clamp and OTA in a column beside the bias block. A met1 vss ring over substrate taps runs
 around the edge, with a met5 vdd ring over it. The body and v_rep straps stay in the upper
@@ -540,11 +550,15 @@ part, over 90 um from the tank and rf_out straps. Origin at the lower left corne
      - 4.0 x 1.0
    * - ``iref``
      - met4
-     - 0.5, 146.495
+     - 0.5, 149.030
      - 1.0 x 1.0
    * - ``pd``
      - met3
-     - 79.680, 176.235
+     - 79.680, 180.235
+     - 0.6 x 1.0
+   * - ``lp``
+     - met3
+     - 74.090, 180.235
      - 0.6 x 1.0
    * - ``vdd``
      - met5
@@ -576,7 +590,7 @@ coils below that edge.
      - 611 um2
      - common-centroid pair with end dummies in a well on the tail, interdigitated mirror
    * - ``lna_bias``
-     - 77 x 57 um
+     - 77 x 61 um
      - gate-feed, set and sense units interdigitated in two-finger units with end dummies,
        sense copies in the middle of their rows; the reference diode and its copies in one
        row; the gate-bias diode with M1's finger and contacts beside its cascode; choke,
@@ -584,11 +598,16 @@ coils below that edge.
        second, each bank between dummy segments; filter capacitor beside the banks; the
        power-down switches in one column at the right edge under the pd and pd_n rails, so
        that no pd line crosses the matched rows, except the gate's own pull-down, which sits
-       beside the choke's head and takes pd along the lower edge
+       beside the choke's head and takes pd along the lower edge; the half-power units
+       interleaved with the always-on ones in each split row, centred on the same finger, the
+       second set and sense resistors beside the first with their bypass switches mirrored,
+       and the mode's inverter and transmission gates over the filter capacitor and beside
+       the gate-bias diode
    * - ``lna_clamp``
-     - 772 um2
-     - interdigitated pair with dummies, V_T resistor in two segments with end dummies,
-       sink and mirror in one row
+     - 848 um2
+     - interdigitated pair with dummies, tail and threshold units centred in one row, the
+       two V_T resistors in four segments with end dummies and their bypass switch at the
+       joint, sink and mirror in one row
 
 .. figure:: layout_lna_core.png
 

@@ -635,7 +635,8 @@ gate diode's eight fingers with them, so the diode keeps M1's current density on
 the full feed and the body stays where it was (0.115 V at tt, schematic). That saved 11 uA
 (0.5313 mW at tt, schematic). The second sense segment was then shortened from 76 to 70.8 um,
 so that the half-power core runs at 0.52 of full instead of 0.51: 355.1 uA and 0.5466 mW at tt
-on the schematic. The figures on the extracted macro are in the datasheet's table of both modes.
+on the schematic. The whole run on the extracted macro (``signoff run signoff/weilna.toml``)
+gives 353.95 uA, 0.545 mW and S21 6.12 dB at tt, with NF 5.78 dB and S11 -15.6 dB.
 
 Full-power gates held high after power-on
 -----------------------------------------

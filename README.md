@@ -37,28 +37,28 @@ at 85 C and 1.14 V, ff with resistors and capacitors high); the mismatch rows us
 
 | Row | Limit | Typical | Worst | At | Source |
 |---|---|---|---|---|---|
-| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.15 dB | 9.41 dB | ss, 85 C, 1.14 V | macro extraction |
+| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 11.14 dB | 9.41 dB | ss, 85 C, 1.14 V | macro extraction |
 | S11, greatest over the band | at most -8 dB | -18.7 dB | -15.0 dB | ff_cold | macro extraction |
 | Noise figure at 2.44 GHz | at most 5.5 dB | 3.84 dB | 4.98 dB | ss, 85 C, res low | macro extraction |
-| Body-source bias, power-on to steady state | at most 0.45 V | 0.341 V | 0.403 V | ff, res high | macro extraction |
-| Body-source bias, 20 samples | at most 0.45 V | | 0.424 V | ff, res high | macro extraction |
+| Body-source bias, power-on to steady state | at most 0.45 V | 0.342 V | 0.404 V | ff, res high | macro extraction |
+| Body-source bias, 20 samples | at most 0.45 V | | 0.439 V | ff, res high | macro extraction |
 | Total power, iref included | at most 1.1 mW | 1.062 mW | | tt only | macro extraction |
-| Core current settling to 2% | at most 20 us | 3.50 us | 4.56 us | ss_cold | macro extraction |
-| Body loop phase margin | at least 50 deg | 91.2 deg | 89.9 deg | ss_cold | macro extraction |
-| Clamp loop phase margin | at least 50 deg | 66.3 deg | 64.1 deg | ss, 85 C, res low | macro extraction |
-| Core current | within 20% of typical | 677 uA | 581 to 759 uA | ss_cold and ff_hot samples | macro extraction |
-| Settled body, 20 samples | 0.08 to 0.22 V | | 0.093 to 0.188 V | tt and ff, 85 C, 1.14 V, res low | macro extraction |
+| Core current settling to 2% | at most 20 us | 3.50 us | 4.55 us | ss_cold | macro extraction |
+| Body loop phase margin | at least 50 deg | 91.2 deg | 89.8 deg | ss_cold | macro extraction |
+| Clamp loop phase margin | at least 50 deg | 66.1 deg | 63.9 deg | ss, 85 C, res low | macro extraction |
+| Core current | within 20% of typical | 676 uA | 613 to 750 uA | ss_cold and ff_hot samples | macro extraction |
+| Settled body, 20 samples | 0.08 to 0.22 V | | 0.107 to 0.190 V | tt and ff, 85 C, 1.14 V, res low | macro extraction |
 | Stability factor mu, 10 MHz to 20 GHz | at least 1 | 1 + 8e-7 | 1 + 6e-7 | ff_cold, at 10 MHz | macro extraction |
 | Stability factor mu, 1 to 20 GHz | at least 1 | 1.010 | 1.007 | ss_cold_rlow | macro extraction |
-| Sleep current, pd high, -10 dBm at rf_in | at most 1 uA | 0.021 uA | 0.822 uA | ff, 85 C, 1.14 V | macro extraction |
-| Wake time to 2% of the core current | at most 5 us | 2.88 us | 3.81 us | ss_cold | macro extraction |
+| Sleep current, pd high, -10 dBm at rf_in | at most 1 uA | 0.019 uA | 0.820 uA | ff, 85 C, 1.14 V | macro extraction |
+| Wake time to 2% of the core current | at most 5 us | 2.88 us | 3.82 us | ss_cold | macro extraction |
 | Reference pin headroom to vdd | at least 0.3 V | 0.545 V | 0.429 V | ss_cold | macro extraction |
 | Tone gain, -40 dBm at 2.44 GHz, transient | at least 8 dB | 11.27 dB | 9.57 dB | ff, 85 C, 1.14 V | macro extraction |
 | IIP3 at 2.44 GHz | at least -20 dBm | -7.6 dBm | -8.5 dBm | ss_hot | model fitted to the macro extraction |
 | Model S21 against the transistors, greatest over the band | at most 1 dB | 0.13 dB | 0.15 dB | ss_cold_rlow | model and macro extraction |
 
 The core current over the corners lies between 651 and 729 uA, and together with the
-mismatch samples at tt, ss_cold and ff_hot it stays within 0.86 to 1.12 times its typical value.
+mismatch samples at tt, ss_cold and ff_hot it stays within 0.91 to 1.11 times its typical value.
 
 The configuration adds rows of the project's own beyond the specification, all met in the same
 run: the settled body inside the loop window at every corner and under 20 mismatch samples at
@@ -73,12 +73,12 @@ own row in `signoff/CELL.toml`.
 | Block | Area |
 |---|---|
 | `lna_core` | 117 x 101 um (11 885 um2) |
-| `lna_bias` | 77 x 57 um (4 430 um2) |
-| `lna_clamp` | 32 x 24 um (771 um2) |
+| `lna_bias` | 77 x 61 um (4 739 um2) |
+| `lna_clamp` | 36 x 24 um (848 um2) |
 | `lna_ota` | 40 x 15 um (611 um2) |
 | `lna_replica` | 19 x 14 um (271 um2) |
-| all five | 17 968 um2 |
-| macro `weilna_ip` | 129.7 x 176.7 um (22 920 um2), 1.28 times its blocks |
+| all five | 18 354 um2 |
+| macro `weilna_ip` | 129.7 x 180.7 um (23 439 um2), 1.28 times its blocks |
 
 The macro `weilna_ip` is the part that you place. `make layout` writes it to
 `build/gds/weilna_ip.gds` with its abstract `build/lef/weilna_ip.lef`. Its coil pins `lg`,
@@ -91,6 +91,44 @@ v_rep straps cut at the probe points that the loop and junction benches open.
 connect the IP, the curves, the model's parameters at each corner, the layouts and the
 project's own rows.
 
+## Half-power mode
+
+Drive `lp` high to run the core at 0.52 of its full current. The set point keeps 0.25 V on
+resistors of twice the value, the gate-bias feed drops to a quarter onto half its diode, and the
+full-power units of the PMOS bias, the OTA and the clamp switch off, so the body and the clamp's
+threshold stay where they are. `lp` low is the specification's amplifier, with every row above
+unchanged. You may change `lp` awake or asleep, and together with `pd`. From the same run, on
+the macro extraction (the half-power mode's RF rows run at tt and at the normal mode's worst
+corners, ss_hot, ss_hot_rlow and ff_cold, so its "worst" covers only those):
+
+| Quantity | lp low, tt | lp low, worst | lp high, tt | lp high, worst | lp high row |
+|---|---|---|---|---|---|
+| Power, iref included | 1.062 mW | | 0.545 mW | | at most 0.55 mW at tt |
+| Core current | 676 uA | 651 to 729 uA | 354 uA | 329 to 380 uA | within 20% of typical, corners and 20 samples at ss_cold (0.91 to 1.10) |
+| S21, least over the band | 11.14 dB | 9.41 dB (ss_hot) | 6.12 dB | 3.68 dB (ss_hot) | at least 6 dB at tt |
+| S11, greatest over the band | -18.7 dB | -15.0 dB (ff_cold) | -15.6 dB | -15.6 dB (ff_cold) | at most -8 dB at tt |
+| NF at 2.44 GHz | 3.84 dB | 4.98 dB (ss_hot_rlow) | 5.78 dB | 7.54 dB (ss_hot_rlow) | at most 6.5 dB at tt |
+| IIP3 at 2.44 GHz, from the model | -7.6 dBm | -8.5 dBm (ss_hot) | -13.4 dBm | -14.5 dBm (ss_hot) | measured |
+| Settling from power-on | 3.50 us | 4.55 us (ss_cold) | 3.66 us | 4.87 us (ss_cold) | at most 20 us |
+| Body-source bias from power-on | 0.342 V | 0.404 V (ff_rhigh) | 0.336 V | 0.392 V (ff_rhigh) | at most 0.45 V |
+| Body loop phase margin | 91.2 deg | 89.8 deg | 90.6 deg | 89.5 deg | at least 50 deg |
+| Clamp loop phase margin | 66.1 deg | 63.9 deg | 65.2 deg | 63.4 deg | at least 50 deg |
+
+With lp high the settled body stays from 0.101 to 0.152 V at every corner, mu stays at least 1
+from 10 MHz to 20 GHz, the clamp sinks 5 uA (twice the half-power OTA's output) within 10.1 mV of
+its threshold, and the model's S21 agrees with the transistors within 0.15 dB. The `mode`
+bench changes `lp` up and down while awake, changes it asleep before a wake, and changes it
+together with `pd` both ways. After each change the core current comes within 2% of its final
+value in at most 4.1 us (ss_cold), settles within 0.04% of the same run's first current in
+that mode, and the body-source bias stays at most 0.403 V. A planted fault that leaves the set
+point's full-power units on with lp high is caught (1.02 mW at tt).
+
+`make touchstone` writes, for each of the nine corners and each mode,
+`build/touchstone/weilna_CORNER.s2p` and `weilna_CORNER_lp.s2p`: S-parameters of the extracted
+macro with the coils, 50 ohm, from 10 MHz to 20 GHz, followed by the Touchstone noise block
+(Fmin in dB, the magnitude and angle of Gamma_opt, Rn/50) fitted to five noise runs with
+noiseless sources. At 2.44 GHz their noise figure at 50 ohm equals the noise bench's.
+
 ## Getting started
 
 Two commands set everything up and check it:
@@ -101,7 +139,7 @@ make check    # pytest, the layouts, the model and its example, the xschem examp
 ```
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`; on a clean clone with 8
-cores the whole of it took 22 min 50 s.
+cores the whole of it took 26 min 49 s.
 
 `make layout` writes the drawn blocks to `build/gds/`, `make model` compiles
 `model/weilna.va` into `build/weilna.osdi`, and `make touchstone` (part of `make`) writes the
