@@ -18,10 +18,11 @@ MODES = {False: "normal", True: "half-power"}
 
 
 def awake_windows(time, pd_level, lp_level):
-    """Spans of the run with pd low, split at every lp or pd edge, each with its mode and how it began.
+    """Spans of the run with pd low, split at every lp or pd edge, and the number of lp edges asleep.
 
     A span begins at power-on, at an lp edge while awake ("lp rising", "lp falling"), or at a wake
-    ("wake"). A span ends at the next edge of either control or at the end of the record.
+    ("wake"). A span ends at the next edge of either control or at the end of the record. An lp
+    edge counts as asleep only when pd is high before it and does not change with it.
     """
     pd_rising, pd_falling = edges(time, pd_level)
     lp_rising, lp_falling = edges(time, lp_level)
@@ -32,6 +33,8 @@ def awake_windows(time, pd_level, lp_level):
 
     windows = []
     asleep = False
+    changes_asleep = 0
+    pd_moments = pd_rising + pd_falling
     start, cause = float(time[0]), "power-on"
     for moment, kind in events + [(float(time[-1]), "end")]:
         if not asleep and moment > start:
@@ -42,9 +45,12 @@ def awake_windows(time, pd_level, lp_level):
             asleep = True
         elif kind == "wake":
             asleep, start, cause = False, moment, "wake"
-        elif kind in ("lp rising", "lp falling") and not asleep:
-            start, cause = moment, kind
-    return windows, events
+        elif kind in ("lp rising", "lp falling"):
+            if not asleep:
+                start, cause = moment, kind
+            elif all(abs(moment - other) >= 1e-9 for other in pd_moments):
+                changes_asleep += 1
+    return windows, changes_asleep
 
 
 def mode_figures(data):
@@ -56,12 +62,12 @@ def mode_figures(data):
     time = data["time"]
     if time.size < 2 or not np.all(np.diff(time) >= 0):
         raise MeasureError("time does not increase")
-    windows, events = awake_windows(time, data["pd_level"], data["lp_level"])
+    windows, changes_asleep = awake_windows(time, data["pd_level"], data["lp_level"])
     causes = {(window["cause"], window["half_power"]) for window in windows}
     needed = {("lp rising", True), ("lp falling", False), ("wake", True), ("wake", False)}
     if not needed <= causes:
         raise MeasureError(f"the run lacks {sorted(needed - causes)} among its mode changes")
-    if not any(kind.startswith("lp") and _asleep_at(moment, events) for moment, kind in events):
+    if not changes_asleep:
         raise MeasureError("the run never changes lp while asleep")
 
     # settled current of every span
@@ -103,20 +109,6 @@ def mode_figures(data):
         "normal_core_ua": normal * 1e6,
         "half_power_core_ua": half * 1e6,
     }
-
-
-def _asleep_at(moment, events):
-    """Whether pd is high before ``moment`` and stays high through it, from the ordered events."""
-    asleep = False
-    for when, kind in events:
-        if kind not in ("sleep", "wake"):
-            continue
-        if abs(when - moment) < 1e-9:
-            return False
-        if when > moment:
-            break
-        asleep = kind == "sleep"
-    return asleep
 
 
 def main(argv=None):
