@@ -128,8 +128,10 @@ A wake is a power-on with the supply already up: the core current comes within 2
 value in at most 3.8 us (ss_cold) and returns to within 0.01% of the value it had before the
 sleep. The body-source bias peaks as at power-on. Keep any input at ``rf_in`` at or below
 -10 dBm while asleep: with M1 off nothing damps the input, and at ff, 85 C, 1.26 V a -10 dBm
-tone at 2.44 GHz takes the sleep current to 0.68 uA, and at 1.14 V to 0.82 uA, against the 1 uA limit. Larger tones
-draw more and forward bias the input device's junction (see the sweep below).
+tone at 2.44 GHz takes the sleep current to 0.68 uA, and at 1.14 V to 0.82 uA, against the
+1 uA limit. Larger tones draw more and forward bias the input device's junction (see the
+sweep below). While awake, keep the input at or below -16 dBm. A stronger tone swings the
+cascode's drain beyond the kit's range for its 1.8 V devices.
 
 The rows below are the project's own, at every corner, from the ``powerdown`` bench of the
 same run: supply and reference come up together with ``pd`` high, ``pd`` falls at 8 us,
@@ -160,9 +162,9 @@ its record: its current, 0.02 uA, still moved by 9% between the last two windows
    signoff/weilna.toml powerdown --corner tt,ff_rhigh``, recorded in
    ``runs/sleep_input_tt.csv`` and ``runs/sleep_input_ff_rhigh.csv``.
 
-While asleep the input is mostly reactive: S11 is at most -3.5 to -3.9 dB over the band at
-tt, ss_cold and ff_hot, since the gate's pull-down absorbs a little, so the antenna sees no
-match. If a transmitter shares the antenna, place it with this in mind.
+While asleep, S11 is at most -4.4 to -4.8 dB over the band at tt, ss_cold and ff_hot, so the
+input absorbs about two thirds of the power that reaches it and the antenna sees no match. If
+a transmitter shares the antenna, place it with this in mind.
 
 .. figure:: s11_asleep.png
 
@@ -267,13 +269,14 @@ swapped, S21 is -33.8 dB, and with ``iref`` and ``pd`` swapped, the supply curre
 Performance
 -----------
 
-The rows below hold at the five locked corners (tt; ss at 1.14 V, -40 and 85 C; ff at
-1.26 V, -40 and 85 C) and at four crossings (ss at 1.14 V, -40 and 85 C with resistors and
-capacitors low; ff at 1.14 V, 85 C; ff at 1.2 V, 27 C with resistors and capacitors high).
-Each mismatch row takes 20 samples with signoff's fixed seeds at the corner where its
-figure is worst: the body window and the core current at tt, the body-source peak at ff,
-27 C with resistors high, the body window again at ff, 85 C, 1.14 V with resistors low, the
-core current again at ss_cold and ff_hot, and the clamp threshold at ss, -40 C, res low. The
+The rows below hold at the five locked corners (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V,
+-40 and 85 C) and at four crossings (ss at 1.14 V, -40 and 85 C with resistors and capacitors
+low; ff at 1.14 V, 85 C; ff at 1.2 V, 27 C with resistors and capacitors high). Each mismatch
+row takes 20 samples with signoff's fixed seeds at one corner: the body window and the core
+current at tt, the body-source peak at ff, 27 C with resistors high, the body window again at
+ff, 85 C, 1.14 V with resistors low, the core current again at ss_cold and ff_hot, and the
+clamp threshold at ss, -40 C, res low. The core current is greatest at ff_cold, which no
+mismatch row samples. There a rare mismatch sample exceeds 1.2 times the typical value. The
 last line of the run is SIGNOFF PASS.
 
 .. include:: results.rst
@@ -407,8 +410,8 @@ What the figures leave out
 - The deep n-well and p-well junctions are extracted as capacitance only. M1's body junction
   current is read at the core's body pin by the startup bench: 0.02 nA at tt and 6.2 nA at
   ff, 85 C, 1.14 V.
-- Mismatch is sampled at the corner where each mismatch row is worst, 20 samples each, and
-  not at every corner. Twenty samples give a sigma only to about 16%. The body-source peak at
+- Mismatch is sampled at one corner for each row, 20 samples each, and not at every
+  corner. Twenty samples give a sigma only to about 16%. The body-source peak at
   ff with resistors high lies about 4.0 sigma under 0.45 V, and the settled body at ff, 85 C,
   1.14 V about 3.3 sigma under the window's top, so a rare part can exceed either.
 - The sleep current is read under a -10 dBm tone 500 ns long, which settles within about

@@ -58,7 +58,8 @@ at 85 C and 1.14 V, ff with resistors and capacitors high); the mismatch rows us
 | Model S21 against the transistors, greatest over the band | at most 1 dB | 0.13 dB | 0.15 dB | ss_cold_rlow | model and macro extraction |
 
 The core current over the corners lies between 651 and 729 uA, and together with the
-mismatch samples at tt, ss_cold and ff_hot it stays within 0.91 to 1.11 times its typical value.
+mismatch samples at tt, ss_cold and ff_hot it stays within 0.91 to 1.11 times its typical value
+at those corners. At ff_cold, where the nominal current is greatest, a rare sample exceeds 1.2.
 
 The configuration adds rows of the project's own beyond the specification, all met in the same
 run: the settled body inside the loop window at every corner and under 20 mismatch samples at
