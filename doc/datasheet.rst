@@ -272,12 +272,12 @@ Performance
 The rows below hold at the five locked corners (tt; ss at 1.14 V, -40 and 85 C; ff at 1.26 V,
 -40 and 85 C) and at four crossings (ss at 1.14 V, -40 and 85 C with resistors and capacitors
 low; ff at 1.14 V, 85 C; ff at 1.2 V, 27 C with resistors and capacitors high). Each mismatch
-row takes 20 samples with signoff's fixed seeds at one corner: the body window and the core
-current at tt, the body-source peak at ff, 27 C with resistors high, the body window again at
-ff, 85 C, 1.14 V with resistors low, the core current again at ss_cold and ff_hot, and the
-clamp threshold at ss, -40 C, res low. The core current is greatest at ff_cold, which no
-mismatch row samples. There a rare mismatch sample exceeds 1.2 times the typical value. The
-last line of the run is SIGNOFF PASS.
+row takes 20 samples with signoff's fixed seeds at each of its corners: the body window and
+the core current at tt, the body-source peak at ff, 27 C with resistors high, the body window
+again at ff, 85 C, 1.14 V with resistors low, the core current again at ss_cold and ff_hot,
+and the clamp threshold at ss, -40 C, res low. The core current is greatest at ff_cold, which
+no mismatch row samples. There a rare mismatch sample exceeds 1.2 times the typical value.
+The last line of the run is SIGNOFF PASS.
 
 .. include:: results.rst
 
@@ -410,10 +410,11 @@ What the figures leave out
 - The deep n-well and p-well junctions are extracted as capacitance only. M1's body junction
   current is read at the core's body pin by the startup bench: 0.02 nA at tt and 6.2 nA at
   ff, 85 C, 1.14 V.
-- Mismatch is sampled at one corner for each row, 20 samples each, and not at every
-  corner. Twenty samples give a sigma only to about 16%. The body-source peak at
-  ff with resistors high lies about 4.0 sigma under 0.45 V, and the settled body at ff, 85 C,
-  1.14 V about 3.3 sigma under the window's top, so a rare part can exceed either.
+- Mismatch is sampled at one corner for each row, or two for the core current's, 20 samples
+  at each, and not at every corner. Twenty samples give a sigma only to about 16%. The
+  body-source peak at ff with resistors high lies about 4.0 sigma under 0.45 V, and the
+  settled body at ff, 85 C, 1.14 V about 3.3 sigma under the window's top, so a rare part can
+  exceed either.
 - The sleep current is read under a -10 dBm tone 500 ns long, which settles within about
   100 ns, and 12 us after the sleep entry. The node between M1 and M2 and the OTA's tail are
   still drifting then by leakage, by about a tenth of a microampere at tt; their drift is
