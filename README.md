@@ -140,7 +140,7 @@ make check    # pytest, the layouts, the model and its example, the xschem examp
 ```
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`; on a clean clone with 8
-cores the whole of it took 21 min 1 s.
+cores the whole of it took 19 min 55 s.
 
 `make layout` writes the drawn blocks to `build/gds/`, `make model` compiles
 `model/weilna.va` into `build/weilna.osdi`, and `make touchstone` (part of `make`) writes the
